@@ -28,14 +28,4 @@ xfixed cf vbn vss vss sky130_fd_pr__nfet_01v8 W=23.6 L=1 nf=4 ad=3.422 as=5.133 
 xfixed_cas cmo vcm cf vss sky130_fd_pr__nfet_01v8_lvt W=17 L=0.5 nf=4 ad=2.465 as=3.697 pd=18.16 ps=27.24 ; holds xfixed at the reference VDS
 xdiode cmo cmo vss vss sky130_fd_pr__nfet_01v8_lvt W=1.4 L=0.35 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38 ; one finger of the stage-1 sinks
 
-* estimated wire loads, to be dropped once the block is drawn
-cw_sa sa vss 3f
-cw_sb sb vss 3f
-cw_vc vc vss 5f
-cw_vs vs vss 5f
-cw_sd sd vss 2f
-cw_md md vss 2f
-cw_mo mo vss 2f
-cw_cf cf vss 3f
-cw_cmo cmo vss 5f
 .ends tical_cmfb

@@ -21,12 +21,4 @@ xrz_n dn zn vss sky130_fd_pr__res_high_po W=5.73 L=4.0 ; matches xrz_p
 xcc_p zp outp sky130_fd_pr__cap_mim_m3_1 W=28.2 L=28.2 ; 1.6 pF for 300 MHz GBW with gm1 3 mS
 xcc_n zn outn sky130_fd_pr__cap_mim_m3_1 W=28.2 L=28.2 ; matches xcc_p
 
-* estimated wire loads, to be dropped once the block is drawn
-cw_dp dp vss 10f
-cw_dn dn vss 10f
-cw_zp zp vss 5f
-cw_zn zn vss 5f
-cw_outp outp vss 20f
-cw_outn outn vss 20f
-cw_cmc cmc vss 3f
 .ends tical_ota

@@ -191,10 +191,6 @@ def netlist(chosen, cascode_arrangement, cascode, noise_pair, result):
         f"gm {cascode['gm'] * 1e3:.2f} mS at ss_hot, {cascode_arrangement.fingers} fingers for the least load on mp",
         device_line("xcas_p", "dp vbcn mp vss", cascode_arrangement),
         device_line("xcas_n", "dn vbcn mn vss", cascode_arrangement),
-        "",
-        "* estimated wire loads, to be dropped once the core is drawn",
-        f"cwire_mp mp vss {WIRE_LOAD_MP * 1e15:g}f",
-        f"cwire_mn mn vss {WIRE_LOAD_MP * 1e15:g}f",
         ".ends tical_pair",
     ]
     return "\n".join(lines) + "\n"
