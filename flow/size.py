@@ -18,7 +18,7 @@ NETLIST = OUTPUT / "tical_pair.spice"
 
 # Budget values, all from the architecture's budget table and its input
 # impedance and noise paragraphs, except where marked.
-BRANCH_CURRENT = 190e-6          # per input device, tail 380 uA
+BRANCH_CURRENT = 285e-6          # per input device, tail 570 uA
 GM_ID_TARGET = 16.0              # at tt
 GM1_MIN_SS_HOT = 2.4e-3
 GM2_SS_HOT = 7.5e-3
