@@ -21,7 +21,7 @@ NETLIST = OUTPUT / "tical_pair.spice"
 BRANCH_CURRENT = 285e-6          # per input device, tail 570 uA
 GM_ID_TARGET = 16.0              # at tt
 GM1_MIN_SS_HOT = 2.4e-3
-GM2_SS_HOT = 7.5e-3
+GM2_SS_HOT = 9.8e-3              # stage 2 at 1.5 mA, from the ac bench operating point at ss_hot
 CC_CAP_HIGH = 1.8e-12
 RF = 1e3
 CF = 8e-12
@@ -38,6 +38,9 @@ CASCODE_DENSITY = 11.9           # uA/um, the vbcn replica's current density in 
 VCM = 0.9
 TAIL_VDS_MIN = 0.17              # tail Vdsat near 0.10 V at ss_cold, its 50 mV, and 20 mV for the replicas
 GATE_POLE_MIN = 1e9              # keep the Rg Cin corner 50 times above 20 MHz
+NOISE_ADMITTANCE = 1.5e-3        # S, differential: source and feedback network that refer en to the input
+BOLTZMANN = 1.380649e-23
+HOT = 358.15                     # K, the ss_hot corner
 WIRE_LOAD_MP = 2e-15             # estimated wire load on each pair drain
 
 
@@ -66,6 +69,11 @@ def width_for_gm_id(entry, target):
     density, gm_id = gmid.gm_id_curve(entry)
     order = np.argsort(gm_id)
     return BRANCH_CURRENT / float(np.interp(target, gm_id[order], density[order]))
+
+
+def gate_noise(rg, temperature=HOT):
+    """Differential noise voltage (V/rtHz) of the two input gates' resistance, 4kTRg each."""
+    return math.sqrt(2 * 4 * BOLTZMANN * temperature * rg)
 
 
 def tail_keeps_headroom(vgs_ss_cold):
@@ -254,10 +262,13 @@ def main():
             candidate = evaluate(arrangement, tables, coefficients, resistances, cascode["gm"])
             if 1 / (2 * math.pi * candidate.rg * candidate.cin) < GATE_POLE_MIN:
                 continue
+            # ngspice's .noise leaves Rg out, so the sizing holds its 4kTRg inside the budget
+            if math.hypot(pair_noise, gate_noise(candidate.rg)) > OPAMP_NOISE_BUDGET:
+                continue
             if best is None or candidate.cin < best[0].cin - 1e-18:
                 best = (candidate, cascode_arrangement, cascode, pair_noise)
     if best is None:
-        raise spice.ToolError("no finger arrangement keeps the gate pole above 1 GHz")
+        raise spice.ToolError("no finger arrangement keeps the gate pole above 1 GHz and Rg inside the noise budget")
     chosen, cascode_arrangement, cascode, pair_noise = best
     a = chosen.arrangement
     if abs(a.length - fit_length) > 1e-9:
@@ -275,9 +286,13 @@ def main():
     ext = chosen.extrinsic
     print(f"extrinsic (fF): Cgd {ext['cgd'] * 1e15:.2f}, Cgs {ext['cgs'] * 1e15:.2f}, Cds {ext['cds'] * 1e15:.2f}; "
           f"Rg {chosen.rg:.0f} ohm (Eq. (3), res high)")
-    left = math.sqrt(max(0.0, OPAMP_NOISE_BUDGET ** 2 - pair_noise ** 2))
-    print(f"pair noise {pair_noise * 1e9:.2f} nV/rtHz at 1 MHz, ss_hot; {left * 1e9:.2f} nV/rtHz of the "
-          f"{OPAMP_NOISE_BUDGET * 1e9:g} nV/rtHz budget is left for loads and CMFB sinks")
+    rg_noise = gate_noise(chosen.rg)
+    left = math.sqrt(max(0.0, OPAMP_NOISE_BUDGET ** 2 - pair_noise ** 2 - rg_noise ** 2))
+    print(f"pair noise {pair_noise * 1e9:.2f} nV/rtHz and Rg noise {rg_noise * 1e9:.2f} nV/rtHz (4kTRg, both gates) "
+          f"at 1 MHz, ss_hot; {left * 1e9:.2f} nV/rtHz of the {OPAMP_NOISE_BUDGET * 1e9:g} nV/rtHz budget is left "
+          "for loads and CMFB sinks")
+    print(f"Rg is in no simulated netlist: it adds about {rg_noise * NOISE_ADMITTANCE * 1e12:.2f} pA/rtHz in "
+          "quadrature to the input noise current that .noise gives")
     print(f"Cin per side at ss_hot: {chosen.cin_core * 1e15:.1f} fF core model, {chosen.cin * 1e15:.1f} fF with layout "
           f"(Miller factor {chosen.miller:.2f})")
 
