@@ -7,7 +7,7 @@ BENCHES := ac noise loop psr tran startup
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PY_PACKAGES := numpy scipy gdstk matplotlib pytest
 
-.PHONY: all setup tools fit size pair typical test check pending clean
+.PHONY: all setup tools fit size pair core typical test check pending clean
 
 all: size typical
 
@@ -36,6 +36,10 @@ size: fit
 # copy a fresh sizing into the committed cell
 pair: size
 	cp build/size/tical_pair.spice cells/tical_pair.spice
+
+# drawing of the op-amp and CMFB into build/gds/tical_core.gds
+core: setup tools
+	$(PYTHON) -m flow.core
 
 # every bench once at typical, then the table of figures
 typical: setup tools

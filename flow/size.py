@@ -21,7 +21,7 @@ NETLIST = OUTPUT / "tical_pair.spice"
 BRANCH_CURRENT = 285e-6          # per input device, tail 570 uA
 GM_ID_TARGET = 16.0              # at tt
 GM1_MIN_SS_HOT = 2.4e-3
-GM2_SS_HOT = 9.8e-3              # stage 2 at 1.5 mA, from the ac bench operating point at ss_hot
+GM2 = {"ss_hot": 9.8e-3, "ff_hot": 9.0e-3}   # stage 2 at 1.5 mA, from the ac bench operating points
 CC_CAP_HIGH = 1.8e-12
 RF = 1e3
 CF = 8e-12
@@ -135,19 +135,23 @@ def evaluate(arrangement, corner_tables, coefficients, resistances, cascode_gm):
     return Candidate(arrangement, bias, ext, rg, cin_core, cin, miller)
 
 
-def prediction(candidate, cascode, corner="ss_hot"):
-    """Loop gain and Zin at 20 MHz, core model alone and with the layout terms."""
+def prediction(candidate, cascode, corner):
+    """Loop gain and Zin at 20 MHz at one corner, core model alone and with the layout terms."""
     s = 2j * math.pi * FREQUENCY
-    gm1 = candidate.bias[corner].gm
-    core = loop(gm1, GM2_SS_HOT, CC_CAP_HIGH, OUTPUT_CAP, FREQUENCY)
-    mp_cap = cascode["cgs"] + cascode["ext_cgs"] + candidate.bias[corner].cgd + candidate.extrinsic["cds"] + WIRE_LOAD_MP
-    gate = 1 / (1 + s * candidate.rg * candidate.cin)
-    drain = 1 / (1 + s * mp_cap / cascode["gm"])
-    drawn = loop(gm1 * gate * drain, GM2_SS_HOT, CC_CAP_HIGH, OUTPUT_CAP, FREQUENCY)
+    bias, cascode_bias = candidate.bias[corner], cascode["bias"][corner]
+    gm1, gm2 = bias.gm, GM2[corner]
+    miller = 1 + gm1 / cascode_bias.gm
+    cin_core = bias.cgs + bias.cgd * miller
+    cin = cin_core + candidate.extrinsic["cgs"] + candidate.extrinsic["cgd"] * miller
+    mp_cap = cascode_bias.cgs + cascode["ext_cgs"] + bias.cgd + candidate.extrinsic["cds"] + WIRE_LOAD_MP
+    gate = 1 / (1 + s * candidate.rg * cin)
+    drain = 1 / (1 + s * mp_cap / cascode_bias.gm)
+    core = loop(gm1, gm2, CC_CAP_HIGH, OUTPUT_CAP, FREQUENCY)
+    drawn = loop(gm1 * gate * drain, gm2, CC_CAP_HIGH, OUTPUT_CAP, FREQUENCY)
     return {
         "a_core": core, "a_drawn": drawn,
-        "zin_core": input_impedance(core, candidate.cin_core, FREQUENCY),
-        "zin_drawn": input_impedance(drawn, candidate.cin, FREQUENCY),
+        "zin_core": input_impedance(core, cin_core, FREQUENCY),
+        "zin_drawn": input_impedance(drawn, cin, FREQUENCY),
     }
 
 
@@ -176,7 +180,7 @@ def device_line(name, nodes, arrangement):
             f"nf={arrangement.fingers} {text}")
 
 
-def netlist(chosen, cascode_arrangement, cascode, noise_pair, result):
+def netlist(chosen, cascode_arrangement, cascode, noise_pair):
     a = chosen.arrangement
     hot, tt = chosen.bias["ss_hot"], chosen.bias["tt"]
     lines = [
@@ -296,19 +300,30 @@ def main():
     print(f"Cin per side at ss_hot: {chosen.cin_core * 1e15:.1f} fF core model, {chosen.cin * 1e15:.1f} fF with layout "
           f"(Miller factor {chosen.miller:.2f})")
 
-    p = prediction(chosen, cascode)
-    print()
-    print(f"At {FREQUENCY / 1e6:g} MHz, ss_hot, cap high (gm2 {GM2_SS_HOT * 1e3:g} mS, Cc {CC_CAP_HIGH * 1e12:g} pF, "
-          f"Zf {RF:g} ohm || {CF * 1e12:g} pF):")
-    print(f"{'':>10} {'core':>8} {'drawn':>8} {'layout loss':>12}")
-    print(f"{'|A|':>10} {abs(p['a_core']):>8.2f} {abs(p['a_drawn']):>8.2f} {abs(p['a_core']) - abs(p['a_drawn']):>12.3f}")
-    print(f"{'|1+A|':>10} {abs(1 + p['a_core']):>8.2f} {abs(1 + p['a_drawn']):>8.2f} "
-          f"{abs(1 + p['a_core']) - abs(1 + p['a_drawn']):>12.3f}")
-    print(f"{'|Zin| ohm':>10} {abs(p['zin_core']):>8.1f} {abs(p['zin_drawn']):>8.1f} "
-          f"{abs(p['zin_drawn']) - abs(p['zin_core']):>12.2f}   (limit {ZIN_LIMIT:g})")
+    predicted = {}
+    for corner in GM2:
+        p = prediction(chosen, cascode, corner)
+        predicted[corner] = {key: abs(value) for key, value in p.items()}
+        print()
+        print(f"At {FREQUENCY / 1e6:g} MHz, {corner}, cap high (gm2 {GM2[corner] * 1e3:g} mS, Cc {CC_CAP_HIGH * 1e12:g} pF, "
+              f"Zf {RF:g} ohm || {CF * 1e12:g} pF):")
+        print(f"{'':>10} {'core':>8} {'drawn':>8} {'layout loss':>12}")
+        print(f"{'|A|':>10} {abs(p['a_core']):>8.2f} {abs(p['a_drawn']):>8.2f} {abs(p['a_core']) - abs(p['a_drawn']):>12.3f}")
+        print(f"{'|1+A|':>10} {abs(1 + p['a_core']):>8.2f} {abs(1 + p['a_drawn']):>8.2f} "
+              f"{abs(1 + p['a_core']) - abs(1 + p['a_drawn']):>12.3f}")
+        print(f"{'|Zin| ohm':>10} {abs(p['zin_core']):>8.1f} {abs(p['zin_drawn']):>8.1f} "
+              f"{abs(p['zin_drawn']) - abs(p['zin_core']):>12.2f}   (limit {ZIN_LIMIT:g})")
 
     OUTPUT.mkdir(parents=True, exist_ok=True)
-    NETLIST.write_text(netlist(chosen, cascode_arrangement, cascode, pair_noise, p))
+    NETLIST.write_text(netlist(chosen, cascode_arrangement, cascode, pair_noise))
+    (OUTPUT / "prediction.json").write_text(json.dumps({
+        "generator": "make size (flow.size)", "frequency_hz": FREQUENCY,
+        "zin_ohm": {corner: {"core": round(values["zin_core"], 2), "drawn": round(values["zin_drawn"], 2)}
+                    for corner, values in predicted.items()},
+        "extrinsic_ff": {key: round(value * 1e15, 3) for key, value in chosen.extrinsic.items()},
+        "arrangement": {"length": a.length, "finger_width": a.finger_width, "fingers": a.fingers},
+        "rg_ohm": round(chosen.rg, 2),
+    }, indent=2) + "\n")
     print(f"wrote {NETLIST} in {time.monotonic() - start:.1f} s")
     return 0
 

@@ -63,9 +63,10 @@ def test_arrangements_stay_in_model_range():
 
 def test_corners_read_from_limits():
     names = {corner.name: corner for corner in gmid.corners(ROOT / "signoff" / "tical.limits.toml")}
-    assert set(names) == {"tt", "ss_cold", "ss_hot", "ff_cold"}
+    assert set(names) == {"tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"}
     assert names["ss_hot"].temp == 85 and names["ss_hot"].cap == "high"
     assert names["ff_cold"].res == "low"
+    assert names["ff_hot"].process == "ff" and names["ff_hot"].vdd == 1.62 and names["ff_hot"].res == "high"
 
 
 def test_corner_without_temperature_fails():
@@ -117,7 +118,14 @@ def test_size_writes_same_netlist_twice(tmp_path):
         width = float(re.search(r"\bW=([0-9.]+)", line).group(1))
         fingers = int(re.search(r"\bnf=([0-9]+)", line).group(1))
         assert width / fingers >= 0.42
-    assert "estimated wire loads" in text
+    # the pair is drawn, so its wiring comes from the extraction and not from estimates
+    assert not re.search(r"(?m)^c\S* ", text)
+
+
+def test_gate_noise_is_4ktrg_of_both_gates():
+    # 100 ohm at 358 K: sqrt(2 * 4 * 1.38e-23 * 358 * 100) = 1.99 nV/rtHz
+    assert size.gate_noise(100.0) == pytest.approx(1.988e-9, rel=1e-3)
+    assert size.gate_noise(400.0) == pytest.approx(2 * size.gate_noise(100.0), rel=1e-9)
 
 
 def test_tail_headroom_limit_at_ss_cold():
