@@ -7,7 +7,7 @@ BENCHES := ac noise loop psr tran startup
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PY_PACKAGES := numpy scipy gdstk matplotlib pytest
 
-.PHONY: all setup tools fit size pair core typical test check pending clean
+.PHONY: all setup tools fit size pair core extract typical test check pending clean
 
 all: size typical
 
@@ -41,8 +41,13 @@ pair: size
 core: setup tools
 	$(PYTHON) -m flow.core
 
+# Magic's extraction of the core as signoff makes it, with parallel fingers merged for simulation
+extract: core
+	$(SIGNOFF) extract signoff/tical_core.toml tical_core
+	$(PYTHON) -m flow.merge
+
 # every bench once at typical, then the table of figures
-typical: setup tools
+typical: setup tools extract
 	@rm -f build/typical.log
 	@for bench in $(BENCHES); do \
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner tt | tee -a build/typical.log || exit 1; \
@@ -52,7 +57,7 @@ typical: setup tools
 test: fit
 	$(PYTHON) -m pytest -q tests
 
-check: test size
+check: test size extract
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \

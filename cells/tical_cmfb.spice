@@ -16,16 +16,16 @@ xsense_load_dc vs vs sd vdd sky130_fd_pr__pfet_01v8_lvt W=5 L=0.5 nf=1 ad=1.45 a
 * vcm-side current mirrored into cmo
 xmirror_d md vc vdd vdd sky130_fd_pr__pfet_01v8_lvt W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; diode load, 30 uA at balance, small for a high pole at vc
 xmirror_dc vc vc md vdd sky130_fd_pr__pfet_01v8_lvt W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; self-cascode, holds both mirror sides at the same VSD over supply
-xmirror_o mo vc vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 ; four times xmirror_d
-xmirror_oc cmo vc mo vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 ; four times xmirror_dc
+xmirror_o mo vc vdd vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 ; eight times xmirror_d
+xmirror_oc cmo vc mo vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 ; eight times xmirror_dc
 
 * common-mode lead
 xlead_p outp vc sky130_fd_pr__cap_mim_m3_1 W=21.2 L=21.2 ; 0.9 pF lead into vc for common-mode phase margin, differential signals cancel at vc
 xlead_n outn vc sky130_fd_pr__cap_mim_m3_1 W=21.2 L=21.2 ; matches xlead_p
 
 * fixed current taken from the cmo diode
-xfixed cf vbn vss vss sky130_fd_pr__nfet_01v8 W=47.2 L=1 nf=8 ad=6.844 as=7.70 pd=49.52 ps=55.71 ; 96 uA, leaves 24 uA for the diode at balance and about 140 uA at start-up
-xfixed_cas cmo vcm cf vss sky130_fd_pr__nfet_01v8_lvt W=34 L=0.5 nf=8 ad=4.93 as=5.546 pd=36.32 ps=40.86 ; holds xfixed at the reference VDS
-xdiode cmo cmo vss vss sky130_fd_pr__nfet_01v8_lvt W=2.8 L=0.35 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76 ; two fingers of the stage-1 sinks, at twice the old current for a higher pole at cmo
+xfixed cf vbn vss vss sky130_fd_pr__nfet_01v8 W=94.4 L=1 nf=16 ad=13.69 as=15.4 pd=99.04 ps=111.4 ; 192 uA, leaves 48 uA for the diode at balance and about 290 uA at start-up
+xfixed_cas cmo vcm cf vss sky130_fd_pr__nfet_01v8_lvt W=68 L=0.5 nf=16 ad=9.86 as=11.09 pd=72.64 ps=81.72 ; holds xfixed at the reference VDS
+xdiode cmo cmo vss vss sky130_fd_pr__nfet_01v8_lvt W=5.6 L=0.35 nf=4 ad=0.812 as=1.218 pd=6.76 ps=10.14 ; four fingers of the stage-1 sinks at 12 uA each, 48 uA for a cmo pole above the loop's crossover
 
 .ends tical_cmfb

@@ -47,6 +47,7 @@ drc style drc(full)
 drc check
 drc catchup
 puts "DRC_COUNT [drc list count total]"
+foreach {{why boxes}} [drc listall why] {{ puts "DRC_WHY [llength $boxes] $why" }}
 extract do capacitance
 extract do coupling
 extract no resistance
@@ -129,12 +130,12 @@ def read_extraction(path):
     return extraction
 
 
-def check_device(extraction, length, finger_width, fingers):
-    """Magic must see exactly the drawn nfet_01v8_lvt: one line a finger."""
+def check_device(extraction, length, finger_width, fingers, model=DEVICE_MODEL):
+    """Magic must see exactly the drawn device: one line a finger."""
     path = extraction.path
     models = {device.model for device in extraction.devices}
-    if models != {DEVICE_MODEL}:
-        raise ExtractionError(f"{path}: extracted {sorted(models)}, expected {DEVICE_MODEL}")
+    if models != {model}:
+        raise ExtractionError(f"{path}: extracted {sorted(models)}, expected {model}")
     if len(extraction.devices) != fingers:
         raise ExtractionError(f"{path}: {len(extraction.devices)} fingers extracted, {fingers} drawn")
     for device in extraction.devices:

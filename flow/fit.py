@@ -13,8 +13,10 @@ OUTPUT = Path("build/fit")
 
 # Input device length, fit sizes (fingers, finger width um) and bias. LENGTH is
 # the length that flow.size picks, and size prints a note if the two part.
-LENGTH = 0.25
-SIZES = ((2, 2.0), (4, 4.0), (8, 1.0))
+# The sizes spread total width against drain count around the pair, but never
+# take the pair's own arrangement, which is kept for an unseen comparison.
+LENGTH = 0.5
+SIZES = ((4, 4.0), (8, 1.0), (12, 5.5), (24, 2.0))
 BIAS = {"gate": 0.9, "source": 0.32, "drain": 0.52, "body": 0.0}
 FREQUENCY = 1e6
 TERMINALS = ("drain", "gate", "source", "body")
@@ -101,9 +103,10 @@ def main():
     samples = [measure(fingers, width, work) for fingers, width in SIZES]
     coefficients, residuals = model.fit(samples)
     resistances = model.kit_resistances("nom")
+    resistances_high = model.kit_resistances("high")
 
     print(f"Extrinsic capacitance of nfet_01v8_lvt, L = {LENGTH} um, at {FREQUENCY / 1e6:g} MHz (fF)")
-    print(f"{'fn':>3} {'wf um':>6} {'W um':>6} {'Cgd':>7} {'fit':>7} {'Cgs':>7} {'fit':>7} {'Cds':>7} {'fit':>7} {'Rg ohm':>7}")
+    print(f"{'fn':>3} {'wf um':>6} {'W um':>6} {'Cgd':>7} {'fit':>7} {'Cgs':>7} {'fit':>7} {'Cds':>7} {'fit':>7} {'Rg nom':>7}")
     rows = []
     for sample in samples:
         predicted = model.extrinsic(coefficients, LENGTH, sample["finger_width"], sample["fingers"])
@@ -115,6 +118,13 @@ def main():
     print("rms residual: " + ", ".join(f"{t} {residuals[t]:.2%}" for t in model.TERMS))
     print("K (fF/um): " + ", ".join(f"{k} {coefficients[k]:.4g}" for k in model.COEFFICIENTS))
 
+    print("Gate resistance, Eq. (3), at res high (ohm)")
+    print(f"{'fn':>3} {'wf um':>6}" + "".join(f" {key:>9}" for key in model.GATE_TERMS))
+    for sample in samples:
+        shape = device.geometry(LENGTH, sample["finger_width"], sample["fingers"])
+        terms = model.gate_resistance(resistances_high, shape)
+        print(f"{sample['fingers']:>3} {sample['finger_width']:>6g}" + "".join(f" {terms[key]:>9.2f}" for key in model.GATE_TERMS))
+
     result = {
         "generator": "make fit (flow.fit)",
         "device": "sky130_fd_pr__nfet_01v8_lvt",
@@ -125,7 +135,7 @@ def main():
         "residual": {t: round(r, 5) for t, r in residuals.items()},
         "samples": rows,
         "resistances": {"poly_sheet": resistances.poly_sheet, "poly_contact": resistances.poly_contact,
-                        "li_sheet": resistances.li_sheet, "mcon": resistances.mcon, "corner": "nom"},
+                        "met1_sheet": resistances.met1_sheet, "mcon": resistances.mcon, "corner": "nom"},
     }
     (OUTPUT / "coefficients.json").write_text(json.dumps(result, indent=2, sort_keys=True) + "\n")
     print(f"wrote {OUTPUT / 'coefficients.json'} in {time.monotonic() - start:.1f} s")

@@ -14,11 +14,12 @@ import numpy as np
 from flow.spice import ToolError, pdk_root
 
 TERMS = ("cgd", "cgs", "cds")
+GATE_TERMS = ("strap", "mcon", "licon", "poly_ends", "channel", "total")
 COEFFICIENTS = ("k1_cgd", "k2_cgd", "k1_cgs", "k2_cgs", "k1_cds")
 
 # Largest rms fit error, as a fraction of the rms data, before a fit is refused.
 # Eq. (8) has no term for the drain wiring over the substrate, which in our
-# drawing grows with finger count, so Cds fits to about 25% and not better.
+# drawing grows with the drain count, so Cds fits only to 15 to 20%.
 RESIDUAL_LIMIT = 0.3
 
 
@@ -107,52 +108,60 @@ def fit(samples):
 
 # gate resistance
 
+# kit parameter of each resistance, from the resistor corner files
+KIT_PARAMETERS = {
+    "poly_sheet": "sw_rp1",
+    "poly_contact": "sw_rcp1",
+    "met1_sheet": "sw_sky130_fd_pr__res_generic_m1_rs",
+    "mcon": "sw_rcl1",
+}
+
+
 @dataclass(frozen=True)
 class Resistances:
     """Kit resistances (ohm/sq or ohm per cut) from its resistor corner file."""
 
     poly_sheet: float
     poly_contact: float
-    li_sheet: float
+    met1_sheet: float
     mcon: float
     corner: str
 
 
 def kit_resistances(corner="nom"):
-    """Read sw_rp1, sw_rcp1, sw_rl1 and sw_rcl1 from parameters_res_<corner>.spice."""
-    path = pdk_root() / f"sky130A/libs.tech/combined/continuous/parameters_res_{corner}.spice"
+    """Read the poly, licon, met1 and mcon values of parameters_res_<corner>.spice."""
+    folder = "sky130A/libs.tech/combined/continuous"
+    path = pdk_root() / folder / f"parameters_res_{corner}.spice"
     if not path.is_file():
-        raise ToolError(f"kit resistor parameters missing: $PDK_ROOT/sky130A/libs.tech/combined/continuous/{path.name}")
+        raise ToolError(f"kit resistor parameters missing: $PDK_ROOT/{folder}/{path.name}")
     text = path.read_text()
     found = {}
-    for name in ("sw_rp1", "sw_rcp1", "sw_rl1", "sw_rcl1"):
+    for key, name in KIT_PARAMETERS.items():
         match = re.search(rf"^\.param\s+{name}\s*=\s*\{{([-+0-9.eE]+)\+corner_factor\*([-+0-9.eE]+)\}}", text, re.MULTILINE)
         if match is None:
             raise ToolError(f"{name} not found in {path.name}")
-        found[name] = float(match.group(1)) + float(match.group(2))
-    return Resistances(found["sw_rp1"], found["sw_rcp1"], found["sw_rl1"], found["sw_rcl1"], corner)
+        found[key] = float(match.group(1)) + float(match.group(2))
+    return Resistances(corner=corner, **found)
 
 
 def gate_resistance(resistances, geometry):
-    """Eq. (3) for the drawn gate: poly fingers joined by a bar, contacted once a finger in li1.
+    """Eq. (3) for the drawn gate: poly fingers joined by a bar under a met1 strap.
 
-    R_acc is one mcon up to met1. The li1 strap along the bar is the metal in
-    parallel with the poly (K1 fn), taken as a line fed from one end and loaded
-    evenly, hence the third. One poly contact a finger and no via give K2 = 1.
-    l_ext runs from the diffusion edge to the contact, l_end is the poly beyond it.
-    Returns the terms in ohm.
+    The terminal is the met1 strap itself, so there is no access term. The
+    strap is the metal in parallel with the poly (K1 fn), taken as a line fed
+    from one end and loaded evenly, hence the third. Each finger reaches it
+    through one licon and one mcon (K2 = 1). l_ext runs from the diffusion
+    edge to the contact, l_end is the poly beyond it. Returns the terms in ohm.
     """
     from flow import device
 
     L, wf, fn = geometry.length, geometry.finger_width, geometry.fingers
-    pitch = L + geometry.source_drain
-    strap = resistances.li_sheet * pitch / device.CONTACT / 3
     l_ext = device.POLY_CONTACT_FROM_DIFF
     l_end = device.POLY_ENCLOSE_LICON
     terms = {
-        "access": resistances.mcon,
-        "strap": strap * fn,
-        "contacts": resistances.poly_contact / fn,
+        "strap": resistances.met1_sheet * fn * geometry.pitch / geometry.strap_width / 3,
+        "mcon": resistances.mcon / fn,
+        "licon": resistances.poly_contact / fn,
         "poly_ends": (l_end + l_ext) / (L * fn) * resistances.poly_sheet,
         "channel": resistances.poly_sheet * wf / (3 * L * fn),
     }

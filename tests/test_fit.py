@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from flow import device, fit, model
-from flow.extract import ExtractionError, check_device, read_extraction
+from flow.extract import ExtractionError, check_device, extract, read_extraction
 from flow.spice import ToolError
 
 CASES = Path(__file__).parent / "cases"
@@ -133,20 +133,105 @@ def test_extraction_that_differs_from_drawing_fails(length, finger_width, finger
 
 # gate resistance, Eq. (3)
 
-def test_gate_resistance_terms():
-    kit = model.Resistances(poly_sheet=48.2, poly_contact=145.0, li_sheet=12.3, mcon=9.3, corner="nom")
-    few = model.gate_resistance(kit, device.geometry(0.25, 4.0, 2))
-    many = model.gate_resistance(kit, device.geometry(0.25, 4.0, 4))
-    assert few["channel"] == pytest.approx(48.2 * 4.0 / (3 * 0.25 * 2))
+KIT = model.Resistances(poly_sheet=48.2, poly_contact=145.0, met1_sheet=0.124, mcon=9.3, corner="nom")
+
+
+def test_gate_resistance_against_hand_calculation():
+    # L 0.5, 8 fingers of 4 um: pitch 0.79 um, strap 0.23 um wide, poly 0.32 um from diffusion to strap end
+    terms = model.gate_resistance(KIT, device.geometry(0.5, 4.0, 8))
+    hand = {
+        "strap": 0.124 * 8 * 0.79 / 0.23 / 3,
+        "mcon": 9.3 / 8,
+        "licon": 145.0 / 8,
+        "poly_ends": 48.2 * 0.32 / (0.5 * 8),
+        "channel": 48.2 * 4.0 / (3 * 0.5 * 8),
+    }
+    for key, value in hand.items():
+        assert terms[key] == pytest.approx(value, rel=0.02), key
+    assert terms["total"] == pytest.approx(sum(hand.values()), rel=0.02)
+    assert set(terms) == set(model.GATE_TERMS)
+
+
+def test_gate_resistance_scales_with_fingers():
+    few = model.gate_resistance(KIT, device.geometry(0.25, 4.0, 2))
+    many = model.gate_resistance(KIT, device.geometry(0.25, 4.0, 4))
     assert many["channel"] == pytest.approx(few["channel"] / 2)
-    assert many["contacts"] == pytest.approx(few["contacts"] / 2)
+    assert many["licon"] == pytest.approx(few["licon"] / 2)
     assert many["strap"] == pytest.approx(2 * few["strap"])
-    assert few["total"] == pytest.approx(sum(v for k, v in few.items() if k != "total"))
 
 
 def test_finger_width_under_model_range_is_refused():
     with pytest.raises(ValueError, match="0.42"):
         device.geometry(0.25, 0.4, 4)
+
+
+# every device kind
+
+KINDS = [("n", "lvt"), ("n", "svt"), ("p", "lvt"), ("p", "svt")]
+
+
+def covered(cell, layer, corners):
+    x0, y0, x1, y1 = corners
+    for polygon in cell.polygons:
+        if (polygon.layer, polygon.datatype) != layer:
+            continue
+        (px0, py0), (px1, py1) = polygon.bounding_box()
+        if px0 <= x0 + 1e-6 and py0 <= y0 + 1e-6 and x1 <= px1 + 1e-6 and y1 <= py1 + 1e-6:
+            return True
+    return False
+
+
+@pytest.mark.parametrize("polarity, flavour", KINDS)
+@pytest.mark.parametrize("length, finger_width, fingers", [(0.5, 4.835, 16), (0.35, 0.42, 1), (1.0, 10.0, 3)])
+def test_every_kind_draws_with_its_terminals(polarity, flavour, length, finger_width, fingers):
+    cell = device.draw_mos(polarity, flavour, length, finger_width, fingers)
+    found = device.terminals(polarity, flavour, length, finger_width, fingers)
+    (cx0, cy0), (cx1, cy1) = cell.bounding_box()
+    assert found["bbox"] == pytest.approx((cx0, cy0, cx1, cy1))
+    expected = {"gate": device.MET1, "drain": device.MET2, "source": device.MET1, "body": device.MET1}
+    labels = {label.text: label for label in cell.labels}
+    for terminal, layer in expected.items():
+        assert found[terminal], terminal
+        for claimed, corners in found[terminal]:
+            assert claimed == layer, terminal
+            assert cx0 <= corners[0] < corners[2] <= cx1 and cy0 <= corners[1] < corners[3] <= cy1, terminal
+            assert covered(cell, claimed, corners), terminal
+        x, y = labels[terminal].origin
+        assert any(c[0] <= x <= c[2] and c[1] <= y <= c[3] for _, c in found[terminal]), terminal
+    layers = {(polygon.layer, polygon.datatype) for polygon in cell.polygons}
+    assert (device.NWELL in layers) == (polarity == "p")
+    assert (device.LVTN in layers) == (flavour == "lvt")
+
+
+def test_unknown_kind_and_short_lvt_pmos_are_refused():
+    with pytest.raises(ValueError, match="polarity"):
+        device.draw_mos("x", "lvt", 0.5, 1.0, 2)
+    with pytest.raises(ValueError, match="flavour"):
+        device.draw_mos("n", "hvt", 0.5, 1.0, 2)
+    with pytest.raises(ValueError, match="0.35"):
+        device.draw_mos("p", "lvt", 0.15, 1.0, 2)
+
+
+def test_fit_length_is_the_pair_length_and_skips_the_pair():
+    assert fit.LENGTH == 0.5
+    assert (16, 4.835) not in fit.SIZES
+    assert len(fit.SIZES) >= 3
+
+
+# with the tools: Magic's full DRC on one small device of each polarity
+
+@pytest.mark.parametrize("polarity, flavour, length, finger_width, fingers",
+                         [("n", "lvt", 0.15, 0.42, 2), ("p", "svt", 0.35, 1.0, 3)])
+def test_small_devices_pass_magic_drc(tmp_path, polarity, flavour, length, finger_width, fingers):
+    if shutil.which("magic") is None:
+        raise ToolError("magic not found on PATH; this test needs it")
+    cell = device.draw_mos(polarity, flavour, length, finger_width, fingers)
+    gds = tmp_path / f"{cell.name}.gds"
+    device.write_gds(cell, gds)
+    netlist, drc_count = extract(gds, cell.name, tmp_path)
+    assert drc_count == 0, (tmp_path / f"{cell.name}.magic.log").read_text()
+    check_device(read_extraction(netlist), length, finger_width, fingers,
+                 model=device.MODELS[(polarity, flavour)])
 
 
 # with the tools: one size drawn, extracted and simulated
