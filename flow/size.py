@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from flow import device, gmid, model, spice
+from flow import device, fit, gmid, model, spice
 
 COEFFICIENTS = Path("build/fit/coefficients.json")
 OUTPUT = Path("build/size")
@@ -155,6 +155,32 @@ def prediction(candidate, cascode, corner):
     }
 
 
+def core_units(name="xin_p"):
+    """How many units make core splits a device into."""
+    from flow import core
+
+    for row in core.ROWS:
+        for pattern, letters in row:
+            for letter, device_name in letters.items():
+                if device_name == name:
+                    return pattern.count(letter)
+    raise spice.ToolError(f"flow.core draws no {name}")
+
+
+def drawn_capacitances(arrangement, coefficients, work):
+    """Extrinsic Cgd, Cgs and Cds (fF) of the pair device and of its core unit, fitted and extracted by Magic."""
+    units = core_units()
+    if arrangement.fingers % units:
+        raise spice.ToolError(f"{arrangement.fingers} fingers do not split into the core's {units} units")
+    found = {}
+    for label, fingers in (("device", arrangement.fingers), ("unit", arrangement.fingers // units)):
+        extracted = fit.measure(fingers, arrangement.finger_width, work)
+        fitted = model.extrinsic(coefficients, arrangement.length, arrangement.finger_width, fingers)
+        found[label] = {"fingers": fingers,
+                        **{term: {"fitted": round(fitted[term], 3), "extracted": extracted[term]} for term in model.TERMS}}
+    return found
+
+
 def cascode_sizing(corner_tables, coefficients):
     """Cascode at the vbcn replica's density, with the finger count of least extrinsic load on mp."""
     width = BRANCH_CURRENT * 1e6 / CASCODE_DENSITY
@@ -276,8 +302,7 @@ def main():
     chosen, cascode_arrangement, cascode, pair_noise = best
     a = chosen.arrangement
     if abs(a.length - fit_length) > 1e-9:
-        print(f"note: L = {a.length:g} um differs from the fit length {fit_length:g} um; "
-              "the end terms are scaled by lf as Eqs. (6) and (7) write them")
+        raise spice.ToolError(f"the pair's L {a.length:g} um differs from the fit length {fit_length:g} um; run make fit at it")
 
     print()
     print(f"input pair: L {a.length:g} um, {a.fingers} x {a.finger_width:g} um (W {a.width:g} um); "
@@ -314,6 +339,15 @@ def main():
         print(f"{'|Zin| ohm':>10} {abs(p['zin_core']):>8.1f} {abs(p['zin_drawn']):>8.1f} "
               f"{abs(p['zin_drawn']) - abs(p['zin_core']):>12.2f}   (limit {ZIN_LIMIT:g})")
 
+    drawn = drawn_capacitances(a, coefficients, work)
+    print()
+    print(f"Extrinsic capacitance of the drawn pair device (fF), fitted against Magic's extraction, "
+          f"L {a.length:g} um, {a.finger_width:g} um fingers:")
+    print(f"{'':>8} {'fingers':>7}" + "".join(f" {term + ' fit':>8} {term + ' ext':>8}" for term in model.TERMS))
+    for label, values in drawn.items():
+        print(f"{label:>8} {values['fingers']:>7}"
+              + "".join(f" {values[term]['fitted']:>8.2f} {values[term]['extracted']:>8.2f}" for term in model.TERMS))
+
     OUTPUT.mkdir(parents=True, exist_ok=True)
     NETLIST.write_text(netlist(chosen, cascode_arrangement, cascode, pair_noise))
     (OUTPUT / "prediction.json").write_text(json.dumps({
@@ -323,6 +357,7 @@ def main():
         "extrinsic_ff": {key: round(value * 1e15, 3) for key, value in chosen.extrinsic.items()},
         "arrangement": {"length": a.length, "finger_width": a.finger_width, "fingers": a.fingers},
         "rg_ohm": round(chosen.rg, 2),
+        "drawn_ff": drawn,
     }, indent=2) + "\n")
     print(f"wrote {NETLIST} in {time.monotonic() - start:.1f} s")
     return 0
