@@ -3,11 +3,11 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/tical.toml
-BENCHES := ac noise loop psr tran startup
+BENCHES := ac noise loop psr tran startup startup_slow
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PY_PACKAGES := numpy scipy gdstk matplotlib pytest
 
-.PHONY: all setup tools fit size pair core extract typical test check pending clean
+.PHONY: all setup tools fit size pair core extract typical crossings test check pending clean
 
 all: size typical
 
@@ -43,7 +43,7 @@ core: setup tools
 
 # Magic's extraction of the core as signoff makes it, with parallel fingers merged for simulation
 extract: core
-	$(SIGNOFF) extract signoff/tical_core.toml tical_core
+	$(SIGNOFF) extract -D merged= signoff/tical_core.toml tical_core
 	$(PYTHON) -m flow.merge
 
 # every bench once at typical, then the table of figures
@@ -52,7 +52,11 @@ typical: setup tools extract
 	@for bench in $(BENCHES); do \
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner tt | tee -a build/typical.log || exit 1; \
 	done
-	@echo; echo "figures at tt (schematic):"; grep -E '^[a-z]+ tt:' build/typical.log
+	@echo; echo "figures at tt (schematic):"; grep -E '^[a-z_]+ tt' build/typical.log
+
+# each block's shortest benches once at the crossings, outside CI
+crossings: setup tools extract
+	$(SIGNOFF) sim benches/crossings.toml ac loop noise --corner ss_cold_low,ff_hot_low --out build/crossings
 
 test: fit
 	$(PYTHON) -m pytest -q tests

@@ -18,16 +18,13 @@ save v(inp) v(inn) v(outp) v(outn) v(vcm_bench) vsense_p#branch vsense_n#branch
 op
 
 * operating point of the signal path, read by benches/post_ac.py
-* show ignores a name that does not exist, so each device is tried with every model it may use
 let cm_out = (v(outp) + v(outn))/2
 let cm_ref = v(vcm_bench)
 print cm_out cm_ref > op.txt
-foreach device xtail xpair.xin_p xpair.xin_n xpair.xcas_p xpair.xcas_n xload_p xload_n xsink_p xsink_n xdrv_p xdrv_n xsrc_p xsrc_n
-  echo "transistor {$device}" >> op.txt
-  foreach model nfet_01v8 nfet_01v8_lvt pfet_01v8 pfet_01v8_lvt pfet_01v8_hvt
-    show m.xdut.xcore.xota.{$device}.msky130_fd_pr__{$model} : vds vdsat >> op.txt
-  end
-end
+
+* every MOSFET under its full name, which post_ac.py joins with the run's netlists
+set altshow
+show m : vds vdsat > devices.txt
 
 * mixer current of 1 A into inp and out of inn
 ac dec 50 100k 1g

@@ -24,6 +24,11 @@ iprobe_n 0 outn dc 0 ac 0 180
 vprobe_cm cmc cmo dc 0 ac 0
 iprobe_cm 0 cmc dc 0 ac 0
 
+* link wire, 5 fF a side as in tical, and link_extra more split between the sides
+.param link_extra=0
+cw_cmo cmo vss_chip {5f + link_extra/2}
+cw_cmc cmc vss_chip {5f + link_extra/2}
+
 .control
 set num_threads=1
 set wr_vecnames

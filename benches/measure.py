@@ -81,33 +81,6 @@ def read_values(path, names):
     return values
 
 
-def read_transistors(path, devices):
-    """{device: (vds, vdsat)} from the blocks that ngspice's show writes after each 'transistor NAME' line."""
-    path, text = read_text(path)
-    found, current = {}, None
-    for line in text.split("\n"):
-        words = line.split()
-        if line.startswith("transistor ") and len(words) == 2:
-            current = words[1]
-            found[current] = {}
-        elif current and len(words) == 2 and words[0] in ("vds", "vdsat"):
-            if words[0] in found[current]:
-                raise MeasureError(f"{path}: {current} has two sets of values; is it matched by two models?")
-            try:
-                found[current][words[0]] = float(words[1])
-            except ValueError:
-                raise MeasureError(f"{path}: '{line.strip()}' of {current} is not a number") from None
-    result = {}
-    for device in devices:
-        values = found.get(device, {})
-        if set(values) != {"vds", "vdsat"}:
-            raise MeasureError(f"{path}: no vds and vdsat for {device}; its model may be none that the deck tries")
-        if not all(map(math.isfinite, values.values())):
-            raise MeasureError(f"{path}: holds nan or inf for {device}")
-        result[device] = (values["vds"], values["vdsat"])
-    return result
-
-
 def run_folder():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -290,3 +263,183 @@ def least_margin(values):
     margins = {device: abs(vds) - abs(vdsat) for device, (vds, vdsat) in values.items()}
     device = min(margins, key=margins.get)
     return margins[device], device
+
+
+# netlists
+
+KIT_PREFIX = "sky130_fd_pr__"
+MOSFETS = ("nfet_", "pfet_")
+
+
+class Transistor:
+    """One kit MOSFET of a flattened subcircuit, with its operating point once it is known."""
+
+    def __init__(self, name, model, drain, gate, source):
+        self.name, self.model = name, model
+        self.drain, self.gate, self.source = drain, gate, source
+        self.vds = self.vdsat = None
+
+    @property
+    def channel(self):
+        # Magic gives each finger its own drain and source order, so the two are taken as a pair
+        return {self.drain, self.source}
+
+    def __repr__(self):
+        return f"{self.name} ({self.model} d={self.drain} g={self.gate} s={self.source})"
+
+
+def spice_lines(path):
+    """Logical lines of a SPICE file, lower case, continuations joined, comments and control blocks left out."""
+    path, text = read_text(path)
+    lines, control = [], False
+    for raw in text.lower().split("\n"):
+        line = re.split(r";|\s\$", raw, maxsplit=1)[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith(".control"):
+            control = True
+        elif line.startswith(".endc"):
+            control = False
+        elif control:
+            continue
+        elif line.startswith("+"):
+            if not lines:
+                raise MeasureError(f"{path}: a continuation line opens the file")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return path, lines
+
+
+def words(line):
+    """The words of a netlist line, with 'key = value' joined and each brace expression kept whole."""
+    line = re.sub(r"\s*=\s*", "=", line)
+    return re.findall(r"[^\s{]*\{[^}]*\}\S*|\S+", line)
+
+
+def read_netlists(paths):
+    """Subcircuits {name: (ports, instances)} and the top level's instances, from every file given.
+
+    An instance is (name, nodes, cell) for each X line; other elements are left out.
+    """
+    cells, top = {}, []
+    for source in paths:
+        path, lines = spice_lines(source)
+        current = None
+        for line in lines:
+            parts = words(line)
+            if parts[0] == ".subckt":
+                if current is not None or len(parts) < 2:
+                    raise MeasureError(f"{path}: '{line}' opens a subcircuit where none can start")
+                name = parts[1]
+                if name in cells:
+                    raise MeasureError(f"{path}: subcircuit {name} is defined twice")
+                ports = [word for word in parts[2:] if "=" not in word and word != "params:"]
+                current = cells[name] = (ports, [])
+            elif parts[0] == ".ends":
+                if current is None:
+                    raise MeasureError(f"{path}: .ends without .subckt")
+                current = None
+            elif parts[0].startswith("x"):
+                plain = [word for word in parts if "=" not in word]
+                if len(plain) < 3:
+                    raise MeasureError(f"{path}: '{line}' has no nodes and cell")
+                (top if current is None else current[1]).append((plain[0], plain[1:-1], plain[-1]))
+        if current is not None:
+            raise MeasureError(f"{path}: a subcircuit is not closed by .ends")
+    return cells, top
+
+
+def instance_path(cells, top, cell):
+    """The dotted path of the one instance of cell in the circuit, as ngspice names it."""
+    found = []
+
+    def descend(instances, prefix, depth):
+        if depth > 50:
+            raise MeasureError("subcircuits nest more than 50 deep; is one instantiating itself?")
+        for name, nodes, child in instances:
+            if child == cell:
+                found.append(prefix + name)
+            elif child in cells:
+                descend(cells[child][1], prefix + name + ".", depth + 1)
+
+    descend(top, "", 0)
+    if len(found) != 1:
+        raise MeasureError(f"{len(found)} instances of {cell} in the circuit, where one is wanted")
+    return found[0]
+
+
+def flatten(cells, cell, prefix):
+    """Every kit MOSFET inside cell, named as ngspice names it under the instance path prefix.
+
+    Nets are the cell's own: its ports by name, inner nets by their path joined with '_', as in Magic's
+    flat extraction. A net piece NET__N of a resistive extraction counts as NET.
+    """
+    if cell not in cells:
+        raise MeasureError(f"no subcircuit {cell} in the netlists")
+    transistors = []
+
+    def net(name):
+        return name.split("__")[0]
+
+    def descend(name, nodes, path):
+        ports, instances = cells[name]
+        if len(nodes) != len(ports):
+            raise MeasureError(f"{'.'.join(path) or cell} gives {len(nodes)} nodes to {name}, which has {len(ports)} ports")
+        mapping = dict(zip(ports, nodes))
+        for instance, connections, child in instances:
+            connected = [mapping.get(node) or (node if node in ("0", "gnd") else "_".join(path + [node]))
+                         for node in connections]
+            if child in cells:
+                if len(path) > 50:
+                    raise MeasureError(f"{cell} nests more than 50 deep; is {child} instantiating itself?")
+                descend(child, connected, path + [instance])
+            elif child.startswith(KIT_PREFIX):
+                model = child[len(KIT_PREFIX):]
+                if model.startswith(MOSFETS):
+                    if len(connected) != 4:
+                        raise MeasureError(f"{instance} in {name} has {len(connected)} nodes, a MOSFET 4")
+                    full = ".".join(["m", prefix] + path + [instance, "m" + child])
+                    drain, gate, source = (net(node) for node in connected[:3])
+                    transistors.append(Transistor(full, model, drain, gate, source))
+            else:
+                raise MeasureError(f"{instance} in {name} is a {child}, which is neither in the netlists nor a kit device")
+
+    descend(cell, cells[cell][0], [])
+    return transistors
+
+
+def read_shown(path):
+    """{device: {parameter: value}} from ngspice's show with altshow set, one block per device."""
+    path, text = read_text(path)
+    found, current = {}, None
+    for line in text.split("\n"):
+        header = re.fullmatch(r"(\S+):", line.strip())
+        if header and not line.startswith(" "):
+            current = found.setdefault(header[1].lower(), {})
+            continue
+        parts = line.split()
+        if current is None or len(parts) != 2:
+            continue
+        try:
+            current[parts[0].lower()] = float(parts[1])
+        except ValueError:
+            raise MeasureError(f"{path}: '{line.strip()}' is not a number") from None
+    if not found:
+        raise MeasureError(f"{path}: no device blocks; was show run with altshow set?")
+    return found
+
+
+def operating_points(transistors, shown, path):
+    """Fills vds and vdsat of each transistor from read_shown's result."""
+    for transistor in transistors:
+        values = shown.get(transistor.name.lower())
+        if values is None:
+            raise MeasureError(f"{path}: no block for {transistor.name}, which the netlists hold")
+        try:
+            transistor.vds, transistor.vdsat = values["vds"], values["vdsat"]
+        except KeyError:
+            raise MeasureError(f"{path}: {transistor.name} lacks vds or vdsat") from None
+        if not (math.isfinite(transistor.vds) and math.isfinite(transistor.vdsat)):
+            raise MeasureError(f"{path}: holds nan or inf for {transistor.name}")
+    return transistors

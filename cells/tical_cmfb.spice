@@ -24,7 +24,7 @@ xlead_p outp vc sky130_fd_pr__cap_mim_m3_1 W=21.2 L=21.2 ; 0.9 pF lead into vc f
 xlead_n outn vc sky130_fd_pr__cap_mim_m3_1 W=21.2 L=21.2 ; matches xlead_p
 
 * fixed current taken from the cmo diode
-xfixed cf vbn vss vss sky130_fd_pr__nfet_01v8 W=94.4 L=1 nf=16 ad=13.69 as=15.4 pd=99.04 ps=111.4 ; 192 uA, leaves 48 uA for the diode at balance and about 290 uA at start-up
+xfixed cf vbn vss vss sky130_fd_pr__nfet_01v8 W=93.2 L=1 nf=16 ad=13.51 as=15.2 pd=98.8 ps=111.2 ; 189 uA, leaves about 50 uA for the diode at balance, which centres the output common-mode error over the corners, and about 290 uA at start-up
 xfixed_cas cmo vcm cf vss sky130_fd_pr__nfet_01v8_lvt W=68 L=0.5 nf=16 ad=9.86 as=11.09 pd=72.64 ps=81.72 ; holds xfixed at the reference VDS
 xdiode cmo cmo vss vss sky130_fd_pr__nfet_01v8_lvt W=5.6 L=0.35 nf=4 ad=0.812 as=1.218 pd=6.76 ps=10.14 ; four fingers of the stage-1 sinks at 12 uA each, 48 uA for a cmo pole above the loop's crossover
 

@@ -3,10 +3,11 @@ TICAL design review
 
 The plan was reviewed before design work by reviewers who saw only the
 specification and the plan, each working concrete failing cases through it.
-A second reading of the plan added case S1. The table keeps each case that
-held, the fix that the design carries, and the test or run that covers it.
-Where the covering part is not built yet, the case stands in
-``signoff/pending`` and the row says so.
+A second reading of the plan added case S1. The first circuit was then
+reviewed at its four sign-off corners and at the crossings, which gave cases
+C1 to C9. The table keeps each case that held, the fix that the design
+carries, and the test or run that covers it. Where the covering part is not
+built yet, the case stands in ``signoff/pending`` and the row says so.
 
 .. list-table::
    :header-rows: 1
@@ -123,3 +124,83 @@ Where the covering part is not built yet, the case stands in
        both outputs are low.
      - row ``startup`` and own row ``cm_error`` at every corner, which
        include 1.62 V and 1.98 V
+   * - C1
+     - At ff, 1.62 V and 85 C the stage-2 drivers needed only 0.27 V of VSG
+       for 1 mA, so the stage-1 outputs sat at 1.35 V and the PMOS loads
+       were in triode. The output common mode was 13.6 mV off at 1.62 V and
+       start-up never settled.
+     - high
+     - The drivers are narrower (300 um at 1.5 mA in place of 400 um at
+       1 mA), which lifts their VSG at ff_hot above the loads' saturation
+       voltage, and the lock gained the corner ff_hot.
+     - every locked row at ff_hot; own row ``other_headroom`` (loads,
+       sinks, drivers and sources, at least 50 mV) at every corner
+   * - C2
+     - Input impedance at 20 MHz was 178.7 ohm at ff_hot, 21 ohm under the
+       limit before any layout loss.
+     - high
+     - Stage 1 runs at 570 uA (was 380 uA) with the input pair widened to
+       match, and stage 2 at 1.5 mA. The design target was 150 ohm on the
+       schematic at every corner.
+     - row ``input_impedance`` at every corner on the extracted core; row
+       ``core_input_impedance`` of the drawn core's configuration
+   * - C3
+     - The transimpedance spread (64.35 to 67.14 dBohm) sat 0.25 dB under
+       the centre of its window.
+     - medium
+     - Rf is 3 % longer, which centres the spread.
+     - rows ``transimpedance`` and ``function`` at ff_cold and ss_hot; the
+       crossing run at ss, -40 C with res and cap low (design notes)
+   * - C4
+     - The CMFB loop had 47.8 to 52 degrees, losing 2.2 degrees for each
+       10 fF on the cmo to cmc link, which no simulated netlist carried.
+     - high
+     - The cmo diode runs at four times its first current, the nulling
+       resistors are longer, and the link carries 10 fF of wire in
+       ``cells/tical.spice`` and in the loop bench alike. The cmo and cmc
+       pins sit side by side in the drawn core.
+     - row ``cm_phase_margin`` at every corner on the extracted core; the
+       recorded loop run at ff_cold with 20 and 40 fF more on the link
+       (design notes)
+   * - C5
+     - A 5 us supply ramp hid start-up, which ended before the ramp did.
+     - medium
+     - The locked row is judged after a 100 ns ramp, from its end. The
+       5 us ramp stays as an own bench.
+     - row ``startup`` (100 ns ramp) and own row ``startup_slow`` (5 us),
+       every corner
+   * - C6
+     - The input pair's gate resistance (413 ohm, mostly the li1 strap) is
+       in no simulated netlist and would have raised the input noise from
+       9.9 to 11.5 pA/rtHz at ss_hot.
+     - medium
+     - The drawing code shared by ``make fit`` and ``make core`` straps the
+       gate bar in met1. ``make size`` holds 4kTRg inside the noise budget
+       and prints its estimate, and the noise figures say that Rg is left
+       out.
+     - ``make size`` output; the noise row's figures in the README with the
+       Rg estimate beside them
+   * - C7
+     - IM3 on transistors was -53.9 dBc at ss_hot, 6 dB short of the
+       stretch limit.
+     - medium
+     - More loop gain at 20 and 39 MHz, as for C2. The model's third-order
+       coefficient will be fitted to the recorded transistor figure.
+     - the recorded two-tone transistor run at ss_hot (design notes); the
+       model's ``im3`` row is pending with the model
+   * - C8
+     - The capacitance fit was made at L = 0.25 um while the pair uses
+       0.5 um, and nothing compared it with a drawn pair.
+     - medium
+     - ``make fit`` fits at the pair's length. ``make size`` compares the
+       fitted capacitances with Magic's extraction of the drawn pair device
+       and of its core unit, sizes the fit never saw.
+     - ``make size`` output; the technique's table in the README and the
+       design notes
+   * - C9
+     - Mismatch was run only for supply rejection, while an estimate gave
+       about 10 mV sigma of output common-mode error.
+     - medium
+     - Own rows over the 30-sample run at typical, with limits from a hand
+       estimate written beside them.
+     - own rows ``cm_error_mismatch`` and ``offset_mismatch``

@@ -24,7 +24,8 @@ PLOT = Path("doc/tical_core.png")
 # row, and nets that span channels climb met3 trunks at the sides.
 ROWS = (
     (("ABABAB", {"A": "xsrc_p", "B": "xsrc_n"}),),
-    (("ABABABAB", {"A": "xsink_p", "B": "xsink_n"}), ("TTT", {"T": "xtail"})),
+    (("ABABABAB", {"A": "xsink_p", "B": "xsink_n"}), ("ABABABAB", {"A": "xsink_cas_p", "B": "xsink_cas_n"}),
+     ("TTT", {"T": "xtail"})),
     (("DABBAABBAD", {"A": "xin_p", "B": "xin_n"}),),
     (("DABBAD", {"A": "xcas_p", "B": "xcas_n"}),),
     (("ABABAB", {"A": "xtail_a", "B": "xtail_b"}),
@@ -41,8 +42,8 @@ MIRRORED = {"xrz_n", "xcc_n", "xlead_n"}
 
 PORTS = ("inp", "inn", "outp", "outn", "vcm", "cmo", "cmc", "vbn", "vbcn", "vbp", "vbn2", "vdd", "vss")
 # trunk columns from the rows outward; cmo and cmc are neighbours because the CM loop is broken between them
-LEFT = ("vss", "vdd", "inp", "mp", "dp", "zp", "outp", "sa", "vc", "md", "mo", "vcm", "cmo", "cmc", "vbn", "vbcn")
-RIGHT = ("vss", "vdd", "inn", "mn", "dn", "zn", "outn", "sb", "vs", "sd", "cf", "vbp", "vbn2")
+LEFT = ("vss", "vdd", "inp", "mp", "dp", "kp", "zp", "outp", "sa", "vc", "md", "mo", "vcm", "cmo", "cmc", "vbn", "vbcn")
+RIGHT = ("vss", "vdd", "inn", "mn", "dn", "kn", "zn", "outn", "sb", "vs", "sd", "cf", "vbp", "vbn2")
 # about 1 um of metal per mA
 WIDTH = {"vdd": 2.0, "vss": 2.0, "outp": 1.6, "outn": 1.6, "tail": 0.8}
 STUB_WIDTH = {"vdd": 0.6, "vss": 0.6, "outp": 0.6, "outn": 0.6}

@@ -1,4 +1,5 @@
 import math
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -258,15 +259,246 @@ def test_least_margin_in_both_orders():
     assert measure.least_margin(values) == (pytest.approx(-0.15), "sink_p")
 
 
-def test_transistors_read_from_show_blocks():
-    found = measure.read_transistors(CASES / "measure_show.txt", ["xtail", "xpair.xin_p", "xpair.xin_n"])
-    assert found["xtail"] == (0.2612, 0.121595)
-    assert found["xpair.xin_p"][1] == pytest.approx(0.103055)
-    assert measure.read_values(CASES / "measure_show.txt", ["cm_ref"]) == [0.9]
+# operating points on the schematic and on a flat extraction
+
+import post_ac  # noqa: E402
+
+SCHEMATIC = CASES / "measure_core_schematic"
+FLAT = CASES / "measure_core_flat"
 
 
-def test_transistor_without_values_names_file_and_device():
-    with pytest.raises(MeasureError, match=r"measure_show\.txt.*xsink_p"):
-        measure.read_transistors(CASES / "measure_show.txt", ["xtail", "xsink_p"])
-    with pytest.raises(MeasureError, match=r"measure_absent\.txt"):
-        measure.read_transistors(CASES / "measure_absent.txt", ["xtail"])
+def test_schematic_core_flattened_with_its_nets():
+    cells, top = measure.read_netlists([SCHEMATIC / "run.sp", SCHEMATIC / "cells.spice"])
+    assert measure.instance_path(cells, top, "tical_core") == "xdut.xcore"
+    found = {t.name: t for t in measure.flatten(cells, "tical_core", "xdut.xcore")}
+    tail = found["m.xdut.xcore.xota.xtail.msky130_fd_pr__nfet_01v8"]
+    assert (tail.model, tail.drain, tail.gate, tail.source) == ("nfet_01v8", "xota_tail", "vbn", "vss")
+    cascode = found["m.xdut.xcore.xota.xpair.xcas_n.msky130_fd_pr__nfet_01v8_lvt"]
+    assert (cascode.drain, cascode.gate, cascode.source) == ("xota_dn", "vbcn", "xota_xpair_mn")
+    assert found["m.xdut.xcore.xcmfb.xmirror_oc.msky130_fd_pr__pfet_01v8_lvt"].drain == "cmo"
+    # resistors and capacitors are no transistors
+    assert len(found) == 30
+
+
+def group_names(folder):
+    groups = post_ac.headroom_groups(post_ac.core_transistors(folder))
+    return {name: sorted(t.name.split(".")[-2] for t in group) for name, group in groups.items()}
+
+
+def test_groups_of_schematic():
+    groups = group_names(SCHEMATIC)
+    assert groups["headroom_mv"] == ["xcas_n", "xcas_p", "xin_n", "xin_p"]
+    assert groups["tail_headroom_mv"] == ["xtail"]
+    assert groups["other_headroom_mv"] == sorted(
+        ["xload_p", "xload_n", "xsink_p", "xsink_n", "xsink_cas_p", "xsink_cas_n", "xdrv_p", "xdrv_n", "xsrc_p", "xsrc_n"])
+
+
+def test_groups_of_flat_extraction():
+    groups = group_names(FLAT)
+    # fingers with drain and source either way round; the CMFB's vbn devices, its mirror and the dummies stay out
+    assert groups["headroom_mv"] == ["x0", "x1", "x2", "x3", "x4", "x5"]
+    assert groups["tail_headroom_mv"] == ["x6", "x7"]
+    assert groups["other_headroom_mv"] == sorted([f"x{number}" for number in range(8, 16)] + ["x33", "x34"])
+
+
+@pytest.mark.parametrize("folder, expected, least", [
+    (SCHEMATIC, {"headroom_mv": 155.240, "tail_headroom_mv": 142.832, "other_headroom_mv": 297.994},
+     ["xota.xpair.xin_n", "xota.xtail", "xota.xload_n"]),
+    (FLAT, {"headroom_mv": 146.0, "tail_headroom_mv": 136.4, "other_headroom_mv": 209.8}, ["x3", "x7", "x13"]),
+])
+def test_headroom_figures(folder, expected, least, capsys):
+    transistors = post_ac.core_transistors(folder)
+    assert post_ac.headroom(transistors[::-1]) == pytest.approx(expected, abs=1e-3)
+    figures = post_ac.headroom(transistors)
+    assert figures == pytest.approx(expected, abs=1e-3)
+    notes = dict(line.split(": least in ") for line in capsys.readouterr().err.splitlines())
+    for name, device in zip(expected, least):
+        assert notes[name].startswith(f"m.xdut.xcore.{device}.msky130_fd_pr__")
+
+
+def copy_case(folder, tmp_path, edit=None, name="cells.spice"):
+    for path in folder.iterdir():
+        text = path.read_text()
+        if edit and path.name == name:
+            text = edit(text)
+        (tmp_path / path.name).write_text(text)
+    return tmp_path
+
+
+@pytest.mark.parametrize("removed, says", [
+    ("X6 ", "no tail"),
+    ("X4 ", None),
+    ("X10 ", "no stage-1 sinks"),
+    ("X33 ", "no sink cascodes"),
+    ("X14 ", None),
+    ("X0 ", None),
+])
+def test_empty_group_fails_naming_it(tmp_path, removed, says):
+    def drop(text):
+        return "\n".join(line for line in text.split("\n") if not line.startswith((removed, "X7 ", "X5 ", "X11 ", "X15 ", "X1 ", "X2 ", "X3 ", "X34 ")))
+    folder = copy_case(FLAT, tmp_path, drop)
+    if says is None:
+        says = {"X4 ": "no cascodes", "X14 ": "no stage-2 sources", "X0 ": "no input devices"}[removed]
+    with pytest.raises(MeasureError, match=says):
+        post_ac.headroom(post_ac.core_transistors(folder))
+
+
+def test_device_missing_from_show_fails(tmp_path):
+    folder = copy_case(FLAT, tmp_path, lambda text: text.replace("m.xdut.xcore.x13.", "m.xdut.xcore.x113."), "devices.txt")
+    with pytest.raises(MeasureError, match=r"devices\.txt.*x13\."):
+        post_ac.core_transistors(folder)
+
+
+@pytest.mark.parametrize("edit, says", [
+    (lambda text: text.replace("0.2403", "?????????", 1), "not a number"),
+    (lambda text: re.sub(r"(x13\.m.*\n.*\n.*\n) +vdsat", r"\1      vgs", text), "x13.* lacks vds or vdsat"),
+    (lambda text: text.replace(":\n", "\n"), "no device blocks"),
+])
+def test_garbled_show_fails(tmp_path, edit, says):
+    folder = copy_case(FLAT, tmp_path, edit, "devices.txt")
+    with pytest.raises(MeasureError, match=says):
+        post_ac.core_transistors(folder)
+
+
+@pytest.mark.parametrize("edit, says", [
+    (lambda text: text.replace(".ends\n", ""), "not closed"),
+    (lambda text: text.replace("X8 xota_dp vbp vdd vdd", "X8 xota_dp vbp vdd"), "3 nodes"),
+    (lambda text: text.replace("sky130_fd_pr__pfet_01v8_lvt ad=1.2 pd=8.8 as=1.2 ps=8.8 w=8.5 l=1\nX9", "pmos_unknown\nX9"),
+     "neither in the netlists nor a kit device"),
+    (lambda text: text.replace("tical_core", "tical_core_drawn"), "no subcircuit tical_core"),
+])
+def test_garbled_netlist_fails(tmp_path, edit, says):
+    folder = copy_case(FLAT, tmp_path, edit)
+    with pytest.raises(MeasureError, match=says):
+        post_ac.core_transistors(folder)
+
+
+def test_missing_netlist_fails(tmp_path):
+    folder = copy_case(FLAT, tmp_path)
+    (folder / "cells.spice").unlink()
+    with pytest.raises(MeasureError, match=r"cells\.spice.*can't read"):
+        post_ac.core_transistors(folder)
+
+
+def test_core_instantiated_twice_fails(tmp_path):
+    folder = copy_case(FLAT, tmp_path, lambda text: text.replace("xdut inp", "xdut2 inp inn outp outn vcm iref vdd_tia vss_chip tical\nxdut inp"), "run.sp")
+    with pytest.raises(MeasureError, match="2 instances of tical_core"):
+        post_ac.core_transistors(folder)
+
+
+# bench post scripts on synthetic run folders
+
+import post_psr  # noqa: E402
+import post_startup  # noqa: E402
+import post_tran  # noqa: E402
+
+
+def write_table(path, names, columns):
+    rows = np.column_stack(columns)
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.12e}" for value in row) for row in rows) + "\n")
+
+
+def startup_run(folder, ramp, delay, run_end=None):
+    """A start-up with the common mode 0.5 V under vcm at the ramp's end, decaying after delay with 0.1 us."""
+    run_end = ramp + 6e-6 if run_end is None else run_end
+    time = np.linspace(0, run_end, 61001)
+    after = np.clip(time - ramp - delay, 0, None)
+    vcm = 0.9 * np.minimum(time / ramp, 1)
+    common_mode = np.where(time < ramp + delay, 0.4, 0.9 - 0.5 * np.exp(-after / 0.1e-6))
+    supply = 1.8 * np.minimum(time / ramp, 1)
+    current = np.where(time > run_end - 0.5e-6, 3e-3, 1e-3)
+    write_table(folder / "startup.dat", ["time", "v(outp)", "v(outn)", "v(vcm)", "v(supply)", "vsense_tia#branch"],
+                [time, common_mode + 0.001, common_mode - 0.001, vcm, supply, current])
+    (folder / "ramp.txt").write_text(f"ramp_end = {ramp:.10e}\nrun_end = {ramp + 6e-6:.10e}\n")
+
+
+@pytest.mark.parametrize("ramp, delay", [(100e-9, 0.3e-6), (5e-6, 0.0), (5e-6, 1.2e-6)])
+def test_startup_settles_from_ramp_end(tmp_path, ramp, delay):
+    startup_run(tmp_path, ramp, delay)
+    figures = post_startup.compute(tmp_path)
+    assert figures["settle_us"] == pytest.approx((delay + 0.1e-6 * math.log(50)) * 1e6, rel=2e-3)
+    # 1.8 V times 1 mA for the first half of the last microsecond and 3 mA for the second
+    assert figures["power_mw"] == pytest.approx(3.6, rel=2e-3)
+
+
+def test_startup_without_ramp_or_cut_short_fails(tmp_path):
+    startup_run(tmp_path, 100e-9, 0.3e-6)
+    (tmp_path / "ramp.txt").write_text("ramp_end = 1e-07\n")
+    with pytest.raises(MeasureError, match=r"ramp\.txt.*run_end"):
+        post_startup.compute(tmp_path)
+    startup_run(tmp_path, 100e-9, 0.3e-6, run_end=5e-6)
+    with pytest.raises(MeasureError, match="before 6.1e-06"):
+        post_startup.compute(tmp_path)
+
+
+def psr_run(folder, cm_out, offset, with_offset=True):
+    freq = np.logspace(5, 7, 41)
+    write_table(folder / "psr.dat", ["frequency", "v(supply)", "v(supply)", "v(outp,outn)", "v(outp,outn)"],
+                [freq, np.ones_like(freq), np.zeros_like(freq), np.full_like(freq, 0.01), np.zeros_like(freq)])
+    text = f"cm_out = {cm_out:.10e}\ncm_ref = 9.0000000000e-01\n"
+    (folder / "op.txt").write_text(text + (f"offset = {offset:.10e}\n" if with_offset else ""))
+
+
+@pytest.mark.parametrize("cm_out, offset, cm_error, offset_mv", [
+    (0.9123, -0.0042, 12.3, 4.2),
+    (0.8877, 0.0042, 12.3, 4.2),
+    (0.9005, 0.0210, 0.5, 21.0),
+])
+def test_psr_operating_point(tmp_path, cm_out, offset, cm_error, offset_mv):
+    psr_run(tmp_path, cm_out, offset)
+    figures = post_psr.compute(tmp_path)
+    assert figures["psrr_db"] == pytest.approx(40.0)
+    assert figures["cm_error_mv"] == pytest.approx(cm_error, abs=1e-6)
+    assert figures["offset_mv"] == pytest.approx(offset_mv, abs=1e-6)
+
+
+def test_psr_without_offset_fails(tmp_path):
+    psr_run(tmp_path, 0.9, 0.0, with_offset=False)
+    with pytest.raises(MeasureError, match=r"op\.txt.*offset"):
+        post_psr.compute(tmp_path)
+
+
+def tran_run(folder, product=None, product_frequency=1e6):
+    """A 1 MHz tone of 0.2 V (2 kohm for 100 uA), and with product the two-tone run holding it."""
+    rng = np.random.default_rng(11)
+    time = np.concatenate([[0], np.cumsum(rng.uniform(0.05e-9, 0.4e-9, 20000))])
+    time = np.append(time[time < 4e-6], 4e-6)
+    output = 0.2 * np.sin(2 * math.pi * 1e6 * time + 0.2) + 0.01 * np.sin(2 * math.pi * 32e6 * time)
+    rail = 1.8 + 0.01 * np.sin(2 * math.pi * 32e6 * time)
+    write_table(folder / "tran.dat", ["time", "v(outp,outn)", "v(vdd_chip,vss_chip)", "v(vdd_chip)"],
+                [time, output, rail - 0.002, rail])
+    if product is not None:
+        blockers = 0.27 * np.sin(2 * math.pi * 20e6 * time + 0.4) + 0.16 * np.sin(2 * math.pi * 39e6 * time + 1.1)
+        write_table(folder / "tones.dat", ["time", "v(outp,outn)"],
+                    [time, blockers + product * np.sin(2 * math.pi * product_frequency * time - 0.7)])
+
+
+@pytest.mark.parametrize("product, expected", [(0.4e-3, -60.0), (0.8e-3, -53.979), (0.2e-3, -66.021)])
+def test_im3_against_the_200_ua_tone(tmp_path, monkeypatch, product, expected):
+    monkeypatch.setenv("SIGNOFF_TONES", "2.0")
+    tran_run(tmp_path, product)
+    figures = post_tran.compute(tmp_path)
+    assert figures["zt_db"] == pytest.approx(66.0206, abs=1e-3)
+    assert figures["im3_dbc"] == pytest.approx(expected, abs=0.05)
+
+
+def test_im3_ignores_products_off_1_mhz(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TONES", "2")
+    tran_run(tmp_path, 0.4e-3, product_frequency=2e6)
+    assert post_tran.compute(tmp_path)["im3_dbc"] < -100
+
+
+def test_single_tone_gives_no_im3(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_TONES", raising=False)
+    tran_run(tmp_path)
+    assert "im3_dbc" not in post_tran.compute(tmp_path)
+    monkeypatch.setenv("SIGNOFF_TONES", "1.0")
+    assert "im3_dbc" not in post_tran.compute(tmp_path)
+
+
+@pytest.mark.parametrize("tones, says", [("2", r"tones\.dat.*can't read"), ("two", "SIGNOFF_TONES"), ("3", "SIGNOFF_TONES is 3")])
+def test_two_tones_without_their_run_or_garbled_fails(tmp_path, monkeypatch, tones, says):
+    monkeypatch.setenv("SIGNOFF_TONES", tones)
+    tran_run(tmp_path)
+    with pytest.raises(MeasureError, match=says):
+        post_tran.compute(tmp_path)
