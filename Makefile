@@ -41,7 +41,7 @@ pair: size
 core: setup tools
 	$(PYTHON) -m flow.core
 
-# Magic's extraction of the core as signoff makes it, with parallel fingers merged for simulation
+# Magic's extraction of the core as signoff makes it, with each transistor's fingers merged for simulation
 extract: core
 	$(SIGNOFF) extract -D merged= signoff/tical_core.toml tical_core
 	$(PYTHON) -m flow.merge
