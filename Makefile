@@ -52,7 +52,7 @@ typical: setup tools extract
 	@for bench in $(BENCHES); do \
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner tt | tee -a build/typical.log || exit 1; \
 	done
-	@echo; echo "figures at tt (schematic):"; grep -E '^[a-z_]+ tt' build/typical.log
+	@echo; echo "figures at tt (extracted core):"; grep -E '^[a-z_]+ tt' build/typical.log
 
 # each block's shortest benches once at the crossings, outside CI
 crossings: setup tools extract

@@ -3,11 +3,156 @@ TICAL design notes
 
 Each failure met while designing TICAL is kept here with its cause and its
 fix, in the order in which it was met. Figures name the run that made them
-and whether they come from the schematic, an extracted layout or the model.
-Nothing has been drawn yet, so every figure here is from the schematic.
+and whether they come from the schematic, the extracted core or the model.
+The first circuit was never drawn, so its figures are schematic figures.
+Since tical_core is drawn, "extracted" figures come from Magic's
+capacitance extraction of ``build/gds/tical_core.gds`` with each
+transistor's fingers merged into one device (``make extract``), beside the
+schematic bias block, feedback networks and aggressor.
+
+Second circuit and the drawn core
+---------------------------------
+
+The findings C1 to C9 of the review of the first circuit were repaired on
+the schematic first, one corner at a time, with ``signoff sim
+signoff/tical.toml ac loop noise --corner ...``, and then at all five
+corners once. The core was drawn after that, and the last repairs below
+were made on the extracted core.
+
+Stage-1 loads in triode at ff_hot (C1)
+   At ff, 1.62 V and 85 C the 400 um stage-2 drivers needed only 0.27 V of
+   VSG for 1 mA, which left the loads 0.272 V of VSD against 0.285 V of
+   VDSAT (-13.4 mV of margin in the ac bench). A shorter VSG cannot be had
+   from the lvt PMOS without losing headroom at ss_cold, so the drivers
+   were made narrower. We tried 200/0.5 um (margin 250 mV, but the
+   differential margin fell to 55 degrees at ff_cold because of the larger
+   gate capacitance on dp and dn), 300/0.35 um at 1 mA (23 mV) and
+   200/0.35 um at 1 mA (82 mV). The drivers are now 300/0.35 um at 1.5 mA,
+   which gives the same VSG as 200 um at 1 mA and a higher output pole. The
+   own row ``other_headroom`` holds the loads, sinks, sink cascodes,
+   drivers and sources to 50 mV at every corner. The sign-off run gives
+   82.4 mV at ff_hot (extracted).
+
+Input impedance at ff_hot (C2)
+   Zin at 20 MHz was 178.7 ohm at ff_hot. The tail now carries 570 uA
+   (28.5 reference units) and ``make size`` widens the pair to 24 fingers of
+   4.835 um at the same gm/ID of 16, so gm1 rises from 2.7 to 4.2 mS at
+   ss_hot. With the loads widened to carry the extra current (204 um) and
+   stage 2 at 1.5 mA, the schematic gives 101.6 ohm at ss_hot and
+   110.2 ohm at ff_hot, under the 150 ohm design target, and the extracted
+   core 107.7 and 116.5 ohm. Power is 7.53 mW at tt (extracted, start-up
+   bench).
+
+Common-mode margin lost to the larger stage 1 (C4)
+   The wider sinks that the larger loads need for start-up raised the CMFB
+   loop's gain, and its margin fell to 26 to 35 degrees on the schematic.
+   Four changes brought it back, each measured with the loop bench at all
+   five corners. Twice the cmo diode and fixed current with a 4:1 mirror
+   gave 6 degrees. Lead capacitors of 21.2 um in place of 15 um gave 3 to 4
+   degrees and cost 2 to 3 degrees of differential margin. Nulling resistors
+   of 8 um (about 500 ohm) in place of 4 um put a left-half-plane zero near
+   200 MHz and gave 10 degrees in both loops. Stage 2 at 1.5 mA gave 4 more.
+   10 um resistors gave more common-mode margin but took the differential
+   margin at ss_cold down to 56 degrees. The schematic then had 58.3
+   degrees at ff_cold.
+
+Common-mode margin lost in the drawing (C4)
+   The first extraction of the core gave 46.0 degrees at ff_cold, against
+   58.3 on the schematic. The wiring put 60 fF on cmo and 25 fF on cmc,
+   because the cmo diode, the fixed current and the mirror sit in other
+   rows than the sinks, and cmo is the slowest node of the loop. The cmo
+   diode now runs at 48 uA (four 1.4 um fingers, an 8:1 mirror and 192 uA
+   fixed), which doubles its pole frequency, and the extraction gave 55.3
+   degrees. The sink cascodes below raised it to 57.4 degrees (sign-off
+   run, extracted).
+
+Output common mode 9 mV off at ff_hot
+   With the drawn core the output common-mode error was 9.0 mV at ff_hot
+   and -7.6 mV at ss_cold, against the 10 mV window of the start-up row.
+   The DDA has to unbalance by about 1.5 uA a pair to give the cmo diode
+   what the sinks need, and that need moved with the stage-1 output level,
+   because the L = 0.35 um sinks see 0.86 to 1.25 V of VDS over the corners
+   against the diode's 0.62 to 0.74 V. Sink cascodes on vbcn (11.2/0.15 um)
+   now hold the sinks near the diode's VDS, and the fixed current was
+   trimmed from 192 to 189 uA to centre the error. The sign-off run gives
+   6.4 mV at ss_cold and 6.3 mV at ff_hot (extracted). The cascodes also
+   gave 2 degrees of common-mode margin.
+
+Transimpedance spread off centre (C3)
+   Rf is 1.41/3.25 um in place of 3.13 um. The sign-off run gives
+   64.72 dBohm at ff_cold and 67.41 dBohm at ss_hot, and the crossing at ss,
+   -40 C with res and cap low gives 64.58 dBohm, so the window keeps 0.58
+   and 0.59 dB at its two ends (extracted).
+
+Input device headroom at the hot crossing
+   The first crossing run (ff, 1.62 V, 85 C, res and cap low) gave 98.3 mV
+   of VDS above VDSAT on the input devices, under the own row's 100 mV,
+   because the vbcn generator's 12.5 kohm shift resistor falls 15% at res
+   low. It is now 14 kohm (0.69/28.5 um), and the crossing gives 118.6 mV
+   (extracted). The cascodes keep 160 mV or more at every corner.
+
+Gate resistance (C6)
+   The gate bar of every drawn device is now strapped in met1, with an mcon
+   over each gate contact, and the drains rise in met2 over the strap. Eq.
+   (3) of Gu, Xu and Liu, "Physical design optimization of MOSFETs for
+   millimeter wave and sub-millimeter wave circuits", Section 2, gives 23
+   ohm at res high for the pair (24 fingers of 4.835 um), against 413 ohm
+   with the li1 strap. ``make size`` keeps its 4kTRg (0.96 nV/rtHz for both
+   gates at 85 C) inside the 5 nV/rtHz op-amp budget and prints about
+   1.44 pA/rtHz of input noise current for it. ngspice's .noise leaves Rg
+   out, so the noise row's 8.25 pA/rtHz at ss_hot becomes about
+   8.38 pA/rtHz with it.
+
+Fit at the pair's length (C8)
+   ``make fit`` now draws 4 x 4.0, 8 x 1.0, 12 x 5.5 and 24 x 2.0 um at
+   L = 0.5 um, the pair's length, and fits with rms residuals of 3.3% on
+   Cgd, 5.8% on Cgs and 15.0% on Cds. Cds fits worst because Eq. (8) has
+   no term for the drain wiring over the substrate. ``make size`` refuses a
+   pair length that differs from the fit's.
+
+Finger widths and the KLayout deck
+   The kit's KLayout rule licon.12 flags a diffusion of 5.7 um or more in
+   both directions, contacts or not, which Magic does not. The device code
+   refuses fingers of 5.7 um or wider on such a diffusion, and ``make core``
+   splits the loads, drivers, sources and the fixed current into units
+   short enough to pass. The pfet_01v8_lvt also needs L of at least
+   0.35 um (rule poly.1b), and the gate contact of every kind sits 0.235 um
+   from the diffusion for the PMOS implant rules.
+
+LVS after a resize
+   One LVS run failed because a nulling resistor had been lengthened after
+   the core was drawn. ``make core`` reads every size from the cells at run
+   time, so it must run after each change, and ``make check`` runs it
+   before sign-off.
+
+Transient time on the extraction
+   Magic writes each finger as a device, 367 in the core, and a start-up
+   run on that netlist took 8.7 minutes of CPU at each corner. Merging
+   equal fingers with m took it to 1.9 minutes with the same figures, but
+   the mismatch run then gave an output offset of 23 mV at one sample,
+   because copies made with m share one mismatch draw, and a device's
+   fingers then varied together as if each were the whole device.
+   ``make extract`` now merges each transistor's fingers into one device
+   with nf and summed junctions, as the schematic gives them, which draws
+   one mismatch value for the whole transistor. Against the finger-by-finger
+   netlist it moves Zin by at most 0.9 ohm, the phase margins by at most
+   0.6 degrees, the noise by at most 0.8% and the output common-mode error
+   by up to 1.9 mV (ss_cold), all at the five corners (runs of ``signoff
+   sim signoff/tical.toml ac loop noise`` on both netlists).
+
+Start-up hidden by the slow ramp (C5)
+   The start-up row is judged after a 100 ns ramp, from the ramp's end,
+   and the sign-off run gives 0.12 to 0.15 us at the five corners
+   (extracted). The outputs overshoot to about 1.8 V at tt before they
+   settle. The 5 us ramp is kept as the own row ``startup_slow``, which
+   reads 0 us at every corner, because the outputs reach vcm before the
+   ramp ends.
+
+First circuit
+-------------
 
 Circuits
---------
+~~~~~~~~
 
 Input VGS above the plan's budget
    The stack budget assumed a VGS of 0.58 V for the input device at gm/ID 16.
@@ -95,7 +240,7 @@ Common-mode loop gain starting at -180 degrees
    time domain.
 
 Benches
--------
+~~~~~~~
 
 Start-up never settling
    The first start-up bench gave 5.99 us at every corner. The aggressor's
@@ -121,7 +266,7 @@ Rail ripple well below the plan's figure
    ``rail_ripple_mv`` for the supply across the chip.
 
 Sizing flow
------------
+~~~~~~~~~~~
 
 Magic DRC on the smallest fit device
    At L = 0.25 um and two fingers the poly bar enclosed the outer gate
@@ -135,31 +280,108 @@ Extracted element names
 Records
 -------
 
+The runs below are records, not CI rows. Each was made once on the circuit
+as committed with this text, and each names its command.
+
+Technique
+~~~~~~~~~
+
+The input pair is sized from the layout-aware model of Gu, Xu and Liu,
+Section 2. The table holds Zin at 20 MHz at the two corners that give the
+highest input impedance: as ``make size`` predicts it from the kit's core
+model alone and with the fitted extrinsic capacitances and Rg, as the ac
+bench measures it on the schematic (``signoff sim signoff/tical.toml ac
+--schematic``), and as the sign-off run measures it on the extracted core.
+
+=========  ==========  ============  =========  =========
+corner     core model  layout-aware  schematic  extracted
+=========  ==========  ============  =========  =========
+ss_hot     88.5 ohm    88.5 ohm      101.6 ohm  107.7 ohm
+ff_hot     86.8 ohm    86.8 ohm      110.2 ohm  116.5 ohm
+=========  ==========  ============  =========  =========
+
+The model predicts a layout loss of 0.03 ohm, while the drawing costs 6 ohm.
+The device's own extrinsic capacitance is small beside its 280 fF of
+intrinsic input capacitance, and with the met1 strap Rg no longer matters,
+so the loss comes from the wiring (about 290 fF on each output and 150 fF
+on each stage-1 output), which the device model does not hold. The
+prediction also sits 13 to 21% under the schematic, because the loaded
+two-stage expression leaves out the nulling resistor and the poles beyond
+the output.
+
+``make size`` also draws the pair device with the code of ``make fit`` at
+sizes the fit never saw, extracts it in Magic and compares its extrinsic
+capacitances (fF) with the fitted equations:
+
+======================  ===========  ===========  ===========
+device                  Cgd fit/ext  Cgs fit/ext  Cds fit/ext
+======================  ===========  ===========  ===========
+24 fingers of 4.835 um  8.03/8.19    8.73/9.13    9.16/7.75
+6 fingers (core unit)   2.01/1.90    2.56/2.26    2.29/2.37
+======================  ===========  ===========  ===========
+
+Crossings
+~~~~~~~~~
+
+``make crossings`` runs the ac, loop and noise benches at ss, 1.62 V,
+-40 C with res and cap low (ss_cold_low) and at ff, 1.62 V, 85 C with res
+and cap low (ff_hot_low), with the extracted core. Every row holds there.
+
+===========  ========  =====  =====  =========  ======  ======  ========
+corner       Zt dBohm  BW     Zin    noise      PM dm   PM cm   headroom
+===========  ========  =====  =====  =========  ======  ======  ========
+ss_cold_low  64.58     24.9   65.1   6.66       75.9    55.7    137 mV
+ff_hot_low   64.94     23.2   98.4   8.93       75.1    51.9    119 mV
+===========  ========  =====  =====  =========  ======  ======  ========
+
+Bandwidth is in MHz, Zin in ohm at 20 MHz, noise in pA/rtHz and the
+margins in degrees. The headroom column is the input devices' and
+cascodes' least margin. The first run at ff_hot_low missed that own row
+(see above).
+
+Link capacitance (C4)
+~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/tical.toml loop --corner ff_cold --at
+link_extra=0,20f,40f`` adds capacitance to the cmo to cmc link beyond the
+10 fF that ``cells/tical.spice`` and the loop bench carry. The common-mode
+margin is 57.4, 56.2 and 55.0 degrees (extracted), about 0.6 degrees for
+each 10 fF.
+
+Two tones (C7)
+~~~~~~~~~~~~~~
+
+``signoff sim signoff/tical.toml tran --corner ss_hot --at tones=2`` drives
+two 200 uA tones at 20 and 39 MHz with the aggressor running and gives an
+IM3 product at 1 MHz of -64.7 dBc, against the output that a 200 uA tone
+at 1 MHz gives (extracted). The same bench on the first circuit gives
+-54.3 dBc (the review measured -53.9 dBc).
+
 Input impedance without the mixer network (R7)
-   ``signoff sim signoff/tical.toml ac --corner tt --at mixer=0,1`` gives
-   122.36 ohm at 20 MHz both with and without the mixer's 1 kohm and 5 pF,
-   so the sense sources leave the mixer's own admittance out (schematic).
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/tical.toml ac --corner tt --at mixer=0,1`` gives
+86.5 ohm at 20 MHz both with and without the mixer's 1 kohm and 5 pF
+(extracted), so the sense sources leave the mixer's own admittance out.
 
 Bench times
------------
+~~~~~~~~~~~
 
-Wall time of one ``signoff sim`` at tt with one worker (schematic).
+Wall time of one ``signoff sim signoff/tical.toml BENCH --corner tt -j 1``
+with the extracted core, while the other benches ran beside it.
 
-========  ========  =======================
-bench     time      note
-========  ========  =======================
-ac        2.7 s
-noise     2.7 s
-loop      2.8 s
-psr       24 s      30 samples, two workers
-tran      49 s
-startup   96 s
-fit       9.5 s     ``make fit``
-size      2.4 s     ``make size``
-========  ========  =======================
+============  =======  ====================================
+bench         time     note
+============  =======  ====================================
+ac            10 s     three runs, 1.62 and 1.98 V as well
+noise         7 s
+loop          6 s
+psr           58 s     30 mismatch samples
+tran          46 s
+startup       60 s     100 ns ramp and 6 us
+startup_slow  94 s     5 us ramp and 6 us
+============  =======  ====================================
 
-The whole ``signoff run signoff/tical.toml`` takes about 3 minutes on 8 cores
-(four corners, 30 mismatch samples and the fault), and one ``.ci/run`` on a
-clean clone with an empty HOME took 172 s in all, tests and the build
-included. A 2-core machine should take about four times as long, within the
-30 minutes aimed at.
+The whole ``signoff run signoff/tical.toml -j 8`` took 4.1 minutes, with
+the crossed-feedback fault, and ``signoff run signoff/tical_core.toml``
+25 s, with DRC, LVS, extraction, three ac runs and the layout fault.

@@ -5,11 +5,13 @@ the current-mode receiver of a 2.4 GHz IoT radio. It takes the passive mixer's
 output current into two virtual-ground nodes and gives 66 dBohm (2 kohm
 differential) over 10 MHz, with a low input impedance at 20 MHz and above,
 where blockers sit. A two-stage Miller op-amp with a cascoded nfet_01v8_lvt
-input pair closes the loop through 1 kohm and 8 pF per side. The input pair is
-sized from a layout-aware scalable device model, whose extrinsic gate-drain,
-gate-source and drain-source capacitances are fitted to extracted layouts of
-the device (Gu, Xu and Liu, "Physical design optimization of MOSFETs for
-millimeter wave and sub-millimeter wave circuits", Section 2).
+input pair closes the loop through about 1 kohm and 8 pF per side. The input
+pair is sized from a layout-aware scalable device model, whose extrinsic
+gate-drain, gate-source and drain-source capacitances are fitted to extracted
+layouts of the device (Gu, Xu and Liu, "Physical design optimization of
+MOSFETs for millimeter wave and sub-millimeter wave circuits", Section 2).
+The op-amp and its CMFB are drawn as one core, `tical_core`, whose extraction
+is what sign-off simulates.
 
 ```
  i -> inp --+-----------------+        +--> outp -> next stage (1 pF)
@@ -20,45 +22,77 @@ millimeter wave and sub-millimeter wave circuits", Section 2).
             +-----------------+
                  ^ cmc
                  +-- cmo <- tical_cmfb (DDA) <- outp, outn, vcm
+ tical_core:      tical_ota and tical_cmfb, drawn by make core
  tical_feedback:  outn --Rf||Cf-- inp     outp --Rf||Cf-- inn
  tical_bias:      iref, vcm -> vbn vbcn vbp vbn2
 ```
 
+![tical_core as drawn by make core](doc/tical_core.png)
+
 ## Results
 
-Every figure below comes from one `signoff run signoff/tical.toml` of the
-schematic (junction areas and estimated wire loads, no layout drawn yet), at
-the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high),
-ss_hot (1.62 V, 85 C, res and cap high) and ff_cold (1.98 V, -40 C, res and
-cap low). The verdict of that run is SIGNOFF OPEN, with the open items in
-`signoff/pending`.
+The extracted column comes from one `signoff run signoff/tical.toml` with
+Magic's capacitance extraction of the drawn core (`make extract`), beside the
+schematic bias block, feedback networks and aggressor. The schematic column
+comes from `signoff sim signoff/tical.toml ac noise loop --schematic` at the
+same corners. Both give the worst of the five corners: tt (1.8 V, 27 C),
+ss_cold (1.62 V, -40 C, res and cap high), ss_hot (1.62 V, 85 C, res and cap
+high), ff_cold (1.98 V, -40 C, res and cap low) and ff_hot (ff, 1.62 V, 85 C,
+res and cap high). The verdict of the sign-off run is SIGNOFF OPEN, with only
+the model's row open in `signoff/pending`, and `signoff run
+signoff/tical_core.toml` ends SIGNOFF PASS. signoff's own table words every
+row as "met on the schematic", because the bias block and the feedback
+networks stay schematic by design.
 
-| row | limit | tt | worst corner |
-|---|---|---|---|
-| transimpedance at 1 MHz | 64 to 68 dBohm | 65.9 | 64.5 (ff_cold) |
-| -3 dB bandwidth | at least 10 MHz | 18.1 | 13.7 (ss_hot) |
-| input impedance at 20 MHz | at most 200 ohm | 122 | 155 (ss_hot) |
-| supply rejection at 1 MHz, worst of 30 mismatch samples | at least 45 dB | 63.6 | tt only |
-| input noise at 1 MHz | at most 12 pA/rtHz | 8.9 | 9.9 (ss_hot) |
-| differential phase margin | at least 55 deg | 79.6 | 76.1 (ff_cold) |
-| common-mode phase margin | at least 45 deg | 49.9 | 47.9 (ff_cold) |
-| supply power | at most 9 mW | 4.92 | tt only |
-| transimpedance from a transient with supply ripple | 64 to 68 dBohm | 65.9 | 64.5 (ff_cold) |
-| start-up settling after the supply ramp | at most 5 us | 0 | 0 (every corner) |
-| output common-mode error (own row) | at most 50 mV | 3.5 | 5.4 (ss_cold) |
-| common-mode error at 1.62 V and 1.98 V (own row) | at most 10 mV | 7.0 at 1.98 V | tt only |
-| input device and cascode headroom (own row) | at least 100 mV | 163 | 143 (ss_hot) |
-| tail headroom (own row) | at least 50 mV | 143 | 106 (ss_cold) |
-| chip vdd ripple against board ground (own row) | at least 20 mV | 22.4 | tt only |
-| model agreement, IM3 | at most 1 dB, -60 dBc | not built | |
+| row | limit | tt, extracted | worst, extracted | worst, schematic |
+|---|---|---|---|---|
+| transimpedance at 1 MHz | 64 to 68 dBohm | 66.17 | 64.72 (ff_cold) to 67.41 (ss_hot) | 64.72 to 67.41 |
+| -3 dB bandwidth | at least 10 MHz | 18.0 | 13.6 (ff_hot) | 13.6 (ff_hot) |
+| input impedance at 20 MHz | at most 200 ohm | 86.5 | 116.5 (ff_hot) | 110.2 (ff_hot) |
+| input impedance, drawn core's own configuration | at most 200 ohm | 86.5 | 116.5 (ff_hot) | not run |
+| supply rejection at 1 MHz, worst of 30 mismatch samples | at least 45 dB | 68.2 | tt only | not run |
+| input noise at 1 MHz, Rg excluded (see below) | at most 12 pA/rtHz | 7.45 | 8.25 (ss_hot) | 8.25 (ss_hot) |
+| differential phase margin | at least 55 deg | 77.2 | 66.2 (ss_cold) | 69.1 (ss_cold) |
+| common-mode phase margin | at least 45 deg | 59.5 | 57.4 (ff_cold) | 64.1 (ff_cold) |
+| supply power | at most 9 mW | 7.53 | tt only | not run |
+| transimpedance from a transient with supply ripple | 64 to 68 dBohm | 66.17 | 64.72 (ff_cold) to 67.41 (ss_hot) | not run |
+| start-up settling after a 100 ns supply ramp | at most 5 us | 0.12 | 0.15 (ss_hot) | not run |
+| start-up settling after a 5 us ramp (own row) | at most 5 us | 0 | 0 (every corner) | not run |
+| output common-mode error (own row) | at most 50 mV | 1.7 | 6.4 (ss_cold) | 6.4 (ss_cold) |
+| common-mode error at 1.62 V and 1.98 V (own row) | at most 10 mV | 4.6 at 1.98 V | tt only | not run |
+| common-mode error, worst of 30 mismatch samples (own row) | at most 35 mV | 12.3 | tt only | not run |
+| differential offset, worst of 30 mismatch samples (own row) | at most 25 mV | 10.4 | tt only | not run |
+| input device and cascode headroom (own row) | at least 100 mV | 184 | 161 (ss_hot) | 161 (ss_hot) |
+| tail headroom (own row) | at least 50 mV | 141 | 105 (ss_cold) | 105 (ss_cold) |
+| load, sink, driver and source headroom (own row) | at least 50 mV | 301 | 82 (ff_hot) | 82 (ff_hot) |
+| chip vdd ripple against board ground (own row) | at least 20 mV | 23.1 | tt only | not run |
+| model agreement, IM3 | at most 1 dB, -60 dBc | not built | | |
 
-The start-up bench reads 0 us because the outputs already sit within 10 mV
-of vcm when the 5 us supply ramp ends.
+The noise row comes from ngspice's .noise, which leaves the input pair's gate
+resistance out. `make size` estimates it at 23 ohm a gate (met1-strapped
+gates, res high), which adds about 1.44 pA/rtHz in quadrature, so 8.25
+becomes about 8.38 pA/rtHz at ss_hot. A two-tone run of the transistors at
+ss_hot (two 200 uA tones at 20 and 39 MHz) gives an IM3 product of
+-64.7 dBc; the specification's IM3 row is judged on the model, which is not
+built yet.
+
+The technique's result, with `make size`'s prediction beside the simulated
+figures (Zin at 20 MHz, ohm):
+
+| corner | core model | layout-aware model | schematic | extracted |
+|---|---|---|---|---|
+| ss_hot | 88.5 | 88.5 | 101.6 | 107.7 |
+| ff_hot | 86.8 | 86.8 | 110.2 | 116.5 |
+
+The fitted model holds the drawn pair device's extrinsic capacitances within
+2 to 18% of Magic's extraction (doc/design_notes.rst, "Technique"), but the
+6 ohm that the drawing costs comes from the wiring, which the device model
+does not hold.
 
 ## Commands
 
 ```
-make          # set-up, device fit, pair sizing and every bench at typical, with a table of figures
+make          # set-up, device fit, pair sizing, the drawn core and every bench at typical, with a table of figures
 make check    # tests, build from source, signoff run on every configuration, the pending list
 ```
 
@@ -66,25 +100,30 @@ Both install the Python packages they need (numpy, scipy, gdstk, matplotlib,
 pytest) on a fresh machine. They need ngspice, Magic, the SKY130 kit under
 `$PDK_ROOT` and the sign-off command `signoff` on the PATH, and stop with a
 message naming whatever is missing. Other targets are `make fit` (draw,
-extract and fit the device model), `make size` (gm/ID tables and the pair
-sizing into `build/size/`), `make pair` (copy a new sizing into
-`cells/tical_pair.spice`) and `make typical` (every bench at tt).
+extract and fit the device model), `make size` (gm/ID tables, the pair
+sizing and the fitted-against-extracted check into `build/size/`), `make
+pair` (copy a new sizing into `cells/tical_pair.spice`), `make core` (draw
+`build/gds/tical_core.gds` and `doc/tical_core.png`), `make extract` (Magic's
+extraction of the core with each transistor's fingers merged), `make typical`
+(every bench at tt) and `make crossings` (the crossing corners, outside CI).
 
 ## Sign-off
 
-`signoff` judges every row of the specification from the project's benches
-at the typical, slow and fast corners. Only a last line of `SIGNOFF PASS` is
-signed off. `SIGNOFF OPEN` means that everything that failed is listed in
-`signoff/pending`, which `make check` prints. The specification's limits are
-kept in `signoff/tical.limits.toml`, an unchanged copy of the locked file.
+`signoff` is the project's sign-off tool and must be installed. It judges
+every row of the specification from the project's benches at the five
+corners, and DRC, LVS and extraction of the drawn core. Only a last line of
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
+failed is listed in `signoff/pending`, which `make check` prints. The
+specification's limits are kept in `signoff/tical.limits.toml` and
+`signoff/tical_core.limits.toml`, unchanged copies of the locked files.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block; `tical_pair.spice` is written by `make size` |
-| benches/ | ngspice testbenches and their measurement scripts |
-| flow/ | the device drawing, extraction, fit and sizing flow |
-| signoff/ | sign-off configuration, locked limits and the pending list |
+| benches/ | ngspice testbenches, their measurement scripts and the crossing corners |
+| flow/ | the device drawing, extraction, fit and sizing flow, the core's drawing and the finger merge |
+| signoff/ | sign-off configurations, locked limits and the pending list |
 | tests/ | unit tests, test cases and planted faults |
-| doc/ | design review and design notes |
+| doc/ | design review, design notes and the layout plot, which `make core` draws |
