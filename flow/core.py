@@ -383,19 +383,24 @@ def side(unit, name, rects):
     return "up" if centre > (box[1] + box[3]) / 2 else "down"
 
 
-def plan_channels(rows):
-    """Nets of every channel, ordered so that stubs from below and above cross least."""
-    below, above = defaultdict(set), defaultdict(set)
+def wired_terminals(rows):
+    """Each wired terminal with its row index and whether its stub runs up to the channel above."""
     for index, row in enumerate(rows):
         for group in row:
             for unit in group:
                 for name, rects in unit.terminals.items():
-                    if name not in unit.nets:
-                        continue
-                    if side(unit, name, rects) == "up":
-                        below[index + 1].add(unit.nets[name])
-                    else:
-                        above[index].add(unit.nets[name])
+                    if name in unit.nets:
+                        yield index, unit, name, rects, side(unit, name, rects) == "up"
+
+
+def plan_channels(rows):
+    """Nets of every channel, ordered so that stubs from below and above cross least."""
+    below, above = defaultdict(set), defaultdict(set)
+    for index, unit, name, _, up in wired_terminals(rows):
+        if up:
+            below[index + 1].add(unit.nets[name])
+        else:
+            above[index].add(unit.nets[name])
     channels = []
     for index in range(len(rows) + 1):
         low, high = below[index], above[index]
@@ -447,17 +452,11 @@ def draw():
 
     # stubs from every terminal to its track
     reach = defaultdict(list)
-    for index, row in enumerate(rows):
-        for group in row:
-            for unit in group:
-                for name, rects in unit.terminals.items():
-                    if name not in unit.nets:
-                        continue
-                    net = unit.nets[name]
-                    up = side(unit, name, rects) == "up"
-                    track = tracks[index + 1 if up else index][net]
-                    x = connect(drawing, unit, name, rects, net, track, up)
-                    reach[net, index + 1 if up else index].append(x)
+    for index, unit, name, rects, up in wired_terminals(rows):
+        net = unit.nets[name]
+        channel = index + 1 if up else index
+        x = connect(drawing, unit, name, rects, net, tracks[channel][net], up)
+        reach[net, channel].append(x)
 
     # tracks and trunks
     left_edge = min(x for (_, _), xs in reach.items() for x in xs)
