@@ -81,15 +81,15 @@ Output common mode 9 mV off at ff_hot
 Transimpedance spread off centre (C3)
    Rf is 1.41/3.25 um in place of 3.13 um. The sign-off run gives
    64.72 dBohm at ff_cold and 67.41 dBohm at ss_hot, and the crossing at ss,
-   -40 C with res and cap low gives 64.58 dBohm, so the window keeps 0.58
+   -40 C with res and cap low gives 64.60 dBohm, so the window keeps 0.60
    and 0.59 dB at its two ends (extracted).
 
 Input device headroom at the hot crossing
    The first crossing run (ff, 1.62 V, 85 C, res and cap low) gave 98.3 mV
    of VDS above VDSAT on the input devices, under the own row's 100 mV,
    because the vbcn generator's 12.5 kohm shift resistor falls 15% at res
-   low. It is now 14 kohm (0.69/28.5 um), and the crossing gives 118.6 mV
-   (extracted). The cascodes keep 160 mV or more at every corner.
+   low. It is now 14 kohm (0.69/28.5 um), and the crossing gives 120 mV
+   (extracted, ``make crossings``). The cascodes keep 160 mV or more at every corner.
 
 Gate resistance (C6)
    The gate bar of every drawn device is now strapped in met1, with an mcon
@@ -330,14 +330,15 @@ and cap low (ff_hot_low), with the extracted core. Every row holds there.
 ===========  ========  =====  =====  =========  ======  ======  ========
 corner       Zt dBohm  BW     Zin    noise      PM dm   PM cm   headroom
 ===========  ========  =====  =====  =========  ======  ======  ========
-ss_cold_low  64.58     24.9   65.1   6.66       75.9    55.7    137 mV
-ff_hot_low   64.94     23.2   98.4   8.93       75.1    51.9    119 mV
+ss_cold_low  64.60     24.9   63.8   6.61       75.4    55.2    138 mV
+ff_hot_low   64.95     23.2   98.3   8.97       75.1    52.8    120 mV
 ===========  ========  =====  =====  =========  ======  ======  ========
 
 Bandwidth is in MHz, Zin in ohm at 20 MHz, noise in pA/rtHz and the
 margins in degrees. The headroom column is the input devices' and
-cascodes' least margin. The first run at ff_hot_low missed that own row
-(see above).
+cascodes' least margin. The output common-mode error is 6.8 mV at
+ss_cold_low and 5.9 mV at ff_hot_low. The first run at ff_hot_low missed
+the headroom row (see above).
 
 Link capacitance (C4)
 ~~~~~~~~~~~~~~~~~~~~~

@@ -5,8 +5,12 @@ The plan was reviewed before design work by reviewers who saw only the
 specification and the plan, each working concrete failing cases through it.
 A second reading of the plan added case S1. The first circuit was then
 reviewed at its four sign-off corners and at the crossings, which gave cases
-C1 to C9. The table keeps each case that held, the fix that the design
-carries, and the test or run that covers it. Where the covering part is not
+C1 to C9. The repairs changed the plan's currents and sizes and added sink
+cascodes, so the amended plan was reviewed again by a reviewer who saw only
+the specification and the plan, which gave cases D1 to D4; that reviewer
+rebuilt the circuit with a bias block of its own. The table keeps each case,
+the fix that the design carries or the reason for none, and the test or run
+that covers it. Where the covering part is not
 built yet, the case stands in ``signoff/pending`` and the row says so.
 
 .. list-table::
@@ -204,3 +208,45 @@ built yet, the case stands in ``signoff/pending`` and the row says so.
      - Own rows over the 30-sample run at typical, with limits from a hand
        estimate written beside them.
      - own rows ``cm_error_mismatch`` and ``offset_mismatch``
+   * - D1
+     - The cmo diode (nfet_01v8_lvt 5.6/0.35, four fingers) and the DDA
+       pairs (5.4/0.5, two fingers) stop ngspice at the model check with a
+       negative Pclm, at tt and ss.
+     - high as reported
+     - None needed. The kit's start-up file sets ``ngbehavior=hsa``, which
+       bins a device by its finger width, and every ngspice run of the
+       project and of signoff uses it. The reviewer's runs lacked it, so
+       ngspice binned by the total width into bins with a negative Pclm.
+     - test ``tests/test_model_bins.py``: every transistor size of the cells
+       at tt, ss and ff with the model checks on (it fails without
+       ``ngbehavior=hsa``, which was tried once)
+   * - D2
+     - In the reviewer's rebuild the output common mode sits 11.9 to
+       12.8 mV under vcm at ss_cold, ss_hot and the ss crossing, outside
+       the start-up row's 10 mV window.
+     - medium as reported
+     - The project's circuit gives 6.4 mV at ss_cold in the sign-off run
+       and 6.8 mV at the ss crossing (extracted), after the sink cascodes
+       and the centred fixed current. Start-up stays judged against vcm,
+       as case R1 requires.
+     - row ``startup`` and own row ``cm_error`` at every corner; the
+       crossing record in the design notes
+   * - D3
+     - The transient benches cost about 5.8 CPU-minutes a corner, about
+       44 minutes run one after another, against 30 minutes aimed at.
+     - medium as reported
+     - None needed. The whole sign-off run took 21 CPU-minutes (4.1
+       minutes on 8 cores), about 11 minutes on 2 cores, because signoff
+       runs corners side by side and the extraction is simulated with
+       merged fingers.
+     - bench times in the design notes; ``.ci/run`` prints its total time
+   * - D4
+     - The common-mode loop gain at the cmo to cmc break is negative at DC
+       (-52 to -160), so a loop bench that assumes a positive DC gain would
+       misread the margin.
+     - low
+     - None in the circuit (a tail cascode does not fit at ss_cold). The
+       loop bench's phase margin is measured from -180 degrees at the
+       unity crossing, as the design notes explain.
+     - test of the phase margin of a loop with a right-half-plane pole in
+       ``tests/test_measure.py``; row ``cm_phase_margin``

@@ -161,6 +161,20 @@ def test_phase_margin_takes_least_of_several_crossings():
     assert measure.phase_margin(freq, shaped_loop(freq, -100, -200)) == pytest.approx(-20, abs=0.01)
 
 
+def test_phase_margin_of_loop_with_right_half_plane_pole():
+    # the CMFB loop starts at -180 degrees: T(0) = -K with a right-half-plane pole, stable in closed loop
+    freq = np.logspace(3, 11, 1601)
+    s = 1j * freq
+    gain, unstable, pole = 100.0, 1e5, 150e6
+    loop = -gain / ((1 - s / unstable) * (1 + s / pole))
+    from scipy.optimize import brentq
+    crossing = brentq(lambda f: abs(-gain / ((1 - 1j * f / unstable) * (1 + 1j * f / pole))) - 1, unstable, 1e12)
+    # the phase there is -180 + atan(f / unstable) - atan(f / pole), and the margin its distance from -180
+    expected = math.degrees(math.atan(crossing / unstable)) - math.degrees(math.atan(crossing / pole))
+    assert 80 < expected < 90
+    assert measure.phase_margin(freq, loop) == pytest.approx(expected, abs=0.3)
+
+
 def test_phase_margin_positive_feedback_and_no_crossing():
     freq = np.logspace(3, 11, 801)
     assert measure.phase_margin(freq, -two_pole(freq, 1000.0, 1e5, 150e6)) <= 0
