@@ -386,3 +386,5 @@ startup_slow  94 s     5 us ramp and 6 us
 The whole ``signoff run signoff/tical.toml -j 8`` took 4.1 minutes, with
 the crossed-feedback fault, and ``signoff run signoff/tical_core.toml``
 25 s, with DRC, LVS, extraction, three ac runs and the layout fault.
+One ``.ci/run`` on a clean clone with an empty HOME took 411 s on 8 cores,
+tests, fit, sizing, drawing and extraction included.
