@@ -128,11 +128,15 @@ def evaluate(arrangement, corner_tables, coefficients, resistances, cascode_gm):
     ext = {key: value * 1e-15 for key, value in ext.items()}
     shape = device.geometry(arrangement.length, arrangement.finger_width, arrangement.fingers)
     rg = model.gate_resistance(resistances, shape)["total"]
-    hot = bias["ss_hot"]
-    miller = 1 + hot.gm / cascode_gm
-    cin_core = hot.cgs + hot.cgd * miller
-    cin = cin_core + ext["cgs"] + ext["cgd"] * miller
+    miller, cin_core, cin = input_capacitance(bias["ss_hot"], cascode_gm, ext)
     return Candidate(arrangement, bias, ext, rg, cin_core, cin, miller)
+
+
+def input_capacitance(bias, cascode_gm, extrinsic):
+    """Miller factor and input-node capacitance per side, core model alone and with the extrinsic terms."""
+    miller = 1 + bias.gm / cascode_gm
+    cin_core = bias.cgs + bias.cgd * miller
+    return miller, cin_core, cin_core + extrinsic["cgs"] + extrinsic["cgd"] * miller
 
 
 def prediction(candidate, cascode, corner):
@@ -140,9 +144,7 @@ def prediction(candidate, cascode, corner):
     s = 2j * math.pi * FREQUENCY
     bias, cascode_bias = candidate.bias[corner], cascode["bias"][corner]
     gm1, gm2 = bias.gm, GM2[corner]
-    miller = 1 + gm1 / cascode_bias.gm
-    cin_core = bias.cgs + bias.cgd * miller
-    cin = cin_core + candidate.extrinsic["cgs"] + candidate.extrinsic["cgd"] * miller
+    _, cin_core, cin = input_capacitance(bias, cascode_bias.gm, candidate.extrinsic)
     mp_cap = cascode_bias.cgs + cascode["ext_cgs"] + bias.cgd + candidate.extrinsic["cds"] + WIRE_LOAD_MP
     gate = 1 / (1 + s * candidate.rg * cin)
     drain = 1 / (1 + s * mp_cap / cascode_bias.gm)
