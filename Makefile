@@ -6,8 +6,9 @@ CONFIG := signoff/tical.toml
 BENCHES := ac noise loop psr tran startup startup_slow
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PY_PACKAGES := numpy scipy gdstk matplotlib pytest
+MODEL := build/model/tical.osdi
 
-.PHONY: all setup tools fit size pair core extract typical crossings test check pending clean
+.PHONY: all setup tools fit size pair core extract model model-gm1 im3-record schematic datasheet typical crossings test check pending clean
 
 all: size typical
 
@@ -22,7 +23,7 @@ build/.setup:
 tools:
 	@test -n "$$PDK_ROOT" || { echo "error: PDK_ROOT is not set"; exit 1; }
 	@test -d "$$PDK_ROOT/sky130A" || { echo "error: no kit at $$PDK_ROOT/sky130A"; exit 1; }
-	@for tool in ngspice magic $(SIGNOFF) $(PYTHON); do \
+	@for tool in ngspice magic openvaf $(SIGNOFF) $(PYTHON); do \
 	  command -v $$tool >/dev/null || { echo "error: $$tool is not on PATH"; exit 1; }; \
 	done
 
@@ -46,6 +47,31 @@ extract: core
 	$(SIGNOFF) extract -D merged= signoff/tical_core.toml tical_core
 	$(PYTHON) -m flow.merge
 
+# behavioural op-amp for ngspice, fitted per corner by the model bench
+model: tools $(MODEL)
+
+$(MODEL): model/tical.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@
+
+# the model's fitted gm1 against the sizing's, at the corner where make size holds gm1
+model-gm1: model
+	$(SIGNOFF) sim $(CONFIG) model --corner ss_hot --out build/model_gm1
+	$(PYTHON) -m flow.model_gm1 build/model_gm1/spec/model/ss_hot/fit.json build/size/prediction.json ss_hot
+
+# IM3 of the fitted model against blocker level at every corner, outside CI
+im3-record: setup tools extract model
+	$(SIGNOFF) sim $(CONFIG) model --out build/records/model -j 5
+	$(PYTHON) benches/im3_record.py build/records/model/spec/model doc/im3_record.csv
+
+# schematic ac runs at the two corners with the highest input impedance, for the datasheet
+schematic: setup tools
+	$(SIGNOFF) sim $(CONFIG) ac --schematic --corner ss_hot,ff_hot -j 2 --out build/schematic
+
+# datasheet and its plots from the last signoff run of $(CONFIG), make size's prediction and the IM3 record
+datasheet: schematic
+	$(PYTHON) -m flow.datasheet
+
 # every bench once at typical, then the table of figures
 typical: setup tools extract
 	@rm -f build/typical.log
@@ -61,7 +87,7 @@ crossings: setup tools extract
 test: fit
 	$(PYTHON) -m pytest -q tests
 
-check: test size extract
+check: test size extract model
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \

@@ -320,7 +320,7 @@ def words(line):
 def read_netlists(paths):
     """Subcircuits {name: (ports, instances)} and the top level's instances, from every file given.
 
-    An instance is (name, nodes, cell) for each X line; other elements are left out.
+    An instance is (name, nodes, cell, parameters) for each X line; other elements are left out.
     """
     cells, top = {}, []
     for source in paths:
@@ -344,7 +344,8 @@ def read_netlists(paths):
                 plain = [word for word in parts if "=" not in word]
                 if len(plain) < 3:
                     raise MeasureError(f"{path}: '{line}' has no nodes and cell")
-                (top if current is None else current[1]).append((plain[0], plain[1:-1], plain[-1]))
+                parameters = " ".join(word for word in parts if "=" in word)
+                (top if current is None else current[1]).append((plain[0], plain[1:-1], plain[-1], parameters))
         if current is not None:
             raise MeasureError(f"{path}: a subcircuit is not closed by .ends")
     return cells, top
@@ -357,7 +358,7 @@ def instance_path(cells, top, cell):
     def descend(instances, prefix, depth):
         if depth > 50:
             raise MeasureError("subcircuits nest more than 50 deep; is one instantiating itself?")
-        for name, nodes, child in instances:
+        for name, nodes, child, _ in instances:
             if child == cell:
                 found.append(prefix + name)
             elif child in cells:
@@ -369,15 +370,25 @@ def instance_path(cells, top, cell):
     return found[0]
 
 
-def flatten(cells, cell, prefix):
-    """Every kit MOSFET inside cell, named as ngspice names it under the instance path prefix.
+class KitDevice:
+    """One kit device of a flattened subcircuit: its instance path, model, nets and parameters."""
+
+    def __init__(self, path, model, nets, parameters):
+        self.path, self.model, self.nets, self.parameters = path, model, nets, parameters
+
+    def __repr__(self):
+        return f"{'.'.join(self.path)} ({self.model} {' '.join(self.nets)})"
+
+
+def kit_devices(cells, cell):
+    """Every kit device inside cell, with its nets as the cell sees them.
 
     Nets are the cell's own: its ports by name, inner nets by their path joined with '_', as in Magic's
     flat extraction. A net piece NET__N of a resistive extraction counts as NET.
     """
     if cell not in cells:
         raise MeasureError(f"no subcircuit {cell} in the netlists")
-    transistors = []
+    devices = []
 
     def net(name):
         return name.split("__")[0]
@@ -387,7 +398,7 @@ def flatten(cells, cell, prefix):
         if len(nodes) != len(ports):
             raise MeasureError(f"{'.'.join(path) or cell} gives {len(nodes)} nodes to {name}, which has {len(ports)} ports")
         mapping = dict(zip(ports, nodes))
-        for instance, connections, child in instances:
+        for instance, connections, child, parameters in instances:
             connected = [mapping.get(node) or (node if node in ("0", "gnd") else "_".join(path + [node]))
                          for node in connections]
             if child in cells:
@@ -395,17 +406,23 @@ def flatten(cells, cell, prefix):
                     raise MeasureError(f"{cell} nests more than 50 deep; is {child} instantiating itself?")
                 descend(child, connected, path + [instance])
             elif child.startswith(KIT_PREFIX):
-                model = child[len(KIT_PREFIX):]
-                if model.startswith(MOSFETS):
-                    if len(connected) != 4:
-                        raise MeasureError(f"{instance} in {name} has {len(connected)} nodes, a MOSFET 4")
-                    full = ".".join(["m", prefix] + path + [instance, "m" + child])
-                    drain, gate, source = (net(node) for node in connected[:3])
-                    transistors.append(Transistor(full, model, drain, gate, source))
+                devices.append(KitDevice(path + [instance], child[len(KIT_PREFIX):], [net(n) for n in connected], parameters))
             else:
                 raise MeasureError(f"{instance} in {name} is a {child}, which is neither in the netlists nor a kit device")
 
     descend(cell, cells[cell][0], [])
+    return devices
+
+
+def flatten(cells, cell, prefix):
+    """Every kit MOSFET inside cell, named as ngspice names it under the instance path prefix."""
+    transistors = []
+    for device in kit_devices(cells, cell):
+        if device.model.startswith(MOSFETS):
+            if len(device.nets) != 4:
+                raise MeasureError(f"{device.path[-1]} in {cell} has {len(device.nets)} nodes, a MOSFET 4")
+            full = ".".join(["m", prefix] + device.path + ["m" + KIT_PREFIX + device.model])
+            transistors.append(Transistor(full, device.model, *device.nets[:3]))
     return transistors
 
 

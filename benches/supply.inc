@@ -19,8 +19,9 @@ breference vdd_tia iref i = {20u}*v(enable)
 bvcm vcm_bench 0 v = {vcm}*v(enable)
 rvcm vcm_bench vcm 10k
 
-* aggressor, eight inv_4 at 32 MHz
-vclock clock 0 pulse(0 {vdd} 2n 100p 100p 15.525n 31.25n)
+* aggressor, eight inv_4 at 32 MHz; aggressor=0 holds the clock low
+.param aggressor=1
+vclock clock 0 pulse(0 {aggressor*vdd} 2n 100p 100p 15.525n 31.25n)
 rclock clock agg0 50
 xagg1 agg0 vss_chip vss_chip vdd_chip vdd_chip agg1 sky130_fd_sc_hd__inv_4
 xagg2 agg1 vss_chip vss_chip vdd_chip vdd_chip agg2 sky130_fd_sc_hd__inv_4

@@ -148,6 +148,169 @@ Start-up hidden by the slow ramp (C5)
    reads 0 us at every corner, because the outputs reach vcm before the
    ramp ends.
 
+Model
+-----
+
+The behavioural model, ``model/tical.va``, stands for the drawn core and the
+bias block. ``make model`` compiles it with OpenVAF into
+``build/model/tical.osdi``, and ``model/tical_model.spice`` puts it beside the
+kit's feedback networks, so that the model sees the same mixer source,
+feedback and 1 pF loads as the transistors, and Zin, loop gain and IM3 come
+out of the loop. Each internal node stands for half of the differential
+signal:
+
+==========================  ==============================================
+element                     equation (one side)
+==========================  ==============================================
+input capacitance           ``cin`` from each input to ground
+further pole                ``u = (vd/2) g3 / (g3 + s c3)``
+stage 1 (the pair)          ``i1 = (gm1 ud - gm3 ud^3) / 2``, ``ud = up - un``
+stage-1 node                ``g1`` and ``c1`` to ground
+Miller integrator           ``rz`` in series with ``cc`` to the output
+stage 2                     ``gm2 x`` into the output, with ``g2`` to vcm and ``c2``
+supply                      ``kps (vdd - vsupply)`` added to ``vd``
+input noise                 ``white (1 + corner / f)`` (V^2/Hz, differential)
+==========================  ==============================================
+
+The output common mode follows the vcm pin through ``g2``, so the model holds
+no CMFB loop and says nothing about the common-mode margin or start-up.
+
+How the model bench fits it
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bench ``model`` (``benches/model.py``, with the equations in
+``benches/model_fit.py``) runs at each corner on the netlists that signoff
+gives it, the extracted core among them:
+
+#. It puts 0 V sources on the core's four signal pins in a copy of
+   ``cells/tical.spice`` and runs three ac sweeps, 100 kHz to 1 GHz: the
+   mixer current, a test current into the outputs, and the supply. From the
+   first two it solves, at every frequency, the op-amp's open-circuit gain
+   A and output impedance Zo, and its input admittance, with exactly the
+   loads it has in the circuit.
+#. It reads the Miller capacitor and the nulling resistor from the netlist
+   (the MIM capacitor on outp whose other plate meets a poly resistor) and
+   simulates each alone at the corner. Without them gm1 and cc cannot be
+   told apart, because the response only holds gm1 / cc.
+#. scipy fits gm1, g1, c1, gm2, g2, c2 and c3 to log A and log Zo (g3 is
+   held, because only c3 / g3 shows). At tt the fitted A stays within 0.2 dB
+   and 1 degree of the transistors' up to 300 MHz, and Zo within 0.1 dB.
+#. ``cin`` is the median input capacitance from 10 to 100 MHz, 420 to
+   442 fF over the corners.
+#. A trial model run gives the noise gain and the supply response per unit
+   coupling. The white density and flicker corner come from the transistors'
+   output noise less that of the feedback network, through that noise gain,
+   and ``kps`` from the ratio of the supply responses at 1 MHz.
+#. The transistors and the model each run two 200 uA tones at 20 and
+   39 MHz, with the aggressor held off. The product at 1 MHz is linear in
+   gm3, so gm3 is scaled once from a trial value to meet the transistors'.
+#. The fitted model runs the ac, noise and two-tone benches again, and
+   every model figure that the bench prints comes from that last run.
+
+``zt_error_db`` is the largest error of the model's |Zt| against the
+transistors' from 100 kHz to 20 MHz. ``im3_dbc`` is the model's 1 MHz
+product against its own output for a 200 uA tone at 1 MHz. The bench also
+prints the fitted parameters, the poles and the transistors' figures beside
+the model's. Because the model is refitted at each corner from the same
+netlists, its agreement cannot catch a slip in the circuit. A slip moves gm1
+and the IM3, and a binding row catches it (see the fault below).
+
+Results
+~~~~~~~
+
+From ``signoff sim signoff/tical.toml model --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot`` on the extracted core (make size gives gm1
+at the intended 285 uA a side, from its gm/ID tables):
+
+=========  =====  =========  =====  =======  =====  ======  ========  ========
+corner     gm1    make size  GBW    DC gain  p1     p2      gm3       Zt error
+=========  =====  =========  =====  =======  =====  ======  ========  ========
+tt         4.37   4.56       432    57.9     471    788     69        0.008
+ss_cold    5.05   5.20       446    60.1     373    808     107       0.008
+ss_hot     3.92   4.03       346    57.1     405    658     47        0.013
+ff_cold    5.03   5.34       563    59.2     536    993     117       0.004
+ff_hot     3.98   4.15       351    47.0     1316   639     82        0.015
+=========  =====  =========  =====  =======  =====  ======  ========  ========
+
+gm1 and make size's figure are in mS, GBW (gm1 / 2 pi cc) and the
+non-dominant pair p2 in MHz, the dominant pole p1 in kHz, gm3 in mA/V^3 and
+the Zt error in dB. The third pole sits at 2.0 to 3.5 GHz. The model's
+noise at 1 MHz is within 0.2% of the transistors' (7.46 against 7.45
+pA/rtHz at tt, Rg excluded in both), and its supply rejection at 1 MHz
+equals theirs (90 to 95 dB without mismatch).
+
+IM3 at 1 MHz, model against transistors, in dBc:
+
+=========  =====  ===========
+corner     model  transistors
+=========  =====  ===========
+tt         -66.2  -66.3
+ss_cold    -67.3  -67.5
+ss_hot     -64.6  -64.6
+ff_cold    -69.1  -69.4
+ff_hot     -57.6  -58.1
+=========  =====  ===========
+
+At ss_hot the model's -64.6 dBc sits 0.04 dB from the recorded two-tone run
+of the transistors in the tran bench (-64.66 dBc with the aggressor
+running, design-review case C7). The stretch row ``im3`` is met at four
+corners and missed at ff_hot, with -57.6 dBc against -60. At ff_hot the
+open-loop DC gain falls to 47 dB against 57 to 60 dB elsewhere, the fitted
+gm3 / gm1 is 1.7 times that of ss_hot, and Zin at 20 MHz is the highest of
+the corners (116.5 ohm), which puts the largest blocker swing on the pair.
+The stage-2 and stage-1 devices are closest to triode at ff_hot (own row
+``other_headroom``, 82 mV), but which device gives the extra cubic was not
+isolated. The row gates nothing, and the circuit was not changed for it.
+
+Model-moving fault
+~~~~~~~~~~~~~~~~~~
+
+The patch ``tests/faults/halved_tail_mirror.patch`` draws the bias block's
+reference diode ``xref`` as two tail units (W = 20 um, nf = 4). The 20 uA
+reference then sets half the current in every vbn mirror, so the stage-1
+tail falls from 567 to 286 uA and gm1 from 4.22 to 2.46 mS at ff_hot (an
+operating point of the ac bench's deck). Two faults use it. The first,
+``halved_tail_mirror``, fails row ``input_impedance`` at ff_hot with
+210.3 ohm against 200 (ss_hot gives 194.0 ohm, inside the limit). The catch
+is thin, so a change that lowers Zin by 5% would lose it, and the fault
+check would then say so. The second, ``halved_tail_mirror_gm1``, runs
+``make model-gm1``, which fits the model at ss_hot and compares its gm1
+with make size's. It gives a ratio of 0.973 on the clean project and 0.564
+under the patch (2.27 against 4.03 mS), against a tolerance of 25%. The
+patched circuit still amplifies, with the transimpedance within 0.12 dB and
+the output common-mode error at most 15.9 mV, and the project's headroom
+row also fails (70.4 mV at ss_hot).
+
+Building the model bench
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Output impedance of the wrong sign
+   The first solve gave Zo with a phase near 180 degrees. The sense sources
+   run from the circuit's net to the core's pin, so their current flows
+   into the core, and the delivered output current is its negative.
+
+Fit running away
+   Levenberg-Marquardt from the first guess overflowed an exponent within a
+   few steps. The fit now uses scipy's trust-region method bounded to three
+   decades around the first guess, read off the measured curves (gm2 from
+   Zo at 20 MHz, gm1 from |A| there and cc, g1 from the DC gain).
+
+A pole with two parameters
+   g3 and c3 of the further pole came out 6% off in the synthetic test,
+   because only their ratio reaches the response. g3 is now held at 1 mS.
+
+Noise run without its source
+   ``reset`` between the model's runs dropped the ac value that ``alter``
+   had given the mixer source, and .noise stopped. The source now carries
+   ``ac 1`` in its line.
+
+Aggressor in the model's transients
+   With the eight inverters switching, a 4 us transient of the model took
+   32 s, longer than the transistors' own without them (11 s). The bench
+   holds the aggressor off (``aggressor=0`` in ``benches/supply.inc``) in
+   its transients, for the transistors as well as the model. At tt this
+   moves the transistors' product by 0.3 dB (0.204 against 0.197 mV).
+
 First circuit
 -------------
 
@@ -358,6 +521,40 @@ IM3 product at 1 MHz of -64.7 dBc, against the output that a 200 uA tone
 at 1 MHz gives (extracted). The same bench on the first circuit gives
 -54.3 dBc (the review measured -53.9 dBc).
 
+The model bench fits the model's cubic to a two-tone run of the
+transistors with the aggressor held off, and the model then gives
+-64.6 dBc at ss_hot (see "Model").
+
+IM3 against blocker level
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make im3-record`` fits the model at every corner (the model bench, into
+``build/records/model``) and runs the fitted model with both blockers from
+-10 to +6 dB around 200 uA, in 2 dB steps. It writes
+``doc/im3_record.csv``. The product is taken against the model's output
+for a 200 uA tone at 1 MHz, as in row ``im3``, and the intercept refers the
+product to the input through the 1 MHz transimpedance, from the -10 dB
+point.
+
+=========  =======  =======  =======  ======
+corner     -10 dB   0 dB     +6 dB    IIP3
+=========  =======  =======  =======  ======
+tt         -96.7    -66.2    -46.1    9.3
+ss_cold    -97.8    -67.3    -47.2    9.9
+ss_hot     -95.2    -64.6    -44.6    8.5
+ff_cold    -99.6    -69.1    -49.2    11.0
+ff_hot     -88.7    -57.6    -34.2    5.9
+=========  =======  =======  =======  ======
+
+IM3 is in dBc and the input intercept in mA of blocker current. The slope
+is 3.0 dB/dB at the low levels and steepens above 0 dB, to 3.5 dB/dB
+between +4 and +6 dB (4.7 at ff_hot), so the intercept taken at 200 uA
+would read lower. The model holds no term beyond the cubic, so the
+steepening must come through the loop. We take it to be the cubic's own
+compression of stage 1 at 20 and 39 MHz, which raises Zin and so the swing
+at the pair, but the record keeps no input swing to show it. The whole
+record took 2.1 minutes on five cores.
+
 Input impedance without the mixer network (R7)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -381,6 +578,7 @@ psr           58 s     30 mismatch samples
 tran          46 s
 startup       60 s     100 ns ramp and 6 us
 startup_slow  94 s     5 us ramp and 6 us
+model         35 s     three transistor runs, two model runs
 ============  =======  ====================================
 
 The whole ``signoff run signoff/tical.toml -j 8`` took 4.1 minutes, with

@@ -59,10 +59,14 @@ built yet, the case stands in ``signoff/pending`` and the row says so.
      - A fault aimed at a model row cannot fail, because the model is
        refitted from the faulty netlists and IM3 gates nothing.
      - high
-     - The model-moving fault (tail mirror ratio halved) is aimed at the
-       binding row ``input_impedance``.
-     - not built yet: the model, its bench and this fault stand in
-       ``signoff/pending``
+     - The model-moving fault (the reference diode of tical_bias drawn as
+       two tail units, which halves the tail) is aimed at the binding row
+       ``input_impedance``, and a test of its own checks that the model's
+       fitted gm1 follows the netlist.
+     - faults ``halved_tail_mirror`` (fails ``spec:input_impedance``, 210 ohm
+       at ff_hot) and ``halved_tail_mirror_gm1`` (``make model-gm1``: the
+       fitted gm1 at ss_hot falls from 3.92 to 2.27 mS against 4.03 mS
+       from ``make size``)
    * - R5
      - A Miller nulling resistor short is invisible once tical_core is
        drawn and costs only about 8 degrees of margin.
@@ -70,8 +74,8 @@ built yet, the case stands in ``signoff/pending`` and the row says so.
      - Circuit faults are planted in parts that stay schematic: the
        feedback networks crossed in tical, and the tail mirror ratio in
        tical_bias.
-     - fault ``crossed_feedback`` (fails ``function_typical``); the tail
-       mirror fault is pending with the model
+     - faults ``crossed_feedback`` (fails ``function_typical``) and
+       ``halved_tail_mirror`` (fails ``input_impedance``)
    * - R6
      - At ss_cold the stack does not close: a 0.35 V tail and 0.50 V pair
        drains leave the input device 0.15 V of VDS against a saturation
@@ -188,10 +192,11 @@ built yet, the case stands in ``signoff/pending`` and the row says so.
      - IM3 on transistors was -53.9 dBc at ss_hot, 6 dB short of the
        stretch limit.
      - medium
-     - More loop gain at 20 and 39 MHz, as for C2. The model's third-order
-       coefficient will be fitted to the recorded transistor figure.
-     - the recorded two-tone transistor run at ss_hot (design notes); the
-       model's ``im3`` row is pending with the model
+     - More loop gain at 20 and 39 MHz, as for C2. The model bench fits
+       the model's third-order coefficient to a two-tone run of the
+       transistors at each corner.
+     - the recorded two-tone transistor run at ss_hot beside the model's
+       ``im3`` row (design notes, "Model"); ``make im3-record``
    * - C8
      - The capacitance fit was made at L = 0.25 um while the pair uses
        0.5 um, and nothing compared it with a drawn pair.

@@ -359,6 +359,7 @@ def main():
         "extrinsic_ff": {key: round(value * 1e15, 3) for key, value in chosen.extrinsic.items()},
         "arrangement": {"length": a.length, "finger_width": a.finger_width, "fingers": a.fingers},
         "rg_ohm": round(chosen.rg, 2),
+        "gm1_ms": {name: round(chosen.bias[name].gm * 1e3, 3) for name in names},
         "drawn_ff": drawn,
     }, indent=2) + "\n")
     print(f"wrote {NETLIST} in {time.monotonic() - start:.1f} s")

@@ -11,7 +11,10 @@ gate-drain, gate-source and drain-source capacitances are fitted to extracted
 layouts of the device (Gu, Xu and Liu, "Physical design optimization of
 MOSFETs for millimeter wave and sub-millimeter wave circuits", Section 2).
 The op-amp and its CMFB are drawn as one core, `tical_core`, whose extraction
-is what sign-off simulates.
+is what sign-off simulates. A Verilog-A model of the op-amp, fitted to the
+extracted core at every corner, carries the long records. The datasheet,
+`doc/datasheet.md`, holds every figure with its limit, worst corner, source
+and plot.
 
 ```
  i -> inp --+-----------------+        +--> outp -> next stage (1 pF)
@@ -38,11 +41,12 @@ comes from `signoff sim signoff/tical.toml ac noise loop --schematic` at the
 same corners. Both give the worst of the five corners: tt (1.8 V, 27 C),
 ss_cold (1.62 V, -40 C, res and cap high), ss_hot (1.62 V, 85 C, res and cap
 high), ff_cold (1.98 V, -40 C, res and cap low) and ff_hot (ff, 1.62 V, 85 C,
-res and cap high). The verdict of the sign-off run is SIGNOFF OPEN, with only
-the model's row open in `signoff/pending`, and `signoff run
-signoff/tical_core.toml` ends SIGNOFF PASS. signoff's own table words every
-row as "met on the schematic", because the bias block and the feedback
-networks stay schematic by design.
+res and cap high). Both `signoff run signoff/tical.toml` and `signoff run
+signoff/tical_core.toml` end SIGNOFF PASS, and `signoff/pending` is empty.
+signoff's own table words every row as "met on the schematic", because the
+bias block and the feedback networks stay schematic by design. The two model
+rows come from the model bench of the same run, which fits the model to the
+extracted core at each corner.
 
 | row | limit | tt, extracted | worst, extracted | worst, schematic |
 |---|---|---|---|---|
@@ -66,15 +70,19 @@ networks stay schematic by design.
 | tail headroom (own row) | at least 50 mV | 141 | 105 (ss_cold) | 105 (ss_cold) |
 | load, sink, driver and source headroom (own row) | at least 50 mV | 301 | 82 (ff_hot) | 82 (ff_hot) |
 | chip vdd ripple against board ground (own row) | at least 20 mV | 23.1 | tt only | not run |
-| model agreement, IM3 | at most 1 dB, -60 dBc | not built | | |
+| model against transistors, \|Zt\| from 100 kHz to 20 MHz (model) | at most 1 dB | 0.008 | 0.015 (ff_hot) | not run |
+| IM3 at 1 MHz, two 200 uA blockers (stretch, model) | at most -60 dBc | -66.2 | **-57.6 (ff_hot), missed** | not run |
 
 The noise row comes from ngspice's .noise, which leaves the input pair's gate
 resistance out. `make size` estimates it at 23 ohm a gate (met1-strapped
 gates, res high), which adds about 1.44 pA/rtHz in quadrature, so 8.25
-becomes about 8.38 pA/rtHz at ss_hot. A two-tone run of the transistors at
-ss_hot (two 200 uA tones at 20 and 39 MHz) gives an IM3 product of
--64.7 dBc; the specification's IM3 row is judged on the model, which is not
-built yet.
+becomes about 8.38 pA/rtHz at ss_hot.
+
+The stretch row IM3 is short of its -60 dBc at ff_hot, with -57.6 dBc on the
+model (-58.1 dBc on the transistors with the same two tones), and met at the
+other four corners (-64.6 to -69.1 dBc). It gates nothing, and the circuit
+was not changed for it. At ss_hot the model gives -64.6 dBc beside the
+-64.7 dBc of the recorded two-tone run of the transistors.
 
 The technique's result, with `make size`'s prediction beside the simulated
 figures (Zin at 20 MHz, ohm):
@@ -97,15 +105,21 @@ make check    # tests, build from source, signoff run on every configuration, th
 ```
 
 Both install the Python packages they need (numpy, scipy, gdstk, matplotlib,
-pytest) on a fresh machine. They need ngspice, Magic, the SKY130 kit under
-`$PDK_ROOT` and the sign-off command `signoff` on the PATH, and stop with a
+pytest) on a fresh machine. They need ngspice, Magic, OpenVAF, the SKY130
+kit under `$PDK_ROOT` and the sign-off command `signoff` on the PATH, and stop with a
 message naming whatever is missing. Other targets are `make fit` (draw,
 extract and fit the device model), `make size` (gm/ID tables, the pair
 sizing and the fitted-against-extracted check into `build/size/`), `make
 pair` (copy a new sizing into `cells/tical_pair.spice`), `make core` (draw
 `build/gds/tical_core.gds` and `doc/tical_core.png`), `make extract` (Magic's
 extraction of the core with each transistor's fingers merged), `make typical`
-(every bench at tt) and `make crossings` (the crossing corners, outside CI).
+(every bench at tt), `make crossings` (the crossing corners, outside CI),
+`make model` (compile `model/tical.va` with OpenVAF into `build/model/`),
+`make model-gm1` (the model's fitted gm1 against the sizing's, the check
+behind one planted fault), `make im3-record` (IM3 against blocker level on
+the model at every corner into `doc/im3_record.csv`, outside CI) and `make
+datasheet` (`doc/datasheet.md` and its plots from the last sign-off run,
+after `make check`).
 
 ## Sign-off
 
@@ -122,8 +136,9 @@ specification's limits are kept in `signoff/tical.limits.toml` and
 | folder | contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block; `tical_pair.spice` is written by `make size` |
-| benches/ | ngspice testbenches, their measurement scripts and the crossing corners |
+| benches/ | ngspice testbenches, their measurement scripts, the model bench and the crossing corners |
+| model/ | the Verilog-A op-amp and the top level that puts it beside the feedback networks |
 | flow/ | the device drawing, extraction, fit and sizing flow, the core's drawing and the finger merge |
 | signoff/ | sign-off configurations, locked limits and the pending list |
 | tests/ | unit tests, test cases and planted faults |
-| doc/ | design review, design notes and the layout plot, which `make core` draws |
+| doc/ | datasheet and its plots, design review, design notes, the IM3 record and the layout plot, which `make core` draws |
