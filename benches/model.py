@@ -21,7 +21,7 @@ CORE = "tical_core"
 
 SWEEP = "dec 20 100k 1g"
 NOISE_SWEEP = "dec 20 100k 10meg"
-COMPARED = (100e-3, 20e6)
+COMPARED = (100e3, 20e6)
 BLOCKER = 200e-6
 TONE = 1e6
 # whole periods of 1, 20 and 39 MHz, as in the tran bench; the aggressor is held off in the

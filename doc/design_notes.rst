@@ -218,9 +218,9 @@ and the IM3, and a binding row catches it (see the fault below).
 Results
 ~~~~~~~
 
-From ``signoff sim signoff/tical.toml model --corner
-tt,ss_cold,ss_hot,ff_cold,ff_hot`` on the extracted core (make size gives gm1
-at the intended 285 uA a side, from its gm/ID tables):
+From the model bench in ``signoff run signoff/tical.toml`` on the extracted
+core (make size gives gm1 at the intended 285 uA a side, from its gm/ID
+tables):
 
 =========  =====  =========  =====  =======  =====  ======  ========  ========
 corner     gm1    make size  GBW    DC gain  p1     p2      gm3       Zt error
@@ -258,9 +258,14 @@ corners and missed at ff_hot, with -57.6 dBc against -60. At ff_hot the
 open-loop DC gain falls to 47 dB against 57 to 60 dB elsewhere, the fitted
 gm3 / gm1 is 1.7 times that of ss_hot, and Zin at 20 MHz is the highest of
 the corners (116.5 ohm), which puts the largest blocker swing on the pair.
-The stage-2 and stage-1 devices are closest to triode at ff_hot (own row
-``other_headroom``, 82 mV), but which device gives the extra cubic was not
-isolated. The row gates nothing, and the circuit was not changed for it.
+At ff_hot the stage-1 loads sit only 82 mV above VDSAT (own row
+``other_headroom``; the ac bench names the load on dp), because the
+stage-2 drivers need the least VSG there, which is the crossing of
+design-review case C1. The fitted stage-1 output conductance g1 is then
+172 uS against 63 uS at tt, which is where the DC gain goes, but which
+device gives the extra cubic was not isolated. More VSG
+for the drivers at ff_hot costs headroom at ss_cold, where C1 was fixed. The
+row gates nothing, and the circuit was not changed for it.
 
 Model-moving fault
 ~~~~~~~~~~~~~~~~~~
@@ -271,7 +276,9 @@ reference then sets half the current in every vbn mirror, so the stage-1
 tail falls from 567 to 286 uA and gm1 from 4.22 to 2.46 mS at ff_hot (an
 operating point of the ac bench's deck). Two faults use it. The first,
 ``halved_tail_mirror``, fails row ``input_impedance`` at ff_hot with
-210.3 ohm against 200 (ss_hot gives 194.0 ohm, inside the limit). The catch
+210.3 ohm against 200 (ss_hot gives 194.0 ohm, inside the limit), from
+``signoff sim signoff/tical.toml ac`` on a patched copy with the extracted
+core. The catch
 is thin, so a change that lowers Zin by 5% would lose it, and the fault
 check would then say so. The second, ``halved_tail_mirror_gm1``, runs
 ``make model-gm1``, which fits the model at ss_hot and compares its gm1
@@ -581,8 +588,8 @@ startup_slow  94 s     5 us ramp and 6 us
 model         35 s     three transistor runs, two model runs
 ============  =======  ====================================
 
-The whole ``signoff run signoff/tical.toml -j 8`` took 4.1 minutes, with
-the crossed-feedback fault, and ``signoff run signoff/tical_core.toml``
-25 s, with DRC, LVS, extraction, three ac runs and the layout fault.
-One ``.ci/run`` on a clean clone with an empty HOME took 411 s on 8 cores,
-tests, fit, sizing, drawing and extraction included.
+In ``signoff run signoff/tical.toml`` the rows took 264 s and the three
+circuit faults 94 s, and ``signoff run signoff/tical_core.toml`` took 25 s,
+with DRC, LVS, extraction, three ac runs and the layout fault. One
+``.ci/run`` on a clean clone with an empty HOME took 452 s on 8 cores,
+tests, fit, sizing, drawing, extraction and the model's compile included.
