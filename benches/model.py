@@ -70,20 +70,17 @@ def run(folder, deck, text):
 
 
 def subcircuit_body(path, name):
-    """Element lines of one subcircuit, continuations joined."""
-    text = path.read_text().lower().split("\n")
-    body, inside, ports = [], False, None
-    for line in text:
-        line = line.split(";")[0].rstrip()
-        if line.startswith(".subckt") and line.split()[1] == name:
-            inside, ports = True, line.split()[2:]
-        elif inside and line.startswith(".ends"):
+    """Ports and element lines of one subcircuit, as measure.spice_lines gives them."""
+    path, lines = measure.spice_lines(path)
+    body = ports = None
+    for line in lines:
+        words = line.split()
+        if words[0] == ".subckt" and words[1:2] == [name]:
+            body, ports = [], words[2:]
+        elif body is not None and words[0] == ".ends":
             return ports, body
-        elif inside and line.strip() and not line.startswith("*"):
-            if line.startswith("+"):
-                body[-1] += " " + line[1:]
-            else:
-                body.append(line)
+        elif body is not None:
+            body.append(line)
     raise BenchError(f"{path}: no subcircuit {name}")
 
 
