@@ -318,6 +318,13 @@ def fundamental(path, frequency):
     return abs(measure.fundamental(time, output, frequency, START, STOP))
 
 
+def supply_gain(path, freq):
+    """Differential output over supply at 1 MHz, from a supply sweep on the frequencies freq."""
+    sweep, supply, output = measure.read_table(path, ["frequency", "v(supply)", "v(outp,outn)"])
+    measure.same_sweep(path, freq, sweep)
+    return measure.at_frequency(sweep, output / supply, 1e6)
+
+
 def noise_table(path):
     freq, current, output = measure.read_table(path, ["frequency", "inoise_spectrum", "onoise_spectrum"])
     return freq, np.abs(current), np.abs(output)
@@ -352,15 +359,13 @@ def compute(folder, header, netlist, vdd):
     params.update(kps=1.0, vsupply=vdd, white=0.0, corner=0.0, gm3=params["gm1"] / (8 * TRIAL_VOV ** 2))
     control = MODEL_AC.format(prefix="trial") + MODEL_NOISE.format(name="trial_quiet") + \
         f"alterparam white={UNIT_WHITE:g}\nreset\n" + MODEL_NOISE.format(name="trial_noisy") + \
-        "alterparam white=0\nalterparam blocker=200u\nreset\n" + MODEL_TRAN.format(name="trial_tones")
+        f"alterparam white=0\nalterparam blocker={BLOCKER:g}\nreset\n" + MODEL_TRAN.format(name="trial_tones")
     model_deck(folder, "m_trial.sp", "trial model", header, netlist, params, ("white",), control)
 
     # supply coupling, as the ratio of the transistors' supply response to the model's at unit coupling
-    t_supply = measure.read_table(folder / "t_supply.dat", ["frequency", "v(supply)", "v(outp,outn)"])
-    m_supply = measure.read_table(folder / "trial_supply.dat", ["frequency", "v(supply)", "v(outp,outn)"])
-    t_ratio = abs(measure.at_frequency(freq, t_supply[2] / t_supply[1], 1e6))
-    m_ratio = abs(measure.at_frequency(freq, m_supply[2] / m_supply[1], 1e6))
-    params["kps"] = model_fit.scaled_coefficient(1.0, m_ratio, t_ratio)
+    t_supply = supply_gain(folder / "t_supply.dat", freq)
+    trial_supply = supply_gain(folder / "trial_supply.dat", freq)
+    params["kps"] = model_fit.scaled_coefficient(1.0, abs(trial_supply), abs(t_supply))
 
     # input-referred voltage noise, through the model's own noise gain
     t_freq, t_current, t_output = noise_table(folder / "t_noise.dat")
@@ -379,8 +384,8 @@ def compute(folder, header, netlist, vdd):
 
     # fitted model, every figure from its own runs
     control = MODEL_AC.format(prefix="model") + MODEL_NOISE.format(name="model_noise") + \
-        "alterparam blocker=200u\nreset\n" + MODEL_TRAN.format(name="model_tones") + \
-        "alterparam blocker=0\nalterparam tone=200u\nreset\n" + MODEL_TRAN.format(name="model_tone")
+        f"alterparam blocker={BLOCKER:g}\nreset\n" + MODEL_TRAN.format(name="model_tones") + \
+        f"alterparam blocker=0\nalterparam tone={BLOCKER:g}\nreset\n" + MODEL_TRAN.format(name="model_tone")
     model_deck(folder, "m_fitted.sp", "fitted model", header, netlist, params, (), control)
 
     t_zt = runs["mixer"][2]
@@ -389,7 +394,7 @@ def compute(folder, header, netlist, vdd):
     compared = (freq >= COMPARED[0]) & (freq <= COMPARED[1])
     error = 20 * np.log10(np.abs(m_zt[compared]) / np.abs(t_zt[compared]))
 
-    m_supply = measure.read_table(folder / "model_supply.dat", ["frequency", "v(supply)", "v(outp,outn)"])
+    m_supply = supply_gain(folder / "model_supply.dat", freq)
     m_noise_freq, m_current, _ = noise_table(folder / "model_noise.dat")
     model_tone = fundamental(folder / "model_tone.dat", TONE)
     model_product = fundamental(folder / "model_tones.dat", TONE)
@@ -426,8 +431,8 @@ def compute(folder, header, netlist, vdd):
         "pole3_mhz": poles[2] / 1e6 if len(poles) > 2 else 0.0,
         "noise_model_pa": abs(measure.at_frequency(m_noise_freq, m_current, 1e6)) * 1e12,
         "noise_transistor_pa": abs(measure.at_frequency(t_freq, t_current, 1e6)) * 1e12,
-        "psrr_model_db": -measure.db(measure.at_frequency(freq, m_supply[2] / m_supply[1], 1e6)),
-        "psrr_transistor_db": -measure.db(measure.at_frequency(freq, t_supply[2] / t_supply[1], 1e6)),
+        "psrr_model_db": -measure.db(m_supply),
+        "psrr_transistor_db": -measure.db(t_supply),
     }
     (folder / "fit.json").write_text(json.dumps({
         "corner": os.environ.get("SIGNOFF_CORNER"),
