@@ -68,7 +68,7 @@ im3-record: setup tools extract model
 # judges every row of the ac bench there, tt-only rows too, so its exit status is reported, not used.
 schematic: setup tools
 	@mkdir -p build
-	@$(SIGNOFF) sim $(CONFIG) ac --schematic --corner ss_hot,ff_hot -j 2 --out build/schematic > build/schematic.log 2>&1; \
+	@$(SIGNOFF) sim $(CONFIG) ac --schematic --corner ss_hot,fs_hot -j 2 --out build/schematic > build/schematic.log 2>&1; \
 	  status=$$?; cat build/schematic.log; \
 	  grep -q '^row input_impedance' build/schematic.log || { echo "error: the schematic run gave no input_impedance"; exit 1; }; \
 	  [ $$status -eq 0 ] || echo "note: signoff sim ended with exit $$status; the datasheet takes only input_impedance from this run"

@@ -63,10 +63,10 @@ def test_arrangements_stay_in_model_range():
 
 def test_corners_read_from_limits():
     names = {corner.name: corner for corner in gmid.corners(ROOT / "signoff" / "tical.limits.toml")}
-    assert set(names) == {"tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"}
+    assert set(names) == {"tt", "ss_cold", "ss_hot", "ff_cold", "fs_hot"}
     assert names["ss_hot"].temp == 85 and names["ss_hot"].cap == "high"
     assert names["ff_cold"].res == "low"
-    assert names["ff_hot"].process == "ff" and names["ff_hot"].vdd == 1.62 and names["ff_hot"].res == "high"
+    assert names["fs_hot"].process == "fs" and names["fs_hot"].vdd == 1.98 and names["fs_hot"].res == "high"
 
 
 def test_corner_without_temperature_fails():
