@@ -9,17 +9,17 @@ xrgate iref vbn vss sky130_fd_pr__res_high_po W=0.69 L=10 ; 5 kohm gate line, fi
 * PMOS load bias
 xnp tp vbn vss vss sky130_fd_pr__nfet_01v8 W=10 L=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; one unit, 20 uA
 xrep_p vbp vcm tp vss sky130_fd_pr__nfet_01v8_lvt W=7.2 L=0.5 nf=1 ad=2.088 as=2.088 pd=14.98 ps=14.98 ; replica cascode
-xdiode_p vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; 1/13.6 of a stage-1 load
+xdiode_p vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=30 L=1 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16 ; 1/19 of a stage-1 load, at its low VDSAT
 
 * cascode bias from the input replica
 xnc tc vbn vss vss sky130_fd_pr__nfet_01v8 W=20 L=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 ; two units, 40 uA
 xrep_c vdd vcm tc vss sky130_fd_pr__nfet_01v8_lvt W=7.2 L=0.5 nf=1 ad=2.088 as=2.088 pd=14.98 ps=14.98 ; input replica with gate on vcm, 20 uA, source tracks the tail
 xshift xc tc vss sky130_fd_pr__res_high_po W=0.69 L=28.5 ; 14 kohm, 0.28 V of VDS for the input device, at least 100 mV above VDSAT with res low at 85 C
 xcas_rep vbcn vbcn xc vss sky130_fd_pr__nfet_01v8_lvt W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; cascode replica at the same 12 uA/um
-xpc vbcn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; 20 uA
+xpc vbcn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=30 L=1 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16 ; 20 uA, a copy of the vbp diode
 
 * stage-2 source bias
-xpn2 vbn2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; 20 uA
+xpn2 vbn2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=30 L=1 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16 ; 20 uA, a copy of the vbp diode
 xdiode_n2 vbn2 vbn2 vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1/41 of a stage-2 source
 
 * estimated wire loads, to be dropped once the block is drawn

@@ -31,7 +31,7 @@ ROWS = (
     (("ABABAB", {"A": "xtail_a", "B": "xtail_b"}),
      ("DPQNMMNQPD", {"P": "xsense_p", "Q": "xref_p", "N": "xsense_n", "M": "xref_n"}),
      ("FFFF", {"F": "xfixed"}), ("CC", {"C": "xfixed_cas"}), ("X", {"X": "xdiode"})),
-    (("ABABABABABAB", {"A": "xload_p", "B": "xload_n"}),),
+    (("ABABABABABABABABABABABAB", {"A": "xload_p", "B": "xload_n"}),),
     (("ABABABABABAB", {"A": "xdrv_p", "B": "xdrv_n"}),),
     (("ab", {"a": "xsense_load_dc", "b": "xsense_load_d"}), ("cd", {"c": "xmirror_d", "d": "xmirror_dc"}),
      ("OPOP", {"O": "xmirror_o", "P": "xmirror_oc"})),
