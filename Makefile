@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PY_PACKAGES := numpy scipy gdstk matplotlib pytest
 MODEL := build/model/tical.osdi
 
-.PHONY: all setup tools fit size pair core extract model model-gm1 im3-record schematic datasheet typical crossings test check pending clean
+.PHONY: all setup tools fit size size-core technique pair core extract model model-gm1 im3-record schematic datasheet typical crossings test check pending clean
 
 all: size typical
 
@@ -34,6 +34,10 @@ fit: setup tools
 size: fit
 	$(PYTHON) -m flow.size
 
+# the same search with the fitted extrinsic terms and Rg set to zero
+size-core: fit
+	$(PYTHON) -m flow.size --layout off --out build/size_core
+
 # copy a fresh sizing into the committed cell
 pair: size
 	cp build/size/tical_pair.spice cells/tical_pair.spice
@@ -53,6 +57,10 @@ model: tools $(MODEL)
 $(MODEL): model/tical.va
 	@mkdir -p $(dir $@)
 	openvaf $< -o $@
+
+# both pairs drawn, extracted and simulated side by side, outside CI
+technique: size size-core extract
+	$(PYTHON) -m flow.technique
 
 # the model's fitted gm1 against the sizing's, at the corner where make size holds gm1
 model-gm1: model

@@ -1,5 +1,6 @@
 """Layout of tical_core, the op-amp and its CMFB (make core)."""
 
+import argparse
 import math
 import re
 import sys
@@ -141,8 +142,8 @@ def flatten(subcircuits, name, mapping, parts, owners):
         parts[instance] = Part(instance, model, dict(zip(terminals, nets)), params)
 
 
-def read_parts():
-    subcircuits = read_subcircuits(SCHEMATIC)
+def read_parts(schematic=SCHEMATIC):
+    subcircuits = read_subcircuits(schematic)
     ports = subcircuits[TOP][0]
     if tuple(ports) != PORTS:
         raise LayoutError(f"{TOP} ports are {' '.join(ports)}, the drawing labels {' '.join(PORTS)}")
@@ -412,8 +413,8 @@ def track_width(net):
     return WIDTH.get(net, NARROW)
 
 
-def draw():
-    parts = read_parts()
+def draw(schematic=SCHEMATIC):
+    parts = read_parts(schematic)
     rows = build_rows(parts)
     heights = place_rows(rows)
     channels = plan_channels(rows)
@@ -583,17 +584,25 @@ def plot(cell, rows, path):
 
 
 def main():
+    parser = argparse.ArgumentParser(description="Draw tical_core (make core).")
+    parser.add_argument("--pair", default=SCHEMATIC[2], help="the tical_pair netlist to draw")
+    parser.add_argument("--gds", default=str(GDS))
+    parser.add_argument("--plot", default=str(PLOT), help="layout plot, or 'none'")
+    options = parser.parse_args()
+    schematic = tuple(options.pair if path == SCHEMATIC[2] else path for path in SCHEMATIC)
+    gds = Path(options.gds)
     try:
-        cell, rows = draw()
-    except (LayoutError, ValueError, KeyError) as error:
+        cell, rows = draw(schematic)
+    except (LayoutError, ValueError, KeyError, OSError) as error:
         sys.exit(f"make core: {error}")
-    GDS.parent.mkdir(parents=True, exist_ok=True)
+    gds.parent.mkdir(parents=True, exist_ok=True)
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     library.add(cell, *cell.dependencies(True))
-    library.write_gds(str(GDS), timestamp=device.FIXED_TIME)
-    plot(cell, rows, PLOT)
+    library.write_gds(str(gds), timestamp=device.FIXED_TIME)
+    if options.plot != "none":
+        plot(cell, rows, options.plot)
     (x0, y0), (x1, y1) = cell.bounding_box()
-    print(f"{GDS}: {x1 - x0:.1f} x {y1 - y0:.1f} um, {len(cell.references)} units")
+    print(f"{gds}: {x1 - x0:.1f} x {y1 - y0:.1f} um, {len(cell.references)} units")
 
 
 if __name__ == "__main__":

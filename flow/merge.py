@@ -1,5 +1,6 @@
 """Merge the fingers of the core's extraction into multi-finger devices (make extract)."""
 
+import argparse
 import re
 import sys
 from dataclasses import dataclass, field
@@ -107,10 +108,15 @@ def device_line(number, device):
 
 
 def main():
-    if not SOURCE.is_file():
-        raise MergeError(f"{SOURCE} is missing: signoff extract writes it")
-    MERGED.write_text(merge(SOURCE.read_text()))
-    print(f"wrote {MERGED}")
+    parser = argparse.ArgumentParser(description="Merge the core's extracted fingers (make extract).")
+    parser.add_argument("--source", default=str(SOURCE))
+    parser.add_argument("--merged", default=str(MERGED))
+    options = parser.parse_args()
+    source, merged = Path(options.source), Path(options.merged)
+    if not source.is_file():
+        raise MergeError(f"{source} is missing: signoff extract writes it")
+    merged.write_text(merge(source.read_text(), source))
+    print(f"wrote {merged}")
     return 0
 
 

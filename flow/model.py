@@ -114,6 +114,7 @@ KIT_PARAMETERS = {
     "poly_contact": "sw_rcp1",
     "met1_sheet": "sw_sky130_fd_pr__res_generic_m1_rs",
     "mcon": "sw_rcl1",
+    "li_sheet": "sw_rl1",
 }
 
 
@@ -126,6 +127,7 @@ class Resistances:
     met1_sheet: float
     mcon: float
     corner: str
+    li_sheet: float = float("nan")
 
 
 def kit_resistances(corner="nom"):
@@ -161,6 +163,28 @@ def gate_resistance(resistances, geometry):
     terms = {
         "strap": resistances.met1_sheet * fn * geometry.pitch / geometry.strap_width / 3,
         "mcon": resistances.mcon / fn,
+        "licon": resistances.poly_contact / fn,
+        "poly_ends": (l_end + l_ext) / (L * fn) * resistances.poly_sheet,
+        "channel": resistances.poly_sheet * wf / (3 * L * fn),
+    }
+    terms["total"] = sum(terms.values())
+    return terms
+
+
+def li1_gate_resistance(resistances, geometry):
+    """Eq. (3) for the same gate with the bar strapped in li1 alone and one mcon at its end.
+
+    This is the drawing before the met1 strap. The li1 strap is as wide as a
+    contact and carries the whole bar, so it holds most of the resistance.
+    """
+    from flow import device
+
+    L, wf, fn = geometry.length, geometry.finger_width, geometry.fingers
+    l_ext = device.POLY_CONTACT_FROM_DIFF
+    l_end = device.POLY_ENCLOSE_LICON
+    terms = {
+        "strap": resistances.li_sheet * fn * geometry.pitch / device.CONTACT / 3,
+        "mcon": resistances.mcon,
         "licon": resistances.poly_contact / fn,
         "poly_ends": (l_end + l_ext) / (L * fn) * resistances.poly_sheet,
         "channel": resistances.poly_sheet * wf / (3 * L * fn),

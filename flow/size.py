@@ -1,6 +1,6 @@
 """Size the input pair and its cascodes from gm/ID tables and the fitted layout model (make size)."""
 
-import cmath
+import argparse
 import json
 import math
 import sys
@@ -10,23 +10,20 @@ from pathlib import Path
 
 import numpy as np
 
-from flow import device, fit, gmid, model, spice
+from flow import device, fit, gmid, model, predict, spice
 
 COEFFICIENTS = Path("build/fit/coefficients.json")
 OUTPUT = Path("build/size")
-NETLIST = OUTPUT / "tical_pair.spice"
+NETLIST_NAME = "tical_pair.spice"
+NETLIST = OUTPUT / NETLIST_NAME
 
 # Budget values, all from the architecture's budget table and its input
 # impedance and noise paragraphs, except where marked.
 BRANCH_CURRENT = 285e-6          # per input device, tail 570 uA
 GM_ID_TARGET = 16.0              # at tt
 GM1_MIN_SS_HOT = 2.4e-3
-GM2 = {"ss_hot": 9.8e-3, "fs_hot": 9.0e-3}   # stage 2 at 1.5 mA, from the ac bench operating points
-CC_CAP_HIGH = 1.8e-12
-RF = 1e3
-CF = 8e-12
-OUTPUT_CAP = 1.5e-12             # next stage 1 pF plus an estimated 0.5 pF of stage-2 drains
-FREQUENCY = 20e6
+PREDICTED_CORNERS = ("ss_hot", "fs_hot")
+FREQUENCY = predict.FREQUENCY
 NOISE_FREQUENCY = 1e6
 OPAMP_NOISE_BUDGET = 5e-9        # V/rtHz, differential, thermal and flicker
 ZIN_LIMIT = 200.0
@@ -41,7 +38,7 @@ GATE_POLE_MIN = 1e9              # keep the Rg Cin corner 50 times above 20 MHz
 NOISE_ADMITTANCE = 1.5e-3        # S, differential: source and feedback network that refer en to the input
 BOLTZMANN = 1.380649e-23
 HOT = 358.15                     # K, the ss_hot corner
-WIRE_LOAD_MP = 2e-15             # estimated wire load on each pair drain
+SHOWN_CANDIDATES = 5
 
 
 @dataclass
@@ -94,21 +91,6 @@ def load_coefficients(path=COEFFICIENTS):
     return coefficients, length
 
 
-def loop(gm1, gm2, cc, output_cap, frequency):
-    """Loaded two-stage gain A = (gm1 / sCc)(gm2 - sCc)/(gm2 + YL)."""
-    s = 2j * math.pi * frequency
-    yf = 1 / RF + s * CF
-    yl = yf + s * output_cap
-    return gm1 / (s * cc) * (gm2 - s * cc) / (gm2 + yl)
-
-
-def input_impedance(a, cin, frequency):
-    """Differential Zin = 2 Zf/(1 + A), with the input node capacitance in parallel."""
-    s = 2j * math.pi * frequency
-    zf = 1 / (1 / RF + s * CF)
-    return 2 / ((1 + a) / zf + s * cin)
-
-
 @dataclass
 class Candidate:
     arrangement: Arrangement
@@ -118,18 +100,26 @@ class Candidate:
     cin_core: float
     cin: float
     miller: float
+    drawn_extrinsic: dict
+    drawn_rg: float
 
 
-def evaluate(arrangement, corner_tables, coefficients, resistances, cascode_gm):
-    """Operating points at every corner and the input-node capacitance at ss_hot."""
+def evaluate(arrangement, corner_tables, coefficients, resistances, cascode_gm, layout=True):
+    """Operating points at every corner and the input-node capacitance at ss_hot.
+
+    Without the layout terms the search sees no extrinsic capacitance and no Rg,
+    while the drawn values are kept for the prediction of the drawn core.
+    """
     entry = {name: t["input"][arrangement.length] for name, t in corner_tables.items()}
     bias = {name: gmid.bias_at_current(e, BRANCH_CURRENT, arrangement.width) for name, e in entry.items()}
-    ext = model.extrinsic(coefficients, arrangement.length, arrangement.finger_width, arrangement.fingers)
-    ext = {key: value * 1e-15 for key, value in ext.items()}
+    drawn = model.extrinsic(coefficients, arrangement.length, arrangement.finger_width, arrangement.fingers)
+    drawn = {key: value * 1e-15 for key, value in drawn.items()}
     shape = device.geometry(arrangement.length, arrangement.finger_width, arrangement.fingers)
-    rg = model.gate_resistance(resistances, shape)["total"]
+    drawn_rg = model.gate_resistance(resistances, shape)["total"]
+    ext = drawn if layout else {key: 0.0 for key in drawn}
+    rg = drawn_rg if layout else 0.0
     miller, cin_core, cin = input_capacitance(bias["ss_hot"], cascode_gm, ext)
-    return Candidate(arrangement, bias, ext, rg, cin_core, cin, miller)
+    return Candidate(arrangement, bias, ext, rg, cin_core, cin, miller, drawn, drawn_rg)
 
 
 def input_capacitance(bias, cascode_gm, extrinsic):
@@ -137,24 +127,6 @@ def input_capacitance(bias, cascode_gm, extrinsic):
     miller = 1 + bias.gm / cascode_gm
     cin_core = bias.cgs + bias.cgd * miller
     return miller, cin_core, cin_core + extrinsic["cgs"] + extrinsic["cgd"] * miller
-
-
-def prediction(candidate, cascode, corner):
-    """Loop gain and Zin at 20 MHz at one corner, core model alone and with the layout terms."""
-    s = 2j * math.pi * FREQUENCY
-    bias, cascode_bias = candidate.bias[corner], cascode["bias"][corner]
-    gm1, gm2 = bias.gm, GM2[corner]
-    _, cin_core, cin = input_capacitance(bias, cascode_bias.gm, candidate.extrinsic)
-    mp_cap = cascode_bias.cgs + cascode["ext_cgs"] + bias.cgd + candidate.extrinsic["cds"] + WIRE_LOAD_MP
-    gate = 1 / (1 + s * candidate.rg * cin)
-    drain = 1 / (1 + s * mp_cap / cascode_bias.gm)
-    core = loop(gm1, gm2, CC_CAP_HIGH, OUTPUT_CAP, FREQUENCY)
-    drawn = loop(gm1 * gate * drain, gm2, CC_CAP_HIGH, OUTPUT_CAP, FREQUENCY)
-    return {
-        "a_core": core, "a_drawn": drawn,
-        "zin_core": input_impedance(core, cin_core, FREQUENCY),
-        "zin_drawn": input_impedance(drawn, cin, FREQUENCY),
-    }
 
 
 def core_units(name="xin_p"):
@@ -208,7 +180,7 @@ def device_line(name, nodes, arrangement):
             f"nf={arrangement.fingers} {text}")
 
 
-def netlist(chosen, cascode_arrangement, cascode, noise_pair):
+def netlist(chosen, cascode_arrangement, cascode, noise_pair, layout=True):
     a = chosen.arrangement
     hot, tt = chosen.bias["ss_hot"], chosen.bias["tt"]
     lines = [
@@ -223,7 +195,8 @@ def netlist(chosen, cascode_arrangement, cascode, noise_pair):
         f"* L {a.length:g} um keeps the pair noise at {noise_pair * 1e9:.2f} nV/rtHz at 1 MHz, ss_hot, "
         f"and VGS at ss_cold at {chosen.bias['ss_cold'].vgs:.3f} V, so the tail keeps {VCM - chosen.bias['ss_cold'].vgs:.2f} V",
         f"* {a.fingers} fingers of {a.finger_width:g} um give the least input capacitance "
-        f"({chosen.cin * 1e15:.0f} fF with layout, Rg {chosen.rg:.0f} ohm)",
+        + (f"({chosen.cin * 1e15:.0f} fF with layout, Rg {chosen.rg:.0f} ohm)" if layout else
+           f"({chosen.cin * 1e15:.0f} fF, core model alone, extrinsic terms and Rg set to zero)"),
         device_line("xin_p", "mp inp tail vss", a),
         device_line("xin_n", "mn inn tail vss", a),
         "",
@@ -236,7 +209,27 @@ def netlist(chosen, cascode_arrangement, cascode, noise_pair):
     return "\n".join(lines) + "\n"
 
 
+def arguments():
+    parser = argparse.ArgumentParser(description="Size the input pair and its cascodes (make size).")
+    parser.add_argument("--layout", choices=("on", "off"), default="on",
+                        help="off runs the same search with the fitted extrinsic terms and Rg set to zero")
+    parser.add_argument("--out", default=str(OUTPUT))
+    return parser.parse_args()
+
+
+def print_candidates(title, ranked):
+    print(title)
+    print(f"{'L um':>5} {'fingers':>7} {'wf um':>6} {'Cin fF':>7} {'Rg ohm':>7} {'drawn Rg':>8}")
+    for candidate in ranked[:SHOWN_CANDIDATES]:
+        a = candidate.arrangement
+        print(f"{a.length:>5g} {a.fingers:>7} {a.finger_width:>6g} {candidate.cin * 1e15:>7.1f} "
+              f"{candidate.rg:>7.1f} {candidate.drawn_rg:>8.1f}")
+
+
 def main():
+    options = arguments()
+    layout = options.layout == "on"
+    output = Path(options.out)
     start = time.monotonic()
     spice.require_tool("ngspice")
     spice.pdk_root()
@@ -247,7 +240,7 @@ def main():
     for needed in ("tt", "ss_hot", "ss_cold"):
         if needed not in names:
             raise spice.ToolError(f"{gmid.LIMITS} has no corner {needed}")
-    work = OUTPUT / "work"
+    work = output / "work"
     tables = gmid.tables(corner_list, work)
     by_name = {corner.name: corner for corner in corner_list}
 
@@ -288,23 +281,39 @@ def main():
 
     # finger arrangement with the least input capacitance
     cascode_arrangement, cascode = cascode_sizing(tables, coefficients)
-    best = None
+    passing = []
     for length, width, pair_noise in candidates:
         for arrangement in arrangements(length, width):
-            candidate = evaluate(arrangement, tables, coefficients, resistances, cascode["gm"])
-            if 1 / (2 * math.pi * candidate.rg * candidate.cin) < GATE_POLE_MIN:
+            candidate = evaluate(arrangement, tables, coefficients, resistances, cascode["gm"], layout)
+            if candidate.rg * candidate.cin * 2 * math.pi * GATE_POLE_MIN > 1:
                 continue
             # ngspice's .noise leaves Rg out, so the sizing holds its 4kTRg inside the budget
             if math.hypot(pair_noise, gate_noise(candidate.rg)) > OPAMP_NOISE_BUDGET:
                 continue
-            if best is None or candidate.cin < best[0].cin - 1e-18:
-                best = (candidate, cascode_arrangement, cascode, pair_noise)
-    if best is None:
+            passing.append((candidate, pair_noise))
+    if not passing:
         raise spice.ToolError("no finger arrangement keeps the gate pole above 1 GHz and Rg inside the noise budget")
-    chosen, cascode_arrangement, cascode, pair_noise = best
+
+    # a stable sort keeps the fewest fingers first among equal Cin, as the layout terms would
+    passing.sort(key=lambda item: round(item[0].cin * 1e18))
+    chosen, pair_noise = passing[0]
     a = chosen.arrangement
     if abs(a.length - fit_length) > 1e-9:
         raise spice.ToolError(f"the pair's L {a.length:g} um differs from the fit length {fit_length:g} um; run make fit at it")
+
+    print()
+    print_candidates(f"Least input capacitance, layout terms {options.layout} (Cin per side at ss_hot; "
+                     "Rg as searched and as drawn, Eq. (3)):", [candidate for candidate, _ in passing])
+
+    # the li1 strap of the earlier drawing, at the chosen arrangement
+    shape = device.geometry(a.length, a.finger_width, a.fingers)
+    li1_rg = model.li1_gate_resistance(resistances, shape)["total"]
+    li1_noise = math.hypot(pair_noise, gate_noise(li1_rg))
+    li1_pole = 1 / (2 * math.pi * li1_rg * chosen.cin)
+    print(f"with the gate bar strapped in li1 alone: Rg {li1_rg:.0f} ohm, pair and Rg noise {li1_noise * 1e9:.2f} "
+          f"nV/rtHz (budget {OPAMP_NOISE_BUDGET * 1e9:g}), gate pole {li1_pole / 1e9:.2f} GHz; "
+          + ("refused by the Rg terms" if li1_noise > OPAMP_NOISE_BUDGET or li1_pole < GATE_POLE_MIN
+             else "accepted") + ("" if layout else ", and a search without Rg cannot tell it from the met1 strap"))
 
     print()
     print(f"input pair: L {a.length:g} um, {a.fingers} x {a.finger_width:g} um (W {a.width:g} um); "
@@ -314,32 +323,19 @@ def main():
     for name in names:
         b = chosen.bias[name]
         print(f"{name:>8} {b.gm * 1e3:>7.2f} {b.gm_id:>6.1f} {b.vgs:>6.3f} {cascode['bias'][name].vgs:>9.3f}")
-    ext = chosen.extrinsic
+    ext = chosen.drawn_extrinsic
     print(f"extrinsic (fF): Cgd {ext['cgd'] * 1e15:.2f}, Cgs {ext['cgs'] * 1e15:.2f}, Cds {ext['cds'] * 1e15:.2f}; "
-          f"Rg {chosen.rg:.0f} ohm (Eq. (3), res high)")
-    rg_noise = gate_noise(chosen.rg)
+          f"Rg {chosen.drawn_rg:.0f} ohm (Eq. (3), res high)")
+    rg_noise = gate_noise(chosen.drawn_rg)
     left = math.sqrt(max(0.0, OPAMP_NOISE_BUDGET ** 2 - pair_noise ** 2 - rg_noise ** 2))
     print(f"pair noise {pair_noise * 1e9:.2f} nV/rtHz and Rg noise {rg_noise * 1e9:.2f} nV/rtHz (4kTRg, both gates) "
           f"at 1 MHz, ss_hot; {left * 1e9:.2f} nV/rtHz of the {OPAMP_NOISE_BUDGET * 1e9:g} nV/rtHz budget is left "
           "for loads and CMFB sinks")
     print(f"Rg is in no simulated netlist: it adds about {rg_noise * NOISE_ADMITTANCE * 1e12:.2f} pA/rtHz in "
           "quadrature to the input noise current that .noise gives")
-    print(f"Cin per side at ss_hot: {chosen.cin_core * 1e15:.1f} fF core model, {chosen.cin * 1e15:.1f} fF with layout "
+    drawn_cin = chosen.cin_core + ext["cgs"] + ext["cgd"] * chosen.miller
+    print(f"Cin per side at ss_hot: {chosen.cin_core * 1e15:.1f} fF core model, {drawn_cin * 1e15:.1f} fF with layout "
           f"(Miller factor {chosen.miller:.2f})")
-
-    predicted = {}
-    for corner in GM2:
-        p = prediction(chosen, cascode, corner)
-        predicted[corner] = {key: abs(value) for key, value in p.items()}
-        print()
-        print(f"At {FREQUENCY / 1e6:g} MHz, {corner}, cap high (gm2 {GM2[corner] * 1e3:g} mS, Cc {CC_CAP_HIGH * 1e12:g} pF, "
-              f"Zf {RF:g} ohm || {CF * 1e12:g} pF):")
-        print(f"{'':>10} {'core':>8} {'drawn':>8} {'layout loss':>12}")
-        print(f"{'|A|':>10} {abs(p['a_core']):>8.2f} {abs(p['a_drawn']):>8.2f} {abs(p['a_core']) - abs(p['a_drawn']):>12.3f}")
-        print(f"{'|1+A|':>10} {abs(1 + p['a_core']):>8.2f} {abs(1 + p['a_drawn']):>8.2f} "
-              f"{abs(1 + p['a_core']) - abs(1 + p['a_drawn']):>12.3f}")
-        print(f"{'|Zin| ohm':>10} {abs(p['zin_core']):>8.1f} {abs(p['zin_drawn']):>8.1f} "
-              f"{abs(p['zin_drawn']) - abs(p['zin_core']):>12.2f}   (limit {ZIN_LIMIT:g})")
 
     drawn = drawn_capacitances(a, coefficients, work)
     print()
@@ -350,25 +346,47 @@ def main():
         print(f"{label:>8} {values['fingers']:>7}"
               + "".join(f" {values[term]['fitted']:>8.2f} {values[term]['extracted']:>8.2f}" for term in model.TERMS))
 
-    OUTPUT.mkdir(parents=True, exist_ok=True)
-    NETLIST.write_text(netlist(chosen, cascode_arrangement, cascode, pair_noise))
-    (OUTPUT / "prediction.json").write_text(json.dumps({
-        "generator": "make size (flow.size)", "frequency_hz": FREQUENCY,
-        "zin_ohm": {corner: {"core": round(values["zin_core"], 2), "drawn": round(values["zin_drawn"], 2)}
+    output.mkdir(parents=True, exist_ok=True)
+    pair_netlist = output / NETLIST_NAME
+    pair_netlist.write_text(netlist(chosen, cascode_arrangement, cascode, pair_noise, layout))
+
+    # Zin of the half circuit with this pair, on the schematic and as drawn
+    terms = {"rg": chosen.drawn_rg, "extrinsic": chosen.drawn_extrinsic}
+    predicted = {corner: predict.predict(by_name[corner], pair_netlist, terms, work / "halfcircuit")
+                 for corner in PREDICTED_CORNERS}
+    print()
+    print(f"Zin at {FREQUENCY / 1e6:g} MHz from the half circuit (ohm; schematic operating point of the cells with "
+          "this pair, kit passives at the corner):")
+    print(f"{'corner':>8} {'gm2 mS':>7} {'schematic':>9} {'devices':>8} {'drawn':>8} {'layout loss':>11}  wiring from")
+    for corner, values in predicted.items():
+        print(f"{corner:>8} {values['gm2_ms']:>7.2f} {values['schematic']:>9.1f} {values['device']:>8.1f} "
+              f"{values['drawn']:>8.1f} {values['drawn'] - values['schematic']:>11.2f}  {values['wiring_from']}")
+    print(f"'devices' adds the fitted extrinsic capacitance and Rg of the pair alone; limit {ZIN_LIMIT:g} ohm")
+
+    (output / "prediction.json").write_text(json.dumps({
+        "generator": "make size (flow.size)", "frequency_hz": FREQUENCY, "layout_terms": options.layout,
+        "zin_ohm": {corner: {"core": round(values["schematic"], 2), "device": round(values["device"], 2),
+                             "drawn": round(values["drawn"], 2), "wiring_from": values["wiring_from"],
+                             "gm2_ms": values["gm2_ms"]}
                     for corner, values in predicted.items()},
-        "extrinsic_ff": {key: round(value * 1e15, 3) for key, value in chosen.extrinsic.items()},
+        "extrinsic_ff": {key: round(value * 1e15, 3) for key, value in chosen.drawn_extrinsic.items()},
         "arrangement": {"length": a.length, "finger_width": a.finger_width, "fingers": a.fingers},
-        "rg_ohm": round(chosen.rg, 2),
+        "rg_ohm": round(chosen.drawn_rg, 2),
+        "li1_rg_ohm": round(li1_rg, 2),
+        "candidates": [{"length": c.arrangement.length, "fingers": c.arrangement.fingers,
+                        "finger_width": c.arrangement.finger_width, "cin_ff": round(c.cin * 1e15, 2),
+                        "rg_ohm": round(c.rg, 2), "drawn_rg_ohm": round(c.drawn_rg, 2)}
+                       for c, _ in passing[:SHOWN_CANDIDATES]],
         "gm1_ms": {name: round(chosen.bias[name].gm * 1e3, 3) for name in names},
         "drawn_ff": drawn,
     }, indent=2) + "\n")
-    print(f"wrote {NETLIST} in {time.monotonic() - start:.1f} s")
+    print(f"wrote {pair_netlist} in {time.monotonic() - start:.1f} s")
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spice.ToolError, model.FitError, ValueError) as error:
+    except (spice.ToolError, model.FitError, predict.PredictionError, ValueError) as error:
         print(f"flow.size: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,6 +1,5 @@
 """Tests of the sizing arithmetic and the generated pair netlist."""
 
-import math
 import re
 import shutil
 import subprocess
@@ -14,31 +13,6 @@ from flow.spice import ToolError
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parent.parent
-
-
-def test_loaded_gain_matches_hand_figure():
-    # gm1 1.9 mS, gm2 7.5 mS, Cc 1.8 pF at 20 MHz gives about 194 ohm by hand
-    a = size.loop(1.9e-3, 7.5e-3, 1.8e-12, size.OUTPUT_CAP, 20e6)
-    assert abs(1 + a) == pytest.approx(7.24, rel=0.02)
-    assert abs(size.input_impedance(a, 0.0, 20e6)) == pytest.approx(194, rel=0.02)
-
-
-def test_loaded_gain_scales_with_gm1():
-    low = size.loop(1.2e-3, 7.5e-3, 1.8e-12, size.OUTPUT_CAP, 20e6)
-    high = size.loop(2.4e-3, 7.5e-3, 1.8e-12, size.OUTPUT_CAP, 20e6)
-    assert abs(high) == pytest.approx(2 * abs(low), rel=1e-9)
-
-
-def test_input_impedance_without_gain_is_twice_feedback():
-    zf = 1 / (1 / size.RF + 2j * math.pi * 20e6 * size.CF)
-    assert size.input_impedance(0, 0.0, 20e6) == pytest.approx(2 * zf)
-
-
-def test_input_capacitance_adds_admittance_per_side():
-    # the loop's input is inductive at 20 MHz, so a shunt capacitance can raise |Zin|
-    a = size.loop(2.4e-3, 7.5e-3, 1.8e-12, size.OUTPUT_CAP, 20e6)
-    added = 2 / size.input_impedance(a, 1e-12, 20e6) - 2 / size.input_impedance(a, 0.0, 20e6)
-    assert added == pytest.approx(2j * math.pi * 20e6 * 1e-12)
 
 
 def test_junction_areas_follow_finger_count():
