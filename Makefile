@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PY_PACKAGES := numpy scipy gdstk matplotlib pytest
 MODEL := build/model/tical.osdi
 
-.PHONY: all setup tools fit size size-core technique pair core extract model model-gm1 im3-record schematic datasheet typical crossings test check pending clean
+.PHONY: all setup tools fit size size-core technique pair core extract model model-gm1 im3-record datasheet typical crossings test check pending clean
 
 all: size typical
 
@@ -72,17 +72,9 @@ im3-record: setup tools extract model
 	$(SIGNOFF) sim $(CONFIG) model --out build/records/model -j 5
 	$(PYTHON) benches/im3_record.py build/records/model/spec/model doc/im3_record.csv
 
-# schematic ac runs at the two corners with the highest input impedance, for the datasheet. signoff sim
-# judges every row of the ac bench there, tt-only rows too, so its exit status is reported, not used.
-schematic: setup tools
-	@mkdir -p build
-	@$(SIGNOFF) sim $(CONFIG) ac --schematic --corner ss_hot,fs_hot -j 2 --out build/schematic > build/schematic.log 2>&1; \
-	  status=$$?; cat build/schematic.log; \
-	  grep -q '^row input_impedance' build/schematic.log || { echo "error: the schematic run gave no input_impedance"; exit 1; }; \
-	  [ $$status -eq 0 ] || echo "note: signoff sim ended with exit $$status; the datasheet takes only input_impedance from this run"
-
-# datasheet and its plots from the last signoff run of $(CONFIG), make size's prediction and the IM3 record
-datasheet: schematic
+# datasheet and its plots from the last signoff run of $(CONFIG), make size's prediction, the last make
+# crossings run and the IM3 and technique records
+datasheet: setup
 	$(PYTHON) -m flow.datasheet
 
 # every bench once at typical, then the table of figures

@@ -1,2 +1,0 @@
-* synthetic test input for tests/test_datasheet.py: the cell list that signoff writes
-* tical_core

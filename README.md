@@ -117,9 +117,11 @@ extraction of the core with each transistor's fingers merged), `make typical`
 `make model` (compile `model/tical.va` with OpenVAF into `build/model/`),
 `make model-gm1` (the model's fitted gm1 against the sizing's, the check
 behind one planted fault), `make im3-record` (IM3 against blocker level on
-the model at every corner into `doc/im3_record.csv`, outside CI) and `make
-datasheet` (`doc/datasheet.md` and its plots from the last sign-off run,
-after `make check`).
+the model at every corner into `doc/im3_record.csv`, outside CI), `make
+technique` (the chosen pair and the pair sized without the layout terms,
+both drawn, extracted and simulated, into `doc/technique_record.csv`, outside
+CI) and `make datasheet` (`doc/datasheet.md` and its plots from the last
+sign-off run, after `make check` and `make crossings`).
 
 ## Sign-off
 
