@@ -12,11 +12,10 @@ xrep_p vbp vcm tp vss sky130_fd_pr__nfet_01v8_lvt W=7.2 L=0.5 nf=1 ad=2.088 as=2
 xdiode_p vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=30 L=1 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16 ; 1/19 of a stage-1 load, at its low VDSAT
 
 * cascode bias from the input replica
-xnc tc vbn vss vss sky130_fd_pr__nfet_01v8 W=20 L=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 ; two units, 40 uA
-xrep_c vdd vcm tc vss sky130_fd_pr__nfet_01v8_lvt W=7.2 L=0.5 nf=1 ad=2.088 as=2.088 pd=14.98 ps=14.98 ; input replica with gate on vcm, 20 uA, source tracks the tail
-xshift xc tc vss sky130_fd_pr__res_high_po W=0.69 L=28.5 ; 14 kohm, 0.28 V of VDS for the input device, at least 100 mV above VDSAT with res low at 85 C
-xcas_rep vbcn vbcn xc vss sky130_fd_pr__nfet_01v8_lvt W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; cascode replica at the same 12 uA/um
-xpc vbcn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=30 L=1 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16 ; 20 uA, a copy of the vbp diode
+xnc tc vbn vss vss sky130_fd_pr__nfet_01v8 W=30 L=1 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 ; three units, 60 uA: 40 uA from xcas_rep and 20 uA for xrep_c
+xrep_c vdd vcm tc vss sky130_fd_pr__nfet_01v8_lvt W=172.8 L=0.5 nf=24 ad=25.06 as=27.14 pd=179.76 ps=194.74 ; input replica at 1/21 of the pair's current density, which puts tc 30 to 50 mV more than the pair's VDSAT above the tail at any process corner
+xcas_rep vbcn vbcn tc vss sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; cascode replica at four times the cascodes' 12 uA/um, which adds about 110 mV of VGS with no threshold term in it
+xpc vbcn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=60 L=1 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74 ; two vbp diodes, 40 uA, for the replica's density at a width above the kit's least
 
 * stage-2 source bias
 xpn2 vbn2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=30 L=1 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16 ; 20 uA, a copy of the vbp diode
