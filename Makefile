@@ -85,9 +85,16 @@ typical: setup tools extract
 	done
 	@echo; echo "figures at tt (extracted core):"; grep -E '^[a-z_]+ tt' build/typical.log
 
-# each block's shortest benches once at the crossings, outside CI
+# each block's shortest benches once at the crossings, outside CI. signoff sim exits non-zero when a
+# row misses there too, so the table is shown first and its status returned after.
+CROSSINGS := $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' benches/crossings.toml | paste -sd, -)
+
 crossings: setup tools extract
-	$(SIGNOFF) sim benches/crossings.toml ac loop noise --corner ss_cold_low,ff_hot_low --out build/crossings
+	@rm -rf build/crossings
+	@$(SIGNOFF) sim benches/crossings.toml ac loop startup --corner $(CROSSINGS) -j 2 --out build/crossings; \
+	  status=$$?; echo; \
+	  cat build/crossings/spec/table.md || status=1; \
+	  exit $$status
 
 test: fit
 	$(PYTHON) -m pytest -q tests
