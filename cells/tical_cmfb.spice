@@ -2,10 +2,10 @@
 .subckt tical_cmfb outp outn vcm cmo vbn vdd vss
 
 * sensing pairs
-xsense_p vs outp sa vss sky130_fd_pr__nfet_01v8_lvt W=32.4 L=0.5 nf=12 ad=4.698 as=5.481 pd=35.88 ps=41.86 ; input-pair density over six times the old width, gm/ID near 20 for the common-mode loop's DC gain; its tail sits near the main tail voltage
-xref_p vc vcm sa vss sky130_fd_pr__nfet_01v8_lvt W=32.4 L=0.5 nf=12 ad=4.698 as=5.481 pd=35.88 ps=41.86 ; matches xsense_p
-xsense_n vs outn sb vss sky130_fd_pr__nfet_01v8_lvt W=32.4 L=0.5 nf=12 ad=4.698 as=5.481 pd=35.88 ps=41.86 ; matches xsense_p
-xref_n vc vcm sb vss sky130_fd_pr__nfet_01v8_lvt W=32.4 L=0.5 nf=12 ad=4.698 as=5.481 pd=35.88 ps=41.86 ; matches xsense_p
+xsense_p vs outp sa vss sky130_fd_pr__nfet_01v8_lvt W=5.4 L=0.5 nf=2 ad=0.783 as=1.566 pd=5.98 ps=11.96 ; input-pair density, so its tail sits at the main tail voltage
+xref_p vc vcm sa vss sky130_fd_pr__nfet_01v8_lvt W=5.4 L=0.5 nf=2 ad=0.783 as=1.566 pd=5.98 ps=11.96 ; matches xsense_p
+xsense_n vs outn sb vss sky130_fd_pr__nfet_01v8_lvt W=5.4 L=0.5 nf=2 ad=0.783 as=1.566 pd=5.98 ps=11.96 ; matches xsense_p
+xref_n vc vcm sb vss sky130_fd_pr__nfet_01v8_lvt W=5.4 L=0.5 nf=2 ad=0.783 as=1.566 pd=5.98 ps=11.96 ; matches xsense_p
 xtail_a sa vbn vss vss sky130_fd_pr__nfet_01v8 W=15 L=1 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16 ; 1.5 reference units, 30 uA
 xtail_b sb vbn vss vss sky130_fd_pr__nfet_01v8 W=15 L=1 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16 ; matches xtail_a
 

@@ -4,7 +4,7 @@
 * stage 1
 xpair inp inn dp dn tail vbcn vss tical_pair
 xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 W=285 L=1 nf=57 ad=41.33 as=42.05 pd=301.6 ps=306.9 ; 28.5 reference units, 570 uA for gm1 near 4 mS
-xload_p dp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=570 L=1 nf=48 ad=82.65 as=86.09 pd=583.9 ps=608.3 ; 19 times the vbp diode, 380 uA, VDSAT near 0.19 V hot so the drivers' least VSG leaves 100 mV, long for low flicker noise
+xload_p dp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=570 L=1 nf=48 ad=82.65 as=86.09 pd=583.9 ps=608.3 ; 19 times the vbp diode, 380 uA, VDSAT near 0.19 V hot, well under the drivers' VSG, long for low flicker noise
 xload_n dn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=570 L=1 nf=48 ad=82.65 as=86.09 pd=583.9 ps=608.3 ; matches xload_p
 xsink_p kp cmc vss vss sky130_fd_pr__nfet_01v8_lvt W=11.2 L=0.35 nf=8 ad=1.624 as=2.03 pd=13.52 ps=16.9 ; four times the cmo diode, about 95 uA at balance and over 500 uA at start-up, lvt for low flicker noise
 xsink_n kn cmc vss vss sky130_fd_pr__nfet_01v8_lvt W=11.2 L=0.35 nf=8 ad=1.624 as=2.03 pd=13.52 ps=16.9 ; matches xsink_p
@@ -12,8 +12,8 @@ xsink_cas_p dp vbcn kp vss sky130_fd_pr__nfet_01v8_lvt W=11.2 L=0.15 nf=8 ad=1.6
 xsink_cas_n dn vbcn kn vss sky130_fd_pr__nfet_01v8_lvt W=11.2 L=0.15 nf=8 ad=1.624 as=2.03 pd=13.52 ps=16.9 ; matches xsink_cas_p
 
 * stage 2
-xdrv_p outp dp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=300 L=0.35 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.3 ; 1.5 mA, narrow enough that VSG stays under 0.75 V at ss_cold, and 0.32 V hot is still the loads' VSD
-xdrv_n outn dn vdd vdd sky130_fd_pr__pfet_01v8_lvt W=300 L=0.35 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.3 ; matches xdrv_p
+xdrv_p outp dp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=180 L=0.35 nf=18 ad=26.1 as=29 pd=185.2 ps=205.8 ; 1.5 mA at 8.3 uA/um, so that VSG is 0.42 V at fs_hot, 0.2 V clear of the loads' VDSAT, and 0.82 V at ss_cold, where the input stack still keeps 150 mV
+xdrv_n outn dn vdd vdd sky130_fd_pr__pfet_01v8_lvt W=180 L=0.35 nf=18 ad=26.1 as=29 pd=185.2 ps=205.8 ; matches xdrv_p
 xsrc_p outp vbn2 vss vss sky130_fd_pr__nfet_01v8 W=123 L=0.5 nf=15 ad=18.55 as=19.02 pd=136.9 ps=140.5 ; 61.5 times the vbn2 diode, 1.5 mA for the output pole of both loops
 xsrc_n outn vbn2 vss vss sky130_fd_pr__nfet_01v8 W=123 L=0.5 nf=15 ad=18.55 as=19.02 pd=136.9 ps=140.5 ; matches xsrc_p
 
