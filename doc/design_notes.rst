@@ -10,6 +10,153 @@ capacitance extraction of ``build/gds/tical_core.gds`` with each
 transistor's fingers merged into one device (``make extract``), beside the
 schematic bias block, feedback networks and aggressor.
 
+Crossings of the signed-off circuit
+-----------------------------------
+
+The review of the signed-off circuit found the cases E1 to E7 on the
+extracted core at crossings that no locked corner covered. The lock's fifth
+corner became fs_hot (process fs, 1.98 V, 85 C, res and cap high) in place
+of ff_hot. We repaired one case at a time on the extracted core with
+``signoff sim signoff/tical.toml ac loop --corner fs_hot,ss_cold`` and the
+like, then ran every bench at the five corners once (``signoff sim
+signoff/tical.toml ac noise loop startup model psr --corner
+tt,ss_cold,ss_hot,ff_cold,fs_hot``), then the crossings once (``make
+crossings``). The figures below are extracted figures from those runs
+unless a note says otherwise.
+
+Process names of the kit
+   The kit's library file describes ``fs`` as fast NMOS and slow PMOS, and
+   the lock and the review use the same words, but its models do the
+   reverse. A diode-connected device at 20 uA and 27 C (W 5, L 0.5 um)
+   needs a VGS of 0.556 V at sf, 0.591 V at tt and 0.625 V at fs for
+   nfet_01v8_lvt, and a VSG of 0.801, 0.671 and 0.543 V for
+   pfet_01v8_lvt (scratch ngspice run of ``sky130.lib.spice`` with each
+   section). So fs_hot has slow NMOS and fast PMOS, which is why the
+   PMOS drivers need the least VSG there. The physics of E1 to E3 holds
+   with the names as the models give them. The locked files are not ours
+   to change, so the item stands in ``signoff/pending``.
+
+Stage-1 loads at their knee hot (E1)
+   At fs_hot the stage-1 loads kept 15.0 mV of VSD above VDSAT at 1.98 V
+   and 38.9 mV at 1.62 V. Their VSD is the stage-2 drivers' VSG, which was
+   0.317 V hot, while the loads (204/1 um at 380 uA) had a VDSAT of
+   0.30 V. We made the loads three times wider at the same current
+   (570/1 um, 48 fingers of 11.875 um, with a 30/1 um vbp diode and its
+   two copies xpc and xpn2), which brings their VDSAT to 0.19 V hot, and
+   later gave the drivers more VSG (see E4). The own row
+   ``other_headroom`` is now at least 100 mV and reads 227 mV at fs_hot.
+   Two drawings failed on the way. 72 fingers of 9.15 um made 12-finger
+   units 15.8 um long, which the KLayout deck refuses (licon.12), and
+   40 fingers of 14.25 um put the far end of the PMOS diffusion more than
+   15 um from its n-tap (Magic's LU.3). The loads are now 24 units of four
+   fingers. Their first layout as one long row of 5 um fingers grew the
+   core to 358 um and cost 3 degrees of differential margin in wiring.
+
+Common mode following the supply (E2)
+   The output common mode rose 6 to 8 mV from 1.62 to 1.98 V at every
+   corner (12.0 mV at fs_hot and 1.98 V), so row ``startup`` never
+   settled there. Sweeping vdd in a scratch copy of the ac deck showed two
+   terms. The CMFB output mirror was a self-cascode at L 0.5 um whose
+   bottom devices run in triode. The top device's VSD follows vdd, and its
+   DIBL raised the mirror ratio from 8.03 to 8.37 at tt, about 10 uA more
+   into cmo. The loads added a smaller part at fs_hot, because the
+   drivers' VSG fell with their own VSD and the loads lost 6 uA. With
+   0.22 mS of DDA transconductance behind the 8:1 mirror, 1 uA at vc is
+   about 4.5 mV of output common mode. The mirror's top devices are now
+   L = 1.5 um over short, wide bottoms (10/0.35 and 80/0.35 um), which
+   holds the ratio within 1.4% over the supply range. The fixed current
+   was not touched. A first cut also made the DDA pairs six times wider
+   for more loop gain, but with the other repairs in place that cost 1 to
+   2 dB of IM3 at every corner and 3 degrees of common-mode margin, and
+   the error was smaller without it (5.5 against 6.1 mV at fs_hot), so
+   the pairs are back at 5.4 um. A cascode mirror with its own gate bias
+   drifted only 0.35% but cost 12 to 20 degrees of common-mode margin
+   (schematic). Row ``cm_error_supply`` now covers every corner and reads
+   at most 4.4 mV (ss_cold at 1.62 V), and start-up settles within
+   0.23 us at every corner.
+
+Input devices and the res corner (E3)
+   vbcn was the input replica's source plus a 14 kohm res_high_po drop
+   plus the cascode replica's VGS. The drop falls 15% at res low, while
+   the input devices' VDSAT rises from 80 mV cold to 122 mV hot whatever
+   the process, so sf at 1.62 V and 85 C with low passives left them
+   95.3 mV. The resistor is gone. The input replica xrep_c is now 172.8 um
+   wide at 20 uA, 1/21 of the pair's current density, so its source sits
+   above the tail by the difference of two VGS of the same device, which
+   is the pair's VDSAT plus 30 to 50 mV at every corner. The cascode
+   replica runs at four times the cascodes' 12 uA/um and adds about
+   110 mV of VGS. Neither term holds a threshold or a sheet resistance.
+   The input devices keep 135 mV at that crossing and 154 to 234 mV at
+   the locked corners, the same at both res corners. Note that xcas_rep is
+   only 0.84/0.15 um, so its threshold mismatch (about 15 mV sigma) moves
+   vbcn directly. Its cost is 0.04 mW.
+
+IM3 at fs_hot (E4)
+   The stretch row ``im3`` read -56.6 dBc on the model and -57.1 dBc on
+   the transistors at fs_hot. Zin at 20 MHz accounts for part of the
+   spread between corners, but the fitted cubic gm3 was 68 mA/V^3 at
+   fs_hot against 46 at ss_hot with the same gm1, because the blocker
+   swing on the stage-1 outputs (about 20 mV at 20 MHz) moved the loads
+   in and out of their knee. Attempts, each with the model bench at
+   fs_hot (model / transistors, dBc):
+
+   #. Loads three times wider (E1): -60.3 / -60.5.
+   #. DDA pairs six times wider (first cut of E2): -60.0 / -60.2, and
+      1.3 dB worse at tt. Undone.
+   #. Drivers at 300/0.5 um: -63.6 / -63.6, but the differential margin
+      fell to 58.2 degrees at ss_cold. Not kept, because the gain step
+      will take about 10 degrees more at its highest code.
+   #. Drivers at 180/0.35 um (8.3 uA/um): -61.9 / -61.9, with the
+      differential margin up from 63.9 to 70.6 degrees at ss_cold, since
+      the smaller gate lowers the stage-1 output capacitance. Kept.
+   #. Drivers at 120/0.35 um: -61.9 / -61.9 at fs_hot and 1 dB worse at
+      the other corners, with Zin 2 ohm higher. Not kept.
+
+   Two probes on the schematic gave the other levers: 1.4 pF Miller
+   capacitors in place of 1.6 pF took fs_hot from -61.7 to -63.4 dBc but
+   cost 5.6 degrees of common-mode margin at ff_cold, and loads twice as
+   wide again gave 1.8 dB. Neither is in the circuit. The row now reads
+   -61.9 dBc at fs_hot and -63.3 to -67.8 dBc at the other corners, on
+   the model and the transistors alike. The drivers' VSG at ss_cold is
+   now 0.82 V, over the plan's 0.75 V, and the input stack still keeps
+   154 mV there (row ``headroom``).
+
+Merged and finger-by-finger extraction (E7)
+   ``signoff sim signoff/tical.toml ac loop -D
+   merged=build/extracted/tical_core.spice`` simulates signoff's own
+   extraction with one device a finger. Against the merged netlist that
+   the rows simulate it gives these Zin at 20 MHz (ohm):
+
+   =========  ======  ================  ==========
+   corner     merged  finger by finger  difference
+   =========  ======  ================  ==========
+   tt         90.69   90.65             +0.05%
+   ss_cold    82.29   83.14             -1.0%
+   ss_hot     112.70  113.63            -0.8%
+   ff_cold    66.43   65.52             +1.4%
+   fs_hot     112.64  114.64            -1.7%
+   =========  ======  ================  ==========
+
+   The phase margins agree within 0.4 degrees (differential) and
+   0.9 degrees (common mode, fs_hot), and the output common-mode error
+   within 1.2 mV. The two netlists agree at tt to 0.05% and differ only at
+   the other corners, and the operating points differ too, which no
+   capacitance can do. The cause is the kit's model. Its corner threshold
+   shift is scaled by factors in 7/w and 56/(w l), where w is the
+   instance's width, so a finger (w of 1.4 to 11.9 um) gets a larger shift
+   than the same finger inside a merged device (w of 5.6 to 570 um). The
+   merge keeps the schematic's convention of one instance a transistor,
+   which mismatch needs, so the difference stays and is given here.
+
+What the repairs cost
+   Against the signed-off circuit, at the worst corner of each row: noise
+   8.25 to 8.57 pA/rtHz (ss_hot, from the loads' higher gm at the same
+   current), common-mode margin 57.4 to 53.8 degrees (ff_cold, from the
+   wider loads' drain capacitance), power at tt 7.53 to 7.69 mW (the bias
+   branches), and Zin at tt 86.5 to 90.7 ohm. The differential margin
+   rose from 66.2 to 70.4 degrees, and Zin at the worst corner fell from
+   120.7 to 112.7 ohm.
+
 Second circuit and the drawn core
 ---------------------------------
 
@@ -207,7 +354,7 @@ gives it, the extracted core among them:
 #. The fitted model runs the ac, noise and two-tone benches again, and
    every model figure that the bench prints comes from that last run.
 
-``zt_error_db`` is the largest error of the model's |Zt| against the
+``zt_error_db`` is the largest error of the model's ``|Zt|`` against the
 transistors' from 100 kHz to 20 MHz. ``im3_dbc`` is the model's 1 MHz
 product against its own output for a 200 uA tone at 1 MHz. The bench also
 prints the fitted parameters, the poles and the transistors' figures beside
@@ -225,47 +372,40 @@ tables):
 =========  =====  =========  =====  =======  =====  ======  ========  ========
 corner     gm1    make size  GBW    DC gain  p1     p2      gm3       Zt error
 =========  =====  =========  =====  =======  =====  ======  ========  ========
-tt         4.37   4.56       432    57.9     471    788     69        0.008
-ss_cold    5.05   5.20       446    60.1     373    808     107       0.008
-ss_hot     3.92   4.03       346    57.1     405    658     47        0.013
-ff_cold    5.03   5.34       563    59.2     536    993     117       0.004
-ff_hot     3.98   4.15       351    47.0     1316   639     82        0.015
+tt         4.38   4.56       433    56.3     563    718     69        0.007
+ss_cold    5.05   5.20       445    56.7     555    721     103       0.009
+ss_hot     3.93   4.03       347    55.5     488    602     46        0.012
+ff_cold    5.05   5.34       565    57.2     670    890     116       0.004
+fs_hot     4.01   4.08       354    53.3     642    591     55        0.012
 =========  =====  =========  =====  =======  =====  ======  ========  ========
 
 gm1 and make size's figure are in mS, GBW (gm1 / 2 pi cc) and the
 non-dominant pair p2 in MHz, the dominant pole p1 in kHz, gm3 in mA/V^3 and
-the Zt error in dB. The third pole sits at 2.0 to 3.5 GHz. The model's
-noise at 1 MHz is within 0.2% of the transistors' (7.46 against 7.45
+the Zt error in dB. The third pole sits at 2.0 to 3.3 GHz. The model's
+noise at 1 MHz is within 0.2% of the transistors' (7.67 against 7.66
 pA/rtHz at tt, Rg excluded in both), and its supply rejection at 1 MHz
-equals theirs (90 to 95 dB without mismatch).
+equals theirs (89 to 93 dB without mismatch).
 
 IM3 at 1 MHz, model against transistors, in dBc:
 
 =========  =====  ===========
 corner     model  transistors
 =========  =====  ===========
-tt         -66.2  -66.3
-ss_cold    -67.3  -67.5
-ss_hot     -64.6  -64.6
-ff_cold    -69.1  -69.4
-ff_hot     -57.6  -58.1
+tt         -64.9  -65.0
+ss_cold    -66.1  -66.4
+ss_hot     -63.3  -63.3
+ff_cold    -67.8  -68.1
+fs_hot     -61.9  -61.9
 =========  =====  ===========
 
-At ss_hot the model's -64.6 dBc sits 0.04 dB from the recorded two-tone run
-of the transistors in the tran bench (-64.66 dBc with the aggressor
-running, design-review case C7). The stretch row ``im3`` is met at four
-corners and missed at ff_hot, with -57.6 dBc against -60. At ff_hot the
-open-loop DC gain falls to 47 dB against 57 to 60 dB elsewhere, the fitted
-gm3 / gm1 is 1.7 times that of ss_hot, and Zin at 20 MHz is the highest of
-the corners (116.5 ohm), which puts the largest blocker swing on the pair.
-At ff_hot the stage-1 loads sit only 82 mV above VDSAT (own row
-``other_headroom``; the ac bench names the load on dp), because the
-stage-2 drivers need the least VSG there, which is the crossing of
-design-review case C1. The fitted stage-1 output conductance g1 is then
-172 uS against 63 uS at tt, which is where the DC gain goes, but which
-device gives the extra cubic was not isolated. More VSG
-for the drivers at ff_hot costs headroom at ss_cold, where C1 was fixed. The
-row gates nothing, and the circuit was not changed for it.
+The stretch row ``im3`` is met at every corner, on the model and on the
+transistors alike, after the repairs of E1 and E4 (see "IM3 at fs_hot").
+fs_hot stays the worst corner because its fast PMOS drivers need the least
+VSG, which leaves the stage-1 loads the least room under the blockers'
+swing, and its DC gain is the lowest (53 dB). At ss_hot the model's
+-63.3 dBc sits 0.01 dB from the recorded two-tone run of the transistors in
+the tran bench with the aggressor running (-63.35 dBc, design-review case
+C7).
 
 Model-moving fault
 ~~~~~~~~~~~~~~~~~~
@@ -273,20 +413,17 @@ Model-moving fault
 The patch ``tests/faults/halved_tail_mirror.patch`` draws the bias block's
 reference diode ``xref`` as two tail units (W = 20 um, nf = 4). The 20 uA
 reference then sets half the current in every vbn mirror, so the stage-1
-tail falls from 567 to 286 uA and gm1 from 4.22 to 2.46 mS at ff_hot (an
-operating point of the ac bench's deck). Two faults use it. The first,
-``halved_tail_mirror``, fails row ``input_impedance`` at ff_hot with
-210.3 ohm against 200 (ss_hot gives 194.0 ohm, inside the limit), from
-``signoff sim signoff/tical.toml ac`` on a patched copy with the extracted
-core. The catch
-is thin, so a change that lowers Zin by 5% would lose it, and the fault
-check would then say so. The second, ``halved_tail_mirror_gm1``, runs
-``make model-gm1``, which fits the model at ss_hot and compares its gm1
-with make size's. It gives a ratio of 0.973 on the clean project and 0.564
-under the patch (2.27 against 4.03 mS), against a tolerance of 25%. The
-patched circuit still amplifies, with the transimpedance within 0.12 dB and
-the output common-mode error at most 15.9 mV, and the project's headroom
-row also fails (70.4 mV at ss_hot).
+tail falls to about half its 570 uA and gm1 falls with it. Two faults use
+it. The first, ``halved_tail_mirror``, fails row ``input_impedance`` at
+fs_hot with 202.2 ohm against 200 in the sign-off run's fault check
+(198.9 ohm at ss_hot, 159.1 at tt, extracted core). The catch is thin,
+2 ohm, because the repairs of E1 and E4 lowered the clean circuit's Zin at
+fs_hot from 120.7 to 112.6 ohm, so a further change that lowers Zin by 1%
+would lose it, and the fault check would then say so. The second,
+``halved_tail_mirror_gm1``, runs ``make model-gm1``, which fits the model at
+ss_hot and compares its gm1 with make size's. It gives a ratio of 0.977 on
+the clean project and 0.580 under the patch (2.34 against 4.03 mS), against
+a tolerance of 25%, which is the wide margin of the two.
 
 Building the model bench
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -300,7 +437,7 @@ Fit running away
    Levenberg-Marquardt from the first guess overflowed an exponent within a
    few steps. The fit now uses scipy's trust-region method bounded to three
    decades around the first guess, read off the measured curves (gm2 from
-   Zo at 20 MHz, gm1 from |A| there and cc, g1 from the DC gain).
+   Zo at 20 MHz, gm1 from ``|A|`` there and cc, g1 from the DC gain).
 
 A pole with two parameters
    g3 and c3 of the further pole came out 6% off in the synthetic test,
@@ -457,27 +594,55 @@ Technique
 ~~~~~~~~~
 
 The input pair is sized from the layout-aware model of Gu, Xu and Liu,
-Section 2. The table holds Zin at 20 MHz at the two corners that give the
-highest input impedance: as ``make size`` predicts it from the kit's core
-model alone and with the fitted extrinsic capacitances and Rg, as the ac
-bench measures it on the schematic (``signoff sim signoff/tical.toml ac
---schematic``), and as the sign-off run measures it on the extracted core.
+Section 2. To see what that buys, ``make size-core`` runs the same search
+with the fitted extrinsic capacitances and Rg set to zero, and ``make
+technique`` draws its pair into a scratch core with the code of ``make
+core``, extracts it and simulates it beside the chosen pair. It writes
+``doc/technique_record.csv``. Zin is at 20 MHz in ohm, as ``make size``
+predicts it for the drawn core and as the ac bench measures it on the
+extraction. Noise is at 1 MHz and ss_hot in pA/rtHz, from .noise on the
+extraction and with 4kTRg added.
 
-=========  ==========  ============  =========  =========
-corner     core model  layout-aware  schematic  extracted
-=========  ==========  ============  =========  =========
-ss_hot     88.5 ohm    88.5 ohm      101.6 ohm  107.7 ohm
-ff_hot     86.8 ohm    86.8 ohm      110.2 ohm  116.5 ohm
-=========  ==========  ============  =========  =========
+=============  ===============  ====  ==============  ==============  ============
+search         pair (L 0.5 um)  Rg    Zin ss_hot      Zin fs_hot      noise ss_hot
+                                      pred / ext      pred / ext      / with Rg
+=============  ===============  ====  ==============  ==============  ============
+layout-aware   24 x 4.835 um    23.2  110.8 / 112.7   110.6 / 112.6   8.57 / 8.69
+core model     32 x 3.625 um    18.3  111.1 / 113.0   110.8 / 112.9   8.57 / 8.67
+=============  ===============  ====  ==============  ==============  ============
 
-The model predicts a layout loss of 0.03 ohm, while the drawing costs 6 ohm.
-The device's own extrinsic capacitance is small beside its 280 fF of
-intrinsic input capacitance, and with the met1 strap Rg no longer matters,
-so the loss comes from the wiring (about 290 fF on each output and 150 fF
-on each stage-1 output), which the device model does not hold. The
-prediction also sits 13 to 21% under the schematic, because the loaded
-two-stage expression leaves out the nulling resistor and the poles beyond
-the output.
+Without the layout terms every finger count from 24 to 40 has the same
+core-model input capacitance, and the search picks 32 fingers on a 0.1 fF
+difference that comes only from rounding the width to the grid (116.00
+against 116.04 um). The extrinsic terms make 24 fingers the clear choice
+(302.8 against 306.2 fF at 32), but the two drawn cores differ by only
+0.3 ohm, because the device's own extrinsic capacitance is small beside its
+280 fF of intrinsic input capacitance. What the model really buys is the
+met1 gate strap. With the gate bar strapped in li1 alone, Eq. (3) gives
+587 ohm at 24 fingers and 765 ohm at 32, which the Rg term refuses against
+the 5 nV/rtHz budget (6.2 and 6.8 nV/rtHz with the pair's own noise), and
+a search without Rg cannot tell that strap from met1. Added in quadrature,
+587 ohm would take the ss_hot noise from 8.57 to about 11.2 pA/rtHz. The
+li1 figures are estimates from the model. No li1 device was drawn.
+
+``make size`` now predicts Zin from the op-amp's differential half circuit
+at 20 MHz. Every transistor of tical_ota, tical_pair and tical_cmfb takes
+its small-signal values from an ngspice operating point of the schematic
+at the corner, every resistor and capacitor its kit value at the corner,
+and the drawn figure adds Rg, the fitted extrinsic capacitance and the
+wiring of the extraction. The old loaded two-stage expression gave
+88.5 ohm at ss_hot against 107.7 ohm extracted (18% under). The half
+circuit gives 110.8 ohm against 112.7 ohm (1.7% under) and 110.6 against
+112.6 ohm at fs_hot. On a clean tree, where ``make check`` sizes before
+anything is drawn, it takes each net's wiring from a table copied from the
+committed core's extraction and reads 107.0 and 106.8 ohm (5% under),
+because that table leaves out the coupling between nets.
+
+The predicted layout loss (drawn minus schematic half circuit) is 6.9 ohm
+at ss_hot and 6.8 ohm at fs_hot, against a measured 7.0 and 6.9 ohm (ac
+bench, extraction minus schematic). The pair's fitted extrinsic
+capacitance and Rg account for only 0.03 ohm of it. The rest is wiring,
+about 280 fF on each output and 220 fF on each stage-1 output.
 
 ``make size`` also draws the pair device with the code of ``make fit`` at
 sizes the fit never saw, extracts it in Magic and compares its extrinsic
@@ -493,22 +658,34 @@ device                  Cgd fit/ext  Cgs fit/ext  Cds fit/ext
 Crossings
 ~~~~~~~~~
 
-``make crossings`` runs the ac, loop and noise benches at ss, 1.62 V,
--40 C with res and cap low (ss_cold_low) and at ff, 1.62 V, 85 C with res
-and cap low (ff_hot_low), with the extracted core. Every row holds there.
+``make crossings`` runs the ac, loop and startup benches at the eight
+crossings of the specification's ranges that the locked corners leave out,
+on the extracted core. It prints signoff's table and exits with its
+status. Every row holds at every crossing except the power row, which the
+specification limits at typical only. It reads 9.21 mW at fs, 1.98 V and
+-40 C with res and cap low, which we keep as a record, not a miss.
 
-===========  ========  =====  =====  =========  ======  ======  ========
-corner       Zt dBohm  BW     Zin    noise      PM dm   PM cm   headroom
-===========  ========  =====  =====  =========  ======  ======  ========
-ss_cold_low  64.60     24.9   63.8   6.61       75.4    55.2    138 mV
-ff_hot_low   64.95     23.2   98.3   8.97       75.1    52.8    120 mV
-===========  ========  =====  =====  =========  ======  ======  ========
+================  ========  ====  =====  =====  =====  ======  =====  =========  ========  ====  =====
+crossing          Zt dBohm  BW    Zin    PM dm  PM cm  settle  power  CM error   headroom  tail  other
+================  ========  ====  =====  =====  =====  ======  =====  =========  ========  ====  =====
+ff_hot_1v62_high  67.49     13.6  116.3  78.1   61.0   0.21    6.62   0.2 / 3.0  165       167   278
+tt_1v62           66.14     18.1  92.3   74.5   57.0   0.20    6.80   2.1 / 0.5  157       138   355
+ss_cold_1v62_low  64.57     25.1  67.0   71.2   53.0   0.20    7.03   4.4 / 1.7  154       106   271
+sf_hot_1v62_low   65.03     23.5  95.1   70.7   52.5   0.25    6.45   0.9 / 1.9  140       173   228
+ff_hot_1v98_low   65.07     23.4  94.1   69.7   49.6   0.21    8.33   0.2 / 3.0  205       170   254
+sf_hot_1v98_low   65.04     23.4  91.7   71.4   51.0   0.23    8.15   0.9 / 1.9  177       176   451
+fs_hot_1v62_high  67.42     13.7  115.7  77.5   58.7   0.23    7.00   1.1 / 2.1  195       111   250
+fs_cold_1v98_low  64.64     24.9  65.9   69.3   50.3   0.21    9.21   3.5 / 1.0  207       101   379
+================  ========  ====  =====  =====  =====  ======  =====  =========  ========  ====  =====
 
-Bandwidth is in MHz, Zin in ohm at 20 MHz, noise in pA/rtHz and the
-margins in degrees. The headroom column is the input devices' and
-cascodes' least margin. The output common-mode error is 6.8 mV at
-ss_cold_low and 5.9 mV at ff_hot_low. The first run at ff_hot_low missed
-the headroom row (see above).
+The name gives the process as the kit names it, the supply and the
+temperature (cold is -40 C, hot 85 C), and the passives where they are
+high or low. Bandwidth is in MHz, Zin in ohm at 20 MHz, the margins in
+degrees, settling after the 100 ns ramp in us, power in mW, the output
+common-mode error in mV at 1.62 and 1.98 V, and the three headroom columns
+(input stack, tail, and loads, sinks, drivers and sources) in mV. The
+least common-mode margin, 49.6 degrees at ff, 1.98 V, 85 C, is the
+thinnest figure. The run took 6.4 minutes on two cores.
 
 Link capacitance (C4)
 ~~~~~~~~~~~~~~~~~~~~~
@@ -516,7 +693,7 @@ Link capacitance (C4)
 ``signoff sim signoff/tical.toml loop --corner ff_cold --at
 link_extra=0,20f,40f`` adds capacitance to the cmo to cmc link beyond the
 10 fF that ``cells/tical.spice`` and the loop bench carry. The common-mode
-margin is 57.4, 56.2 and 55.0 degrees (extracted), about 0.6 degrees for
+margin is 53.8, 52.8 and 51.8 degrees (extracted), about 0.5 degrees for
 each 10 fF.
 
 Two tones (C7)
@@ -524,13 +701,13 @@ Two tones (C7)
 
 ``signoff sim signoff/tical.toml tran --corner ss_hot --at tones=2`` drives
 two 200 uA tones at 20 and 39 MHz with the aggressor running and gives an
-IM3 product at 1 MHz of -64.7 dBc, against the output that a 200 uA tone
-at 1 MHz gives (extracted). The same bench on the first circuit gives
+IM3 product at 1 MHz of -63.35 dBc, against the output that a 200 uA tone
+at 1 MHz gives (extracted). The same bench on the first circuit gave
 -54.3 dBc (the review measured -53.9 dBc).
 
 The model bench fits the model's cubic to a two-tone run of the
 transistors with the aggressor held off, and the model then gives
--64.6 dBc at ss_hot (see "Model").
+-63.3 dBc at ss_hot (see "Model").
 
 IM3 against blocker level
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -546,27 +723,27 @@ point.
 =========  =======  =======  =======  ======
 corner     -10 dB   0 dB     +6 dB    IIP3
 =========  =======  =======  =======  ======
-tt         -96.7    -66.2    -46.1    9.3
-ss_cold    -97.8    -67.3    -47.2    9.9
-ss_hot     -95.2    -64.6    -44.6    8.5
-ff_cold    -99.6    -69.1    -49.2    11.0
-ff_hot     -88.7    -57.6    -34.2    5.9
+tt         -95.5    -64.9    -44.6    8.7
+ss_cold    -96.7    -66.1    -45.9    9.3
+ss_hot     -93.9    -63.3    -43.1    7.9
+ff_cold    -98.4    -67.8    -47.6    10.3
+fs_hot     -92.5    -61.9    -41.1    7.3
 =========  =======  =======  =======  ======
 
 IM3 is in dBc and the input intercept in mA of blocker current. The slope
-is 3.0 dB/dB at the low levels and steepens above 0 dB, to 3.5 dB/dB
-between +4 and +6 dB (4.7 at ff_hot), so the intercept taken at 200 uA
+is 3.0 dB/dB at the low levels and steepens above 0 dB, to 3.6 dB/dB
+between +4 and +6 dB (3.8 at fs_hot), so the intercept taken at 200 uA
 would read lower. The model holds no term beyond the cubic, so the
 steepening must come through the loop. We take it to be the cubic's own
 compression of stage 1 at 20 and 39 MHz, which raises Zin and so the swing
 at the pair, but the record keeps no input swing to show it. The whole
-record took 2.1 minutes on five cores.
+record took about 1.5 minutes on five cores.
 
 Input impedance without the mixer network (R7)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``signoff sim signoff/tical.toml ac --corner tt --at mixer=0,1`` gives
-86.5 ohm at 20 MHz both with and without the mixer's 1 kohm and 5 pF
+90.7 ohm at 20 MHz both with and without the mixer's 1 kohm and 5 pF
 (extracted), so the sense sources leave the mixer's own admittance out.
 
 Bench times

@@ -8,7 +8,12 @@ reviewed at its four sign-off corners and at the crossings, which gave cases
 C1 to C9. The repairs changed the plan's currents and sizes and added sink
 cascodes, so the amended plan was reviewed again by a reviewer who saw only
 the specification and the plan, which gave cases D1 to D4; that reviewer
-rebuilt the circuit with a bias block of its own. The table keeps each case,
+rebuilt the circuit with a bias block of its own. The signed-off circuit
+was then run on its extracted core at the crossings that the locked corners
+missed, which gave cases E1 to E7 and moved the lock's fifth corner from
+ff_hot to fs_hot, and their repair found case E8. Their repairs changed sizes and the vbcn shift, not the
+blocks, their ports or the plan's budgets, so they went through no new plan
+review. The table keeps each case,
 the fix that the design carries or the reason for none, and the test or run
 that covers it. Where the covering part is not
 built yet, the case stands in ``signoff/pending`` and the row says so.
@@ -255,3 +260,83 @@ built yet, the case stands in ``signoff/pending`` and the row says so.
        unity crossing, as the design notes explain.
      - test of the phase margin of a loop with a right-half-plane pole in
        ``tests/test_measure.py``; row ``cm_phase_margin``
+   * - E1
+     - fs, 85 C: the stage-1 loads kept 15 mV of VSD above VDSAT at
+       1.98 V and 39 mV at 1.62 V, because their VSD is the drivers'
+       VSG (0.32 V hot) and their VDSAT was 0.30 V.
+     - high
+     - Loads three times wider at the same current (VDSAT 0.19 V hot)
+       and drivers at 180 um for more VSG (0.42 V at fs_hot). The own row
+       ``other_headroom`` is raised from 50 to 100 mV. The lock's fifth
+       corner is fs_hot.
+     - every locked row at fs_hot; own row ``other_headroom`` at every
+       corner (227 mV at fs_hot); ``make crossings`` (228 mV or more)
+   * - E2
+     - ff, sf and fs at 1.98 V and 85 C: the output common mode settled
+       12.0 to 13.2 mV above vcm, so row ``startup`` never settled. The
+       error grew with supply at every corner.
+     - high
+     - The supply term was DIBL in the CMFB output mirror's self-cascode,
+       whose top VSD follows vdd (ratio 8.03 to 8.37 over 1.62 to 1.98 V).
+       Its top devices are now L = 1.5 um over short, wide bottoms. The
+       fixed current was not trimmed.
+     - row ``startup`` at fs_hot; own row ``cm_error_supply`` at 1.62 and
+       1.98 V at every corner (at most 4.4 mV); ``make crossings``
+   * - E3
+     - sf, 1.62 V, 85 C with res and cap low: the input devices and
+       cascodes kept 95.3 mV above VDSAT, because the vbcn shift was a
+       res_high_po drop.
+     - medium
+     - The shift comes from a wide input replica at 1/21 of the pair's
+       density and a cascode replica at four times the cascodes'
+       density, which track the input devices' VDSAT and hold no sheet
+       resistance.
+     - ``make crossings`` (row ``headroom``, 140 mV at that crossing); row
+       ``headroom`` at every corner
+   * - E4
+     - IM3 missed the stretch limit at ff_hot (-57.6 dBc on the model) and
+       at fs, 85 C (-57.1 dBc on the transistors at fs_hot).
+     - medium
+     - E1's loads, then narrower drivers that keep the loads out of their
+       knee under the blockers' swing. Five attempts are in the design
+       notes.
+     - model bench at every corner, model and transistors side by side
+       (row ``im3``, -61.9 dBc at fs_hot)
+   * - E5
+     - fs, 1.98 V, -40 C took 9.09 mW, which the specification does not
+       limit away from typical.
+     - low
+     - None needed. The datasheet gives the highest power over the
+       crossings beside the typical figure (9.21 mW after the repairs).
+     - ``make crossings``; the datasheet's power section
+   * - E6
+     - ``make size`` predicted the same Zin with and without the layout
+       terms, 18% under the extraction, and no run compared the chosen
+       pair with one sized without the layout terms.
+     - medium
+     - ``make size-core`` sizes without the layout terms and ``make
+       technique`` draws, extracts and simulates both pairs. ``make size``
+       predicts from the op-amp's half circuit at the schematic operating
+       point with the drawn core's wiring.
+     - ``make technique`` and ``doc/technique_record.csv`` (prediction 1.7%
+       under the extraction); the technique tables in the design notes,
+       the README and the datasheet
+   * - E7
+     - The merged extraction that the rows simulate read Zin 3.0 ohm lower
+       than signoff's finger-by-finger one at fs_hot.
+     - low
+     - None in the merge. The kit scales its corner threshold shift by the
+       instance width, so a lone finger shifts more than the same finger
+       in a merged device. The two agree to 0.05% at tt and within 1.7%
+       at the other corners, which the design notes give corner by corner.
+     - the recorded ``signoff sim signoff/tical.toml ac loop -D
+       merged=build/extracted/tical_core.spice`` run in the design notes
+   * - E8
+     - The kit's models give slow NMOS and fast PMOS at fs (and the reverse
+       at sf), while the kit's library file, the lock and the plan call fs
+       fast NMOS and slow PMOS.
+     - low
+     - None in the circuit, whose rows hold at both. The words are in
+       locked files, so the item stands in ``signoff/pending``.
+     - scratch ngspice run of a diode-connected device at each process
+       (design notes, "Process names of the kit")

@@ -27,10 +27,10 @@ NODES = {"inp": "g", "mp": "m", "dp": "d", "zp": "z", "outp": "o", "kp": "k"}
 PAIR = ("xin_p", "xin_n")
 GATE = "gi"
 
-# wiring of the drawn core when no extraction is at hand (fF to ground, from the
-# extraction of the signed-off core), so that make size on a clean tree still
-# predicts a drawn figure
-WIRING_ESTIMATE = {"inp": 40e-15, "mp": 31e-15, "dp": 150e-15, "zp": 78e-15, "outp": 283e-15, "kp": 30e-15}
+# wiring of the drawn core when no extraction is at hand (F, each net's total from
+# Magic's extraction of the core as committed, taken to ground), so that make size
+# on a clean tree still predicts a drawn figure
+WIRING_ESTIMATE = {"inp": 42e-15, "mp": 31e-15, "dp": 217e-15, "zp": 78e-15, "outp": 278e-15, "kp": 34e-15}
 
 MOS_QUANTITIES = ("gm", "gds", "gmbs", "cgg", "cgs", "cgd", "capbd", "capbs")
 

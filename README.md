@@ -40,9 +40,11 @@ schematic bias block, feedback networks and aggressor. The schematic column
 comes from `signoff sim signoff/tical.toml ac noise loop --schematic` at the
 same corners. Both give the worst of the five corners: tt (1.8 V, 27 C),
 ss_cold (1.62 V, -40 C, res and cap high), ss_hot (1.62 V, 85 C, res and cap
-high), ff_cold (1.98 V, -40 C, res and cap low) and ff_hot (ff, 1.62 V, 85 C,
-res and cap high). Both `signoff run signoff/tical.toml` and `signoff run
-signoff/tical_core.toml` end SIGNOFF PASS, and `signoff/pending` is empty.
+high), ff_cold (1.98 V, -40 C, res and cap low) and fs_hot (process fs,
+1.98 V, 85 C, res and cap high). Both `signoff run signoff/tical.toml` and
+`signoff run signoff/tical_core.toml` end SIGNOFF PASS. `signoff/pending`
+holds one note on the words of the locked files (the kit's process fs has
+slow NMOS and fast PMOS, which the lock calls the reverse) and no unmet row.
 signoff's own table words every row as "met on the schematic", because the
 bias block and the feedback networks stay schematic by design. The two model
 rows come from the model bench of the same run, which fits the model to the
@@ -50,52 +52,61 @@ extracted core at each corner.
 
 | row | limit | tt, extracted | worst, extracted | worst, schematic |
 |---|---|---|---|---|
-| transimpedance at 1 MHz | 64 to 68 dBohm | 66.17 | 64.72 (ff_cold) to 67.41 (ss_hot) | 64.72 to 67.41 |
-| -3 dB bandwidth | at least 10 MHz | 18.0 | 13.6 (ff_hot) | 13.6 (ff_hot) |
-| input impedance at 20 MHz | at most 200 ohm | 86.5 | 116.5 (ff_hot) | 110.2 (ff_hot) |
-| input impedance, drawn core's own configuration | at most 200 ohm | 86.5 | 116.5 (ff_hot) | not run |
-| supply rejection at 1 MHz, worst of 30 mismatch samples | at least 45 dB | 68.2 | tt only | not run |
-| input noise at 1 MHz, Rg excluded (see below) | at most 12 pA/rtHz | 7.45 | 8.25 (ss_hot) | 8.25 (ss_hot) |
-| differential phase margin | at least 55 deg | 77.2 | 66.2 (ss_cold) | 69.1 (ss_cold) |
-| common-mode phase margin | at least 45 deg | 59.5 | 57.4 (ff_cold) | 64.1 (ff_cold) |
-| supply power | at most 9 mW | 7.53 | tt only | not run |
-| transimpedance from a transient with supply ripple | 64 to 68 dBohm | 66.17 | 64.72 (ff_cold) to 67.41 (ss_hot) | not run |
-| start-up settling after a 100 ns supply ramp | at most 5 us | 0.12 | 0.15 (ss_hot) | not run |
+| transimpedance at 1 MHz | 64 to 68 dBohm | 66.15 | 64.70 (ff_cold) to 67.42 (fs_hot) | 64.70 to 67.42 |
+| -3 dB bandwidth | at least 10 MHz | 18.1 | 13.7 (fs_hot) | 13.7 (fs_hot) |
+| input impedance at 20 MHz | at most 200 ohm | 90.7 | 112.7 (ss_hot) | 105.7 (fs_hot) |
+| input impedance, drawn core's own configuration | at most 200 ohm | 90.7 | 112.7 (ss_hot) | not run |
+| supply rejection at 1 MHz, worst of 30 mismatch samples | at least 45 dB | 71.0 | tt only | not run |
+| input noise at 1 MHz, Rg excluded (see below) | at most 12 pA/rtHz | 7.66 | 8.57 (ss_hot) | 8.57 (ss_hot) |
+| differential phase margin | at least 55 deg | 74.6 | 70.4 (ff_cold) | 75.1 (ff_cold) |
+| common-mode phase margin | at least 45 deg | 56.9 | 53.8 (ff_cold) | 59.6 (ff_cold) |
+| supply power | at most 9 mW | 7.69 | tt only | not run |
+| transimpedance from a transient with supply ripple | 64 to 68 dBohm | 66.15 | 64.70 (ff_cold) to 67.42 (fs_hot) | not run |
+| start-up settling after a 100 ns supply ramp | at most 5 us | 0.23 | 0.23 (tt) | not run |
 | start-up settling after a 5 us ramp (own row) | at most 5 us | 0 | 0 (every corner) | not run |
-| output common-mode error (own row) | at most 50 mV | 1.7 | 6.4 (ss_cold) | 6.4 (ss_cold) |
-| common-mode error at 1.62 V and 1.98 V (own row) | at most 10 mV | 4.6 at 1.98 V | tt only | not run |
-| common-mode error, worst of 30 mismatch samples (own row) | at most 35 mV | 12.3 | tt only | not run |
-| differential offset, worst of 30 mismatch samples (own row) | at most 25 mV | 10.4 | tt only | not run |
-| input device and cascode headroom (own row) | at least 100 mV | 184 | 161 (ss_hot) | 161 (ss_hot) |
-| tail headroom (own row) | at least 50 mV | 141 | 105 (ss_cold) | 105 (ss_cold) |
-| load, sink, driver and source headroom (own row) | at least 50 mV | 301 | 82 (ff_hot) | 82 (ff_hot) |
-| chip vdd ripple against board ground (own row) | at least 20 mV | 23.1 | tt only | not run |
-| model against transistors, \|Zt\| from 100 kHz to 20 MHz (model) | at most 1 dB | 0.008 | 0.015 (ff_hot) | not run |
-| IM3 at 1 MHz, two 200 uA blockers (stretch, model) | at most -60 dBc | -66.2 | **-57.6 (ff_hot), missed** | not run |
+| output common-mode error (own row) | at most 50 mV | 0.6 | 4.4 (ss_cold) | 4.4 (ss_cold) |
+| common-mode error at 1.62 V and 1.98 V (own row) | at most 10 mV | 2.1 at 1.62 V | 4.4 (ss_cold, 1.62 V) | 4.4 (ss_cold, 1.62 V) |
+| common-mode error, worst of 30 mismatch samples (own row) | at most 35 mV | 10.2 | tt only | not run |
+| differential offset, worst of 30 mismatch samples (own row) | at most 25 mV | 8.8 | tt only | not run |
+| input device and cascode headroom (own row) | at least 100 mV | 175 | 154 (ss_cold) | 154 (ss_cold) |
+| tail headroom (own row) | at least 50 mV | 139 | 106 (ss_cold) | 106 (ss_cold) |
+| load, sink, driver and source headroom (own row) | at least 100 mV | 400 | 227 (fs_hot) | 227 (fs_hot) |
+| chip vdd ripple against board ground (own row) | at least 20 mV | 35.4 | tt only | not run |
+| model against transistors, \|Zt\| from 100 kHz to 20 MHz (model) | at most 1 dB | 0.007 | 0.012 (ss_hot) | not run |
+| IM3 at 1 MHz, two 200 uA blockers (stretch, model) | at most -60 dBc | -64.9 | -61.9 (fs_hot) | not run |
 
 The noise row comes from ngspice's .noise, which leaves the input pair's gate
 resistance out. `make size` estimates it at 23 ohm a gate (met1-strapped
-gates, res high), which adds about 1.44 pA/rtHz in quadrature, so 8.25
-becomes about 8.38 pA/rtHz at ss_hot.
+gates, res high), which adds about 1.44 pA/rtHz in quadrature, so 8.57
+becomes about 8.69 pA/rtHz at ss_hot.
 
-The stretch row IM3 is short of its -60 dBc at ff_hot, with -57.6 dBc on the
-model (-58.1 dBc on the transistors with the same two tones), and met at the
-other four corners (-64.6 to -69.1 dBc). It gates nothing, and the circuit
-was not changed for it. At ss_hot the model gives -64.6 dBc beside the
--64.7 dBc of the recorded two-tone run of the transistors.
+The stretch row IM3 is met at every corner, on the model and on the
+transistors alike (-61.9 dBc on both at fs_hot). Power is limited at
+typical only. Over the crossings of the supply, temperature and process
+ranges (`make crossings`) it is highest at fs, 1.98 V and -40 C with 9.21 mW,
+and every other row holds at every crossing. `doc/design_notes.rst` keeps
+the crossing table.
 
-The technique's result, with `make size`'s prediction beside the simulated
-figures (Zin at 20 MHz, ohm):
+The technique's result, from `make technique`, which draws, extracts and
+simulates the pair that `make size` chooses beside the pair that the same
+search chooses with the fitted layout terms and Rg set to zero (Zin at
+20 MHz in ohm, predicted by `make size` for the drawn core and measured on
+the extraction; noise at 1 MHz and ss_hot in pA/rtHz, from .noise on the
+extraction and with 4kTRg added):
 
-| corner | core model | layout-aware model | schematic | extracted |
-|---|---|---|---|---|
-| ss_hot | 88.5 | 88.5 | 101.6 | 107.7 |
-| ff_hot | 86.8 | 86.8 | 110.2 | 116.5 |
+| search | pair, L 0.5 um | Rg | Zin ss_hot, predicted / extracted | Zin fs_hot, predicted / extracted | noise / with Rg |
+|---|---|---|---|---|---|
+| layout-aware | 24 x 4.835 um | 23 ohm | 110.8 / 112.7 | 110.6 / 112.6 | 8.57 / 8.69 |
+| core model only | 32 x 3.625 um | 18 ohm | 111.1 / 113.0 | 110.8 / 112.9 | 8.57 / 8.67 |
 
-The fitted model holds the drawn pair device's extrinsic capacitances within
-2 to 18% of Magic's extraction (doc/design_notes.rst, "Technique"), but the
-6 ohm that the drawing costs comes from the wiring, which the device model
-does not hold.
+The two drawn pairs differ by 0.3 ohm, because the device's own extrinsic
+capacitance is small beside its intrinsic input capacitance. What the
+layout-aware model buys is the met1 gate strap: with the gate bar strapped
+in li1 alone, Eq. (3) gives 587 ohm, which its Rg term refuses against the
+noise budget and which would take the ss_hot noise to about 11.2 pA/rtHz,
+while a search without Rg cannot tell the two straps apart. The predicted
+layout loss is 6.9 ohm against a measured 7.0 ohm at ss_hot, almost all of
+it wiring (`doc/design_notes.rst`, "Technique").
 
 ## Commands
 
@@ -109,7 +120,9 @@ pytest) on a fresh machine. They need ngspice, Magic, OpenVAF, the SKY130
 kit under `$PDK_ROOT` and the sign-off command `signoff` on the PATH, and stop with a
 message naming whatever is missing. Other targets are `make fit` (draw,
 extract and fit the device model), `make size` (gm/ID tables, the pair
-sizing and the fitted-against-extracted check into `build/size/`), `make
+sizing, its Zin prediction and the fitted-against-extracted check into
+`build/size/`), `make size-core` (the same search with the layout terms
+and Rg set to zero, into `build/size_core/`), `make
 pair` (copy a new sizing into `cells/tical_pair.spice`), `make core` (draw
 `build/gds/tical_core.gds` and `doc/tical_core.png`), `make extract` (Magic's
 extraction of the core with each transistor's fingers merged), `make typical`

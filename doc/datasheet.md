@@ -43,7 +43,7 @@ TICAL works from 1.62 to 1.98 V and from -40 to 85 C, with vcm at 0.9 V and a re
 | ss_cold | ss | 1.62 | -40 | high | high | 0.9 |
 | ss_hot | ss | 1.62 | 85 | high | high | 0.9 |
 | ff_cold | ff | 1.98 | -40 | low | low | 0.9 |
-| ff_hot | ff | 1.62 | 85 | high | high | 0.9 |
+| fs_hot | fs | 1.98 | 85 | high | high | 0.9 |
 
 ## Electrical characteristics
 
@@ -51,36 +51,51 @@ Every figure comes from one `signoff run signoff/tical.toml`, whose verdict was 
 
 | row | limit | typical | worst | unit | netlist | run |
 |---|---|---|---|---|---|---|
-| `transimpedance`: differential transimpedance at 1 MHz with the mixer source, untrimmed | at least 64, at most 68 | 66.17 | 67.41 (ss_hot), range 64.72 to 67.41 | dBohm | extracted core with schematic bias and feedback | signoff run signoff/tical.toml |
-| `bandwidth`: -3 dB bandwidth of the transimpedance, from its 1 MHz value | at least 10 | 18.02 | 13.56 (ff_hot) | MHz | extracted core with schematic bias and feedback | signoff run signoff/tical.toml |
-| `input_impedance`: differential input impedance magnitude at 20 MHz, against the floating source | at most 200 | 86.53 | 116.5 (ff_hot) | ohm | extracted core with schematic bias and feedback | signoff run signoff/tical.toml |
-| `supply_rejection`: supply ripple to differential output at 1 MHz, worst of the mismatch run | at least 45 | 75.88 (median of 30 samples) | 68.19 (tt sample 24) | dB | extracted core with schematic bias and feedback | signoff run signoff/tical.toml |
-| `noise`: input-referred differential noise current at 1 MHz from .noise, mixer source noiseless | at most 12 | 7.446, Rg not in it (7.562 with Rg) | 8.253 (ss_hot), Rg not in it (8.377 with Rg) | pA/rtHz | extracted core with schematic bias and feedback | signoff run signoff/tical.toml |
-| `phase_margin`: differential loop, with the mixer source | at least 55 | 77.24 | 66.2 (ss_cold) | deg | extracted core with schematic bias and feedback | signoff run signoff/tical.toml |
-| `cm_phase_margin`: common-mode (CMFB) loop, with the mixer source | at least 45 | 59.47 | 57.37 (ff_cold) | deg | extracted core with schematic bias and feedback | signoff run signoff/tical.toml |
-| `power`: supply power of the settled circuit, taken from a transient | at most 9 | 7.528 | 7.528 (tt) | mW | extracted core with schematic bias and feedback | signoff run signoff/tical.toml |
-| `function_typical`: transimpedance at 1 MHz from a transient of the whole circuit | at least 64, at most 68 | 66.17 | 66.17 (tt) | dBohm | extracted core with schematic bias and feedback | signoff run signoff/tical.toml |
-| `function`: transimpedance at 1 MHz from a transient of the whole circuit | at least 64, at most 68 | 66.17 | 67.41 (ss_hot), range 64.72 to 67.41 | dBohm | extracted core with schematic bias and feedback | signoff run signoff/tical.toml |
-| `startup`: from the end of the supply ramp, started with every node at 0 V, until the output common mode stays within 10 mV of vcm and the differential output within 10 mV of 0 V | at most 5 | 0.1246 | 0.1501 (ss_hot) | us | extracted core with schematic bias and feedback | signoff run signoff/tical.toml |
-| `model_agreement`: largest transimpedance magnitude error of the Verilog-A model against the transistors, 100 kHz to 20 MHz | at most 1 | 0.007836 | 0.01483 (ff_hot) | dB | model | signoff run signoff/tical.toml |
-| `im3`: 1 MHz product of two 200 uA blockers at 20 and 39 MHz, relative to the output of a 200 uA tone at 1 MHz, from the model | at most -60 (stretch) | -66.18 | -57.64 (ff_hot) | dBc | model | signoff run signoff/tical.toml |
-| `cm_error`: output common mode against vcm at the operating point; a latched operating point fails it | at most 50 | 1.713 | 6.358 (ss_cold) | mV | extracted core with schematic bias and feedback | signoff run signoff/tical.toml |
-| `cm_error_supply`: output common mode against vcm with typical devices at both ends of the supply, within the start-up window | at most 10 | 1.586 at vdd=1.62, 4.638 at vdd=1.98 | 4.638 (tt vdd=1.98) | mV | extracted core with schematic bias and feedback | signoff run signoff/tical.toml |
-| `headroom`: least VDS above VDSAT of the input devices and their cascodes at the operating point | at least 100 | 184.5 | 160.8 (ss_hot) | mV | extracted core with schematic bias and feedback | signoff run signoff/tical.toml |
-| `tail_headroom`: VDS above VDSAT of the stage-1 tail at the operating point | at least 50 | 141.3 | 104.8 (ss_cold) | mV | extracted core with schematic bias and feedback | signoff run signoff/tical.toml |
-| `other_headroom`: least VDS above VDSAT of the stage-1 loads and sinks and the stage-2 drivers and sources at the operating point | at least 50 | 300.9 | 82.42 (ff_hot) | mV | extracted core with schematic bias and feedback | signoff run signoff/tical.toml |
-| `cm_error_mismatch`: output common mode against vcm at the operating point, worst of the mismatch run | at most 35 | 3.656 (median of 30 samples) | 12.33 (tt sample 6) | mV | extracted core with schematic bias and feedback | signoff run signoff/tical.toml |
-| `offset_mismatch`: differential output offset at the operating point, worst of the mismatch run | at most 25 | 3.495 (median of 30 samples) | 10.39 (tt sample 24) | mV | extracted core with schematic bias and feedback | signoff run signoff/tical.toml |
+| `transimpedance`: differential transimpedance at 1 MHz with the mixer source, untrimmed | at least 64, at most 68 | 66.15 | 67.42 (fs_hot), range 64.7 to 67.42 | dBohm | extracted core with schematic bias and feedback | signoff run signoff/tical.toml |
+| `bandwidth`: -3 dB bandwidth of the transimpedance, from its 1 MHz value | at least 10 | 18.11 | 13.7 (fs_hot) | MHz | extracted core with schematic bias and feedback | signoff run signoff/tical.toml |
+| `input_impedance`: differential input impedance magnitude at 20 MHz, against the floating source | at most 200 | 90.69 | 112.7 (ss_hot) | ohm | extracted core with schematic bias and feedback | signoff run signoff/tical.toml |
+| `supply_rejection`: supply ripple to differential output at 1 MHz, worst of the mismatch run | at least 45 | 76.39 (median of 30 samples) | 71.03 (tt sample 4) | dB | extracted core with schematic bias and feedback | signoff run signoff/tical.toml |
+| `noise`: input-referred differential noise current at 1 MHz from .noise, mixer source noiseless | at most 12 | 7.659, Rg not in it (7.771 with Rg) | 8.568 (ss_hot), Rg not in it (8.688 with Rg) | pA/rtHz | extracted core with schematic bias and feedback | signoff run signoff/tical.toml |
+| `phase_margin`: differential loop, with the mixer source | at least 55 | 74.58 | 70.43 (ff_cold) | deg | extracted core with schematic bias and feedback | signoff run signoff/tical.toml |
+| `cm_phase_margin`: common-mode (CMFB) loop, with the mixer source | at least 45 | 56.92 | 53.84 (ff_cold) | deg | extracted core with schematic bias and feedback | signoff run signoff/tical.toml |
+| `power`: supply power of the settled circuit, taken from a transient | at most 9 | 7.688 | 7.688 (tt) | mW | extracted core with schematic bias and feedback | signoff run signoff/tical.toml |
+| `function_typical`: transimpedance at 1 MHz from a transient of the whole circuit | at least 64, at most 68 | 66.15 | 66.15 (tt) | dBohm | extracted core with schematic bias and feedback | signoff run signoff/tical.toml |
+| `function`: transimpedance at 1 MHz from a transient of the whole circuit | at least 64, at most 68 | 66.15 | 67.42 (fs_hot), range 64.7 to 67.42 | dBohm | extracted core with schematic bias and feedback | signoff run signoff/tical.toml |
+| `startup`: from the end of the supply ramp, started with every node at 0 V, until the output common mode stays within 10 mV of vcm and the differential output within 10 mV of 0 V | at most 5 | 0.2326 | 0.2326 (tt) | us | extracted core with schematic bias and feedback | signoff run signoff/tical.toml |
+| `model_agreement`: largest transimpedance magnitude error of the Verilog-A model against the transistors, 100 kHz to 20 MHz | at most 1 | 0.007456 | 0.01225 (ss_hot) | dB | model | signoff run signoff/tical.toml |
+| `im3`: 1 MHz product of two 200 uA blockers at 20 and 39 MHz, relative to the output of a 200 uA tone at 1 MHz, from the model | at most -60 (stretch) | -64.87 | -61.86 (fs_hot) | dBc | model | signoff run signoff/tical.toml |
+| `cm_error`: output common mode against vcm at the operating point; a latched operating point fails it | at most 50 | 0.6338 | 4.435 (ss_cold) | mV | extracted core with schematic bias and feedback | signoff run signoff/tical.toml |
+| `cm_error_supply`: output common mode against vcm at both ends of the supply, within the start-up window | at most 10 | 2.08 at vdd=1.62, 0.5318 at vdd=1.98 | 4.435 (ss_cold vdd=1.62) | mV | extracted core with schematic bias and feedback | signoff run signoff/tical.toml |
+| `headroom`: least VDS above VDSAT of the input devices and their cascodes at the operating point | at least 100 | 174.7 | 154.1 (ss_cold) | mV | extracted core with schematic bias and feedback | signoff run signoff/tical.toml |
+| `tail_headroom`: VDS above VDSAT of the stage-1 tail at the operating point | at least 50 | 139.1 | 105.8 (ss_cold) | mV | extracted core with schematic bias and feedback | signoff run signoff/tical.toml |
+| `other_headroom`: least VDS above VDSAT of the stage-1 loads and sinks and the stage-2 drivers and sources at the operating point | at least 100 | 400 | 226.5 (fs_hot) | mV | extracted core with schematic bias and feedback | signoff run signoff/tical.toml |
+| `cm_error_mismatch`: output common mode against vcm at the operating point, worst of the mismatch run | at most 35 | 4.611 (median of 30 samples) | 10.22 (tt sample 17) | mV | extracted core with schematic bias and feedback | signoff run signoff/tical.toml |
+| `offset_mismatch`: differential output offset at the operating point, worst of the mismatch run | at most 25 | 2.088 (median of 30 samples) | 8.776 (tt sample 1) | mV | extracted core with schematic bias and feedback | signoff run signoff/tical.toml |
 | `startup_slow`: as row startup, after a 5 us supply ramp | at most 5 | 0 | 0 (tt) | us | extracted core with schematic bias and feedback | signoff run signoff/tical.toml |
-| `ripple`: peak-to-peak ripple of the chip's vdd against the board ground from the inverter chain | at least 20 | 23.12 | 23.12 (tt) | mV | extracted core with schematic bias and feedback | signoff run signoff/tical.toml |
+| `ripple`: peak-to-peak ripple of the chip's vdd against the board ground from the inverter chain | at least 20 | 35.39 | 35.38 (tt) | mV | extracted core with schematic bias and feedback | signoff run signoff/tical.toml |
 
-The `noise` row comes from ngspice's .noise, which does not see the input pair's gate resistance Rg, so every noise figure here leaves it out. `make size` estimates Rg at 23.2 ohm a gate (res high) and its 4kTRg at 1.44 pA/rtHz of input noise current at ss_hot, added in quadrature, so the worst figure of 8.253 pA/rtHz becomes about 8.377 pA/rtHz with Rg.
+The `noise` row comes from ngspice's .noise, which does not see the input pair's gate resistance Rg, so every noise figure here leaves it out. `make size` estimates Rg at 23.2 ohm a gate (res high) and its 4kTRg at 1.44 pA/rtHz of input noise current at ss_hot, added in quadrature, so the worst figure of 8.568 pA/rtHz becomes about 8.688 pA/rtHz with Rg.
 
-- Row `im3` is short of its stretch limit: -57.64 dBc at ff_hot, against at most -60 dBc.
+Every measured row meets its limit at every corner where it is judged.
+
+## Supply power
+
+The supply power is 7.688 mW at typical (tt), where the specification limits it to 9 mW. Over the crossing corners of `benches/crossings.toml` (`make crossings`, startup testbench) it is highest at fs_cold_1v98_low with 9.213 mW (fs, 1.98 V, -40 C), which the specification does not limit.
+
+| corner | process | vdd (V) | temperature (C) | res | cap | power (mW) |
+|---|---|---|---|---|---|---|
+| ff_hot_1v62_high | ff | 1.62 | 85 | high | high | 6.615 |
+| tt_1v62 | tt | 1.62 | 27 | typical | typical | 6.798 |
+| ss_cold_1v62_low | ss | 1.62 | -40 | low | low | 7.031 |
+| sf_hot_1v62_low | sf | 1.62 | 85 | low | low | 6.452 |
+| ff_hot_1v98_low | ff | 1.98 | 85 | low | low | 8.331 |
+| sf_hot_1v98_low | sf | 1.98 | 85 | low | low | 8.152 |
+| fs_hot_1v62_high | fs | 1.62 | 85 | high | high | 6.998 |
+| fs_cold_1v98_low | fs | 1.98 | -40 | low | low | 9.213 |
 
 ## Drawn core
 
-The drawn core has a configuration of its own, `signoff/tical_core.toml`, whose last `signoff run` ended SIGNOFF PASS. Its row `core_input_impedance` (Zin at 20 MHz with the extracted core, at most 200 ohm) is at worst 116.5 ohm at ff_hot.
+The drawn core has a configuration of its own, `signoff/tical_core.toml`, whose last `signoff run` ended SIGNOFF PASS. Its row `core_input_impedance` (Zin at 20 MHz with the extracted core, at most 200 ohm) is at worst 112.7 ohm at ss_hot.
 
 | check | status |
 |---|---|
@@ -92,12 +107,19 @@ The drawn core has a configuration of its own, `signoff/tical_core.toml`, whose 
 
 ## Layout-aware sizing
 
-The input pair is sized from the layout-aware model of Gu, Xu and Liu, "Physical design optimization of MOSFETs for millimeter wave and sub-millimeter wave circuits", Section 2, in which the extrinsic gate-drain, gate-source and drain-source capacitances follow the finger count and width. The table gives Zin at 20 MHz (ohm) at the two corners with the highest input impedance: as `make size` predicts it from the kit's core model alone and with the fitted layout terms, as the ac testbench measures it on the schematic (`signoff sim signoff/tical.toml ac --schematic --corner ss_hot,ff_hot`), and as the sign-off run measures it on the extracted core.
+The input pair is sized from the layout-aware model of Gu, Xu and Liu, "Physical design optimization of MOSFETs for millimeter wave and sub-millimeter wave circuits", Section 2, in which the extrinsic gate-drain, gate-source and drain-source capacitances follow the finger count and width. `make technique` compares the pair that `make size` chooses with the pair it chooses when the layout terms and Rg are set to zero (core model). Both are drawn, extracted and simulated, and the figures are kept in `doc/technique_record.csv`. The first table gives Zin at 20 MHz (ohm) at the two corners with the highest input impedance, as `make size` predicts it for the drawn core and as the ac testbench measures it on Magic's extraction, and the input noise at 1 MHz at ss_hot (pA/rtHz) from .noise on the extraction, alone and with 4kTRg added.
 
-| corner | core model | layout-aware model | schematic | extracted |
+| search | pair | Rg (ohm) | ss_hot predicted | ss_hot extracted | fs_hot predicted | fs_hot extracted | noise | noise with Rg |
+|---|---|---|---|---|---|---|---|---|
+| layout-aware | 24 x 4.835 um, L 0.5 um | 23.2 | 110.8 | 112.7 | 110.6 | 112.6 | 8.57 | 8.69 |
+| core model | 32 x 3.625 um, L 0.5 um | 18.3 | 111.1 | 113.0 | 110.8 | 112.9 | 8.57 | 8.67 |
+
+The layout loss is what the drawing adds to Zin at 20 MHz (ohm). It is predicted as the drawn core's figure minus the schematic's in `make size`'s half circuit, and measured as the ac testbench on the extraction minus the same testbench on the schematic.
+
+| search | ss_hot predicted | ss_hot measured | fs_hot predicted | fs_hot measured |
 |---|---|---|---|---|
-| ss_hot | 88.5 | 88.5 | 101.6 | 107.7 |
-| ff_hot | 86.8 | 86.8 | 110.2 | 116.5 |
+| layout-aware | 6.88 | 7.02 | 6.78 | 6.92 |
+| core model | 6.90 | 7.04 | 6.79 | 6.93 |
 
 `make size` also draws the pair device and one core unit with the code of `make fit`, extracts them in Magic and compares their extrinsic capacitances with the fitted equations (fF, fitted / extracted).
 
@@ -112,11 +134,11 @@ The model bench fits the Verilog-A model to the transistor netlists at each corn
 
 | corner | gm1 (mS) | gm3 (mA/V^3) | GBW (MHz) |
 |---|---|---|---|
-| tt | 4.37 | 69.1 | 432.4 |
-| ss_cold | 5.05 | 107 | 445.7 |
-| ss_hot | 3.92 | 46.7 | 345.5 |
-| ff_cold | 5.03 | 117 | 563.3 |
-| ff_hot | 3.98 | 81.7 | 351.1 |
+| tt | 4.38 | 68.6 | 433.2 |
+| ss_cold | 5.05 | 103 | 445 |
+| ss_hot | 3.93 | 46.3 | 347 |
+| ff_cold | 5.05 | 116 | 565.1 |
+| fs_hot | 4.01 | 55.5 | 353.7 |
 
 ### Model against transistors
 
