@@ -21,7 +21,9 @@ def new_figure(rows=1, columns=1, **options):
     return plt.subplots(rows, columns, figsize=FIGURE_SIZE, dpi=DPI, **options)
 
 
-def save(figure, path):
+def save(figure, path, *gridded):
+    for axes in gridded:
+        axes.grid(True, which="both", linewidth=0.3)
     figure.tight_layout()
     # no software tag, so that a rerun on the same data writes the same bytes
     figure.savefig(path, dpi=DPI, metadata={"Software": None})
@@ -52,9 +54,7 @@ def ac(sheet, path):
     left.set(xlabel="frequency (Hz)", ylabel="transimpedance (dBohm)", title="Zt")
     right.set(xlabel="frequency (Hz)", ylabel="input impedance (ohm)", title="Zin")
     left.legend(fontsize=7)
-    for axes in (left, right):
-        axes.grid(True, which="both", linewidth=0.3)
-    save(figure, path)
+    save(figure, path, left, right)
 
 
 def limit_lines(sheet, axes, name, horizontal):
@@ -78,9 +78,8 @@ def noise(sheet, path):
     axes.set(xlabel="frequency (Hz)", ylabel="input noise current (pA/rtHz)",
              title="input-referred noise from .noise, Rg not in it")
     axes.set_ylim(bottom=0)
-    axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7)
-    save(figure, path)
+    save(figure, path, axes)
 
 
 def loop_gains(folder):
@@ -112,9 +111,7 @@ def loop(sheet, path):
         axes[0][column].legend(fontsize=6, title="phase margin", title_fontsize=6)
         axes[1][column].set(xlabel="frequency (Hz)", ylabel="phase (deg)")
         axes[1][column].axhline(-180, color="gray", linewidth=0.8)
-        for row in (0, 1):
-            axes[row][column].grid(True, which="both", linewidth=0.3)
-    save(figure, path)
+    save(figure, path, *axes.flat)
 
 
 def startup(sheet, path):
@@ -146,9 +143,7 @@ def startup(sheet, path):
     right.set(xlabel="time (us)", ylabel="output error (mV)", title="settling after the ramp")
     left.legend(fontsize=7)
     right.legend(fontsize=6)
-    for axes in (left, right):
-        axes.grid(True, which="both", linewidth=0.3)
-    save(figure, path)
+    save(figure, path, left, right)
 
 
 def model(sheet, path):
@@ -170,9 +165,7 @@ def model(sheet, path):
     left.set(xlabel="frequency (Hz)", ylabel="transimpedance (dBohm)", title="transistors (solid), model (dashed)")
     right.set(xlabel="frequency (Hz)", ylabel="model - transistors (dB)", title="error, 100 kHz to 20 MHz")
     left.legend(fontsize=7)
-    for axes in (left, right):
-        axes.grid(True, which="both", linewidth=0.3)
-    save(figure, path)
+    save(figure, path, left, right)
 
 
 def im3_record(sheet, path):
@@ -195,6 +188,5 @@ def im3_record(sheet, path):
     limit_lines(sheet, axes, "im3", horizontal=True)
     axes.set(xlabel="each blocker (uA), at 20 and 39 MHz", ylabel="IM3 at 1 MHz (dBc)",
              title="two-tone record, model")
-    axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7)
-    save(figure, path)
+    save(figure, path, axes)

@@ -60,7 +60,7 @@ def inputs(tmp_path, monkeypatch):
 
     Rendering takes most of a run and these tests read only the messages, so plots are closed unsaved.
     """
-    monkeypatch.setattr(datasheet_plots, "save", lambda figure, path: datasheet_plots.plt.close(figure))
+    monkeypatch.setattr(datasheet_plots, "save", lambda figure, path, *gridded: datasheet_plots.plt.close(figure))
     return copy_inputs(tmp_path)
 
 
