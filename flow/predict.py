@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from flow import core, gmid, spice
+from flow import core, gmid, merge, spice
 
 FREQUENCY = 20e6
 CELLS = Path("cells")
@@ -161,15 +161,10 @@ def walk(subcircuits, name, path, mapping, found):
 
 
 def spice_number(text):
-    units = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "": 1.0}
-    lowered = text.lower()
-    for suffix in ("meg", "f", "p", "n", "u", "m", "k", ""):
-        if lowered.endswith(suffix):
-            try:
-                return float(lowered[:len(lowered) - len(suffix)]) * units[suffix]
-            except ValueError:
-                continue
-    raise PredictionError(f"cannot read the value '{text}'")
+    match = merge.NUMBER.fullmatch(text)
+    if not match:
+        raise PredictionError(f"cannot read the value '{text}'")
+    return float(match[1]) * merge.SCALE[match[2].lower()]
 
 
 def schematic_paths(pair):
