@@ -99,8 +99,7 @@ def sizing(folder):
     try:
         data = json.loads(path.read_text())
         return {"arrangement": data["arrangement"], "rg": float(data["rg_ohm"]),
-                "extrinsic": {key: float(value) * 1e-15 for key, value in data["extrinsic_ff"].items()},
-                "before": {corner: float(data["zin_ohm"][corner]["drawn"]) for corner in CORNERS}}
+                "extrinsic": {key: float(value) * 1e-15 for key, value in data["extrinsic_ff"].items()}}
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise TechniqueError(f"{path}: unreadable sizing output ({error})") from None
 
