@@ -755,18 +755,17 @@ with the extracted core, while the other benches ran beside it.
 ============  =======  ====================================
 bench         time     note
 ============  =======  ====================================
-ac            10 s     three runs, 1.62 and 1.98 V as well
-noise         7 s
-loop          6 s
-psr           58 s     30 mismatch samples
-tran          46 s
-startup       60 s     100 ns ramp and 6 us
-startup_slow  94 s     5 us ramp and 6 us
-model         35 s     three transistor runs, two model runs
+ac            11 s     three runs, 1.62 and 1.98 V as well
+noise         8 s
+loop          9 s
+psr           53 s     30 mismatch samples
+tran          50 s
+startup       69 s     100 ns ramp and 6 us
+startup_slow  106 s    5 us ramp and 6 us
+model         39 s     three transistor runs, two model runs
 ============  =======  ====================================
 
-In ``signoff run signoff/tical.toml`` the rows took 264 s and the three
-circuit faults 94 s, and ``signoff run signoff/tical_core.toml`` took 25 s,
-with DRC, LVS, extraction, three ac runs and the layout fault. One
-``.ci/run`` on a clean clone with an empty HOME took 452 s on 8 cores,
-tests, fit, sizing, drawing, extraction and the model's compile included.
+In ``signoff run signoff/tical.toml`` (6.4 minutes on 8 cores) the rows
+took 280 s and the three circuit faults 100 s, and ``signoff run
+signoff/tical_core.toml`` took about 30 s, with DRC, LVS, extraction, three
+ac runs and the layout fault. ``.ci/run`` prints its own total time.
