@@ -146,26 +146,37 @@ def kit_resistances(corner="nom"):
     return Resistances(corner=corner, **found)
 
 
-def gate_resistance(resistances, geometry):
-    """Eq. (3) for the drawn gate: poly fingers joined by a bar under a met1 strap.
+def finger_terms(resistances, geometry):
+    """Eq. (3) from each finger's channel to its contact on the bar, shared by both straps.
 
-    The terminal is the met1 strap itself, so there is no access term. The
-    strap is the metal in parallel with the poly (K1 fn), taken as a line fed
-    from one end and loaded evenly, hence the third. Each finger reaches it
-    through one licon and one mcon (K2 = 1). l_ext runs from the diffusion
-    edge to the contact, l_end is the poly beyond it. Returns the terms in ohm.
+    l_ext runs from the diffusion edge to the contact, l_end is the poly beyond
+    it, and each finger reaches the bar through one licon (K2 = 1).
     """
     from flow import device
 
     L, wf, fn = geometry.length, geometry.finger_width, geometry.fingers
     l_ext = device.POLY_CONTACT_FROM_DIFF
     l_end = device.POLY_ENCLOSE_LICON
-    terms = {
-        "strap": resistances.met1_sheet * fn * geometry.pitch / geometry.strap_width / 3,
-        "mcon": resistances.mcon / fn,
+    return {
         "licon": resistances.poly_contact / fn,
         "poly_ends": (l_end + l_ext) / (L * fn) * resistances.poly_sheet,
         "channel": resistances.poly_sheet * wf / (3 * L * fn),
+    }
+
+
+def gate_resistance(resistances, geometry):
+    """Eq. (3) for the drawn gate: poly fingers joined by a bar under a met1 strap.
+
+    The terminal is the met1 strap itself, so there is no access term. The
+    strap is the metal in parallel with the poly (K1 fn), taken as a line fed
+    from one end and loaded evenly, hence the third. Each finger reaches it
+    through one licon and one mcon. Returns the terms in ohm.
+    """
+    fn = geometry.fingers
+    terms = {
+        "strap": resistances.met1_sheet * fn * geometry.pitch / geometry.strap_width / 3,
+        "mcon": resistances.mcon / fn,
+        **finger_terms(resistances, geometry),
     }
     terms["total"] = sum(terms.values())
     return terms
@@ -179,15 +190,11 @@ def li1_gate_resistance(resistances, geometry):
     """
     from flow import device
 
-    L, wf, fn = geometry.length, geometry.finger_width, geometry.fingers
-    l_ext = device.POLY_CONTACT_FROM_DIFF
-    l_end = device.POLY_ENCLOSE_LICON
+    fn = geometry.fingers
     terms = {
         "strap": resistances.li_sheet * fn * geometry.pitch / device.CONTACT / 3,
         "mcon": resistances.mcon,
-        "licon": resistances.poly_contact / fn,
-        "poly_ends": (l_end + l_ext) / (L * fn) * resistances.poly_sheet,
-        "channel": resistances.poly_sheet * wf / (3 * L * fn),
+        **finger_terms(resistances, geometry),
     }
     terms["total"] = sum(terms.values())
     return terms

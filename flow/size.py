@@ -333,7 +333,7 @@ def main():
           "for loads and CMFB sinks")
     print(f"Rg is in no simulated netlist: it adds about {rg_noise * NOISE_ADMITTANCE * 1e12:.2f} pA/rtHz in "
           "quadrature to the input noise current that .noise gives")
-    drawn_cin = chosen.cin_core + ext["cgs"] + ext["cgd"] * chosen.miller
+    _, _, drawn_cin = input_capacitance(chosen.bias["ss_hot"], cascode["gm"], ext)
     print(f"Cin per side at ss_hot: {chosen.cin_core * 1e15:.1f} fF core model, {drawn_cin * 1e15:.1f} fF with layout "
           f"(Miller factor {chosen.miller:.2f})")
 
