@@ -85,6 +85,14 @@ PLOTS = [
 ]
 
 
+CORNER_COLUMNS = ["corner", "process", "vdd (V)", "temperature (C)", "res", "cap"]
+
+
+def corner_cells(corner):
+    return [corner["name"], corner["process"], f"{corner['vdd']:g}", f"{corner['temp']:g}",
+            corner.get("res", "typical"), corner.get("cap", "typical")]
+
+
 class Datasheet:
     def __init__(self, arguments):
         self.config_path = Path(arguments.config)
@@ -276,16 +284,14 @@ class Datasheet:
     def conditions(self):
         supplies = [corner["vdd"] for corner in self.corners]
         temperatures = [corner["temp"] for corner in self.corners]
-        rows = [[corner["name"], corner["process"], f"{corner['vdd']:g}", f"{corner['temp']:g}",
-                 corner.get("res", "typical"), corner.get("cap", "typical"),
-                 f"{corner.get('params', {}).get('vcm', '')}"] for corner in self.corners]
+        rows = [corner_cells(corner) + [f"{corner.get('params', {}).get('vcm', '')}"] for corner in self.corners]
         return (
             f"TICAL works from {min(supplies):g} to {max(supplies):g} V and from {min(temperatures):g} to "
             f"{max(temperatures):g} C, with vcm at {self.common_mode()} V and a reference current of "
             f"{self.reference_current():g} uA into `iref`. Every row is judged at the corners below unless it "
             "names fewer. Corners with res and cap high or low take the kit's high or low resistor and capacitor "
             "models.\n\n"
-            + markdown_table(["corner", "process", "vdd (V)", "temperature (C)", "res", "cap", "vcm (V)"], rows)
+            + markdown_table(CORNER_COLUMNS + ["vcm (V)"], rows)
         )
 
     def typical(self, name):
@@ -461,15 +467,14 @@ class Datasheet:
             power, = measure.read_values(self.crossings / "spec" / "startup" / corner["name"] / "post.log",
                                          ["power_mw"])
             powers.append((power, corner))
-            rows.append([corner["name"], corner["process"], f"{corner['vdd']:g}", f"{corner['temp']:g}",
-                         corner.get("res", "typical"), corner.get("cap", "typical"), figure_text(power)])
+            rows.append(corner_cells(corner) + [figure_text(power)])
         highest, corner = max(powers, key=lambda item: item[0])
         return (
             f"The supply power is {figure_text(typical)} mW at typical (tt), where the specification limits it to "
             f"{row['max']:g} mW. Over the crossing corners of `{self.shown(self.crossings_config)}` (`make crossings`, startup "
             f"testbench) it is highest at {corner['name']} with {figure_text(highest)} mW ({corner['process']}, "
             f"{corner['vdd']:g} V, {corner['temp']:g} C), which the specification does not limit.\n\n"
-            + markdown_table(["corner", "process", "vdd (V)", "temperature (C)", "res", "cap", "power (mW)"], rows)
+            + markdown_table(CORNER_COLUMNS + ["power (mW)"], rows)
         )
 
     # plots
