@@ -152,6 +152,25 @@ def bandwidth(freq, response, reference=1e6):
     return freq[-1]
 
 
+
+STEP_DB = 6.0
+
+
+def gain_steps(zt_db, nominal=STEP_DB):
+    """Steps between neighbouring gain codes, from code 0 down, and the largest error against nominal.
+
+    A code whose transimpedance rises instead of falling gives a negative step, so an exchanged pair of
+    codes reads as a large error.
+    """
+    values = [float(value) for value in zt_db]
+    if len(values) < 2:
+        raise MeasureError(f"a gain step needs two codes or more, got {len(values)}")
+    if not all(map(math.isfinite, values)):
+        raise MeasureError("a transimpedance of the gain steps is nan or inf")
+    steps = [high - low for high, low in zip(values, values[1:])]
+    return steps, max(abs(step - nominal) for step in steps)
+
+
 # loop gain
 
 def tian_loop_gain(v_drive, v_load, i_drive, injected=1.0):

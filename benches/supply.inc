@@ -11,6 +11,13 @@ lpkg_vss pkg_vss 0 1n
 cdecap vdd_chip decap_mid 100p
 rdecap decap_mid vss_chip 2
 
+* gain code on the att pins (0 to 3), from a CMOS driver of about 100 ohm, ramped with enable
+.param code=0
+batt0 att0_drive 0 v = {vdd*(code - 2*floor(code/2))}*v(enable)
+ratt0 att0_drive att0 100
+batt1 att1_drive 0 v = {vdd*floor(code/2)}*v(enable)
+ratt1 att1_drive att1 100
+
 * TIA and reference current sensed apart from the aggressor
 vsense_tia vdd_chip vdd_tia 0
 

@@ -516,3 +516,37 @@ def test_two_tones_without_their_run_or_garbled_fails(tmp_path, monkeypatch, ton
     tran_run(tmp_path)
     with pytest.raises(MeasureError, match=says):
         post_tran.compute(tmp_path)
+
+
+# gain steps
+
+def test_gain_steps_of_exact_halving():
+    zt = [66.0 - 20 * math.log10(2) * code for code in range(4)]
+    steps, error = measure.gain_steps(zt)
+    assert steps == pytest.approx([6.0206] * 3, abs=1e-4)
+    assert error == pytest.approx(0.0206, abs=1e-4)
+
+
+def test_gain_steps_worst_in_either_order():
+    first, error_first = measure.gain_steps([66.0, 60.0, 53.2, 47.2])
+    second, error_second = measure.gain_steps([66.0, 59.2, 53.2, 47.2])
+    assert error_first == pytest.approx(0.8) and error_second == pytest.approx(0.8)
+    assert first[1] == pytest.approx(6.8) and second[0] == pytest.approx(6.8)
+
+
+def test_gain_steps_catch_two_legs_on_one_enable():
+    # code 1 turns on legs 1 and 2: 12 dB, then 0 dB
+    _, error = measure.gain_steps([66.0, 54.0, 54.0, 48.0])
+    assert error == pytest.approx(6.0)
+
+
+def test_gain_steps_catch_exchanged_codes():
+    steps, error = measure.gain_steps([66.0, 54.0, 60.0, 48.0])
+    assert steps[1] == pytest.approx(-6.0) and error == pytest.approx(12.0)
+
+
+def test_gain_steps_refuse_too_few_or_nan():
+    with pytest.raises(measure.MeasureError):
+        measure.gain_steps([66.0])
+    with pytest.raises(measure.MeasureError):
+        measure.gain_steps([66.0, float("nan")])

@@ -1,0 +1,44 @@
+* Gain-step decoder and switch drivers, static CMOS
+.subckt tical_gain att0 att1 en1_b en2_b en3_b en3 vdd vss
+
+* Code n turns on legs 1 to n: en1 = att0 | att1, en2 = att1, en3 = att0 & att1. The legs' PMOS
+* switches take the complements, and the code-3 stage-2 sinks take en3.
+
+* en1: NOR, then its inverse
+xnor1_pa nor1_m att0 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; series pair, twice the inverter's PMOS
+xnor1_pb nor1 att1 nor1_m vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnor1_na nor1 att0 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xnor1_nb nor1 att1 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xinv1_p en1 nor1 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drives the leg-1 driver
+xinv1_n en1 nor1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* en2: att1 buffered
+xinv2_p att1_b att1 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; light load on the pin
+xinv2_n att1_b att1 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xbuf2_p en2 att1_b vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbuf2_n en2 att1_b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* en3: NAND, then its inverse
+xnand3_pa nand3 att0 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnand3_pb nand3 att1 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnand3_na nand3 att0 nand3_m vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; series pair, twice the inverter's NMOS
+xnand3_nb nand3_m att1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv3_p en3_int nand3 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinv3_n en3_int nand3 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* switch-gate drivers: leg k's two switches are k unit gates of about 0.8 pF each
+xdrv1_p en1_b en1 vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1.7 pF of gates, a few ns
+xdrv1_n en1_b en1 vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdrv2_p en2_b en2 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; 3.4 pF
+xdrv2_n en2_b en2 vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdrv3_p en3_b en3_int vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 ; 6.8 pF
+xdrv3_n en3_b en3_int vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdrv3s_p en3 en3_b vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; the sinks' switches, about 0.5 pF
+xdrv3s_n en3 en3_b vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* estimated wire loads; the enables run the length of the feedback array
+cw_en1_b en1_b vss 30f
+cw_en2_b en2_b vss 30f
+cw_en3_b en3_b vss 30f
+cw_en3 en3 vss 30f
+.ends tical_gain
