@@ -479,3 +479,65 @@ def operating_points(transistors, shown, path):
         if not (math.isfinite(transistor.vds) and math.isfinite(transistor.vdsat)):
             raise MeasureError(f"{path}: holds nan or inf for {transistor.name}")
     return transistors
+
+
+# full-scale tone and gain-code changes
+
+def whole_periods(frequency, start, stop):
+    """The number of periods of frequency in [start, stop], which must be whole."""
+    periods = (stop - start) * frequency
+    if round(periods) < 1 or abs(periods - round(periods)) > 1e-6:
+        raise MeasureError(f"{start:g} to {stop:g} s holds {periods:g} periods of {frequency:g} Hz, "
+                           "where a whole number belongs")
+    return round(periods)
+
+
+def harmonic_dbc(time, values, frequency, order, start, stop):
+    """The order-th harmonic of the tone at frequency against the tone, in dBc, over whole periods."""
+    whole_periods(frequency, start, stop)
+    tone = abs(fundamental(time, values, frequency, start, stop))
+    if tone == 0:
+        raise MeasureError(f"no tone at {frequency:g} Hz to compare harmonic {order} with")
+    return db(abs(fundamental(time, values, order * frequency, start, stop)) / tone)
+
+
+def steady_tone(time, values, frequency, start, stop, harmonics=5):
+    """An offset plus the tone at frequency and its harmonics, fitted over whole periods in [start, stop].
+
+    Gives the fit as a function of time, and the tone's peak.
+    """
+    whole_periods(frequency, start, stop)
+    offset = average(time, values, start, stop)
+    terms = [(order, fundamental(time, values, order * frequency, start, stop)) for order in range(1, harmonics + 1)]
+
+    def waveform(at):
+        at = np.asarray(at, float)
+        total = np.full(at.shape, offset)
+        for order, amplitude in terms:
+            angle = 2 * math.pi * order * frequency * at
+            total += amplitude.real * np.sin(angle) + amplitude.imag * np.cos(angle)
+        return total
+
+    return waveform, abs(terms[0][1])
+
+
+def tone_settle_time(time, differential, common_mode, target, change, frequency, fit_start, fit_stop,
+                     tolerance=0.01, cm_tolerance=0.01):
+    """Time from change after which the differential output stays within tolerance of its new steady tone
+    and the common mode within cm_tolerance of target.
+
+    The steady tone is fitted over [fit_start, fit_stop], and tolerance is a share of its peak. target may be
+    a waveform or a number. An output still outside at fit_stop gives fit_stop - change.
+    """
+    if not change < fit_start < fit_stop:
+        raise MeasureError(f"the fit window {fit_start:g} to {fit_stop:g} s must follow the code change at {change:g} s")
+    steady, peak = steady_tone(time, differential, frequency, fit_start, fit_stop)
+    band = max(tolerance * peak, 1e-15)
+    moments, differential = window(time, differential, change, fit_stop)
+    _, common_mode = window(time, common_mode, change, fit_stop)
+    if np.ndim(target):
+        _, target = window(time, target, change, fit_stop)
+    # both errors in units of their own tolerance, so that settle_time judges them against 1
+    dm_error = (differential - steady(moments)) / band
+    cm_error = (common_mode - target) / cm_tolerance
+    return settle_time(moments, cm_error, dm_error, 0.0, change, tolerance=1.0)

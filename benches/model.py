@@ -22,6 +22,8 @@ CORE = "tical_core"
 SWEEP = "dec 20 100k 1g"
 NOISE_SWEEP = "dec 20 100k 10meg"
 COMPARED = (100e3, 20e6)
+# the fit is made at code 0 and checked again in the code-3 feedback network
+CHECKED_CODE = 3
 BLOCKER = 200e-6
 TONE = 1e6
 # whole periods of 1, 20 and 39 MHz, as in the tran bench; the aggressor is held off in the
@@ -166,6 +168,11 @@ alter itest acmag=0
 alter vsupply acmag=1
 ac {SWEEP}
 wrdata t_supply.dat v(supply) v(outp,outn)
+alterparam code={CHECKED_CODE}
+reset
+alter imixer acmag=1
+ac {SWEEP}
+wrdata t_code{CHECKED_CODE}.dat v(inp,inn) v(outp,outn)
 .endc
 .end
 """
@@ -180,7 +187,7 @@ def transistor_noise(folder, header, netlist):
 vsupply supply 0 dc {{vdd}}
 venable enable 0 dc 1
 imixer mixn mixp dc 0 ac 1
-xdut inp inn outp outn vcm iref vdd_tia vss_chip tical
+xdut inp inn outp outn vcm iref att0 att1 vdd_tia vss_chip tical
 
 .control
 set wr_vecnames
@@ -208,7 +215,7 @@ def transistor_tones(folder, header, netlist):
 vsupply supply 0 dc {{vdd}}
 venable enable 0 dc 1
 {two_tone_sources(BLOCKER)}
-xdut inp inn outp outn vcm iref vdd_tia vss_chip tical
+xdut inp inn outp outn vcm iref att0 att1 vdd_tia vss_chip tical
 
 * gear, because trapezoidal integration rings point to point on the clock input and the package
 .option method=gear
@@ -254,7 +261,7 @@ vsupply supply 0 dc {{vdd}} ac 0
 venable enable 0 dc 1
 {two_tone_sources(0)}
 itest outn outp dc 0 ac 0
-xdut inp inn outp outn vcm iref vdd_tia vss_chip tical_model
+xdut inp inn outp outn vcm iref att0 att1 vdd_tia vss_chip tical_model
 
 .control
 set wr_vecnames
@@ -291,6 +298,12 @@ MODEL_TRAN = """tran 0.5n 4u
 wrdata {name}.dat v(outp,outn)
 """
 
+MODEL_CODE = f"""alterparam code={CHECKED_CODE}
+reset
+ac {SWEEP}
+wrdata {{name}}.dat v(inp,inn) v(outp,outn)
+"""
+
 
 def read_transistor(folder):
     names = ["frequency", "v(inp,inn)", "v(outp,outn)"] + [f"vsense_core{pin}#branch" for pin in range(4)]
@@ -323,6 +336,25 @@ def supply_gain(path, freq):
     sweep, supply, output = measure.read_table(path, ["frequency", "v(supply)", "v(outp,outn)"])
     measure.same_sweep(path, freq, sweep)
     return measure.at_frequency(sweep, output / supply, 1e6)
+
+
+def zt_error(freq, transistor, model, band=COMPARED):
+    """Largest |Zt| error in dB, of either sign, of the model against the transistors over band."""
+    freq = np.asarray(freq, float)
+    inside = (freq >= band[0]) & (freq <= band[1])
+    if not inside.any():
+        raise BenchError(f"no frequency of the sweep lies in {band[0]:g} to {band[1]:g} Hz")
+    ratio = np.abs(np.asarray(model)[inside]) / np.abs(np.asarray(transistor)[inside])
+    if not np.all(np.isfinite(ratio)) or np.any(ratio <= 0):
+        raise BenchError("a transimpedance of the model or the transistors is zero, nan or inf in the compared band")
+    return float(np.max(np.abs(20 * np.log10(ratio))))
+
+
+def response(path, freq):
+    """v(outp,outn) of one mixer sweep, on the frequencies freq."""
+    sweep, _, output = measure.read_table(path, ["frequency", "v(inp,inn)", "v(outp,outn)"])
+    measure.same_sweep(path, freq, sweep)
+    return output
 
 
 def noise_table(path):
@@ -385,14 +417,14 @@ def compute(folder, header, netlist, vdd):
     # fitted model, every figure from its own runs
     control = MODEL_AC.format(prefix="model") + MODEL_NOISE.format(name="model_noise") + \
         f"alterparam blocker={BLOCKER:g}\nreset\n" + MODEL_TRAN.format(name="model_tones") + \
-        f"alterparam blocker=0\nalterparam tone={BLOCKER:g}\nreset\n" + MODEL_TRAN.format(name="model_tone")
+        f"alterparam blocker=0\nalterparam tone={BLOCKER:g}\nreset\n" + MODEL_TRAN.format(name="model_tone") + \
+        MODEL_CODE.format(name=f"model_code{CHECKED_CODE}")
     model_deck(folder, "m_fitted.sp", "fitted model", header, netlist, params, (), control)
 
     t_zt = runs["mixer"][2]
-    m_freq, _, m_zt = measure.read_table(folder / "model_mixer.dat", ["frequency", "v(inp,inn)", "v(outp,outn)"])
-    measure.same_sweep(folder / "model_mixer.dat", freq, m_freq)
-    compared = (freq >= COMPARED[0]) & (freq <= COMPARED[1])
-    error = 20 * np.log10(np.abs(m_zt[compared]) / np.abs(t_zt[compared]))
+    m_zt = response(folder / "model_mixer.dat", freq)
+    t_code = response(folder / f"t_code{CHECKED_CODE}.dat", freq)
+    m_code = response(folder / f"model_code{CHECKED_CODE}.dat", freq)
 
     m_supply = supply_gain(folder / "model_supply.dat", freq)
     m_noise_freq, m_current, _ = noise_table(folder / "model_noise.dat")
@@ -418,7 +450,8 @@ def compute(folder, header, netlist, vdd):
 
     poles = model_fit.poles(params)
     figures = {
-        "zt_error_db": float(np.max(np.abs(error))),
+        "zt_error_db": zt_error(freq, t_zt, m_zt),
+        f"zt_error_code{CHECKED_CODE}_db": zt_error(freq, t_code, m_code),
         "im3_dbc": measure.db(model_product / model_tone),
         "im3_transistor_dbc": measure.db(t_product / t_reference),
         "gm1_ms": params["gm1"] * 1e3,

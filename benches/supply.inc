@@ -12,10 +12,14 @@ cdecap vdd_chip decap_mid 100p
 rdecap decap_mid vss_chip 2
 
 * gain code on the att pins (0 to 3), from a CMOS driver of about 100 ohm, ramped with enable
+* The code's bits sit on att0_bit and att1_bit (0 or 1), whose sources a deck may alter to pwl to
+* step the code during a transient.
 .param code=0
-batt0 att0_drive 0 v = {vdd*(code - 2*floor(code/2))}*v(enable)
+vatt0_bit att0_bit 0 dc {code - 2*floor(code/2)}
+vatt1_bit att1_bit 0 dc {floor(code/2)}
+batt0 att0_drive 0 v = {vdd}*v(att0_bit)*v(enable)
 ratt0 att0_drive att0 100
-batt1 att1_drive 0 v = {vdd*floor(code/2)}*v(enable)
+batt1 att1_drive 0 v = {vdd}*v(att1_bit)*v(enable)
 ratt1 att1_drive att1 100
 
 * TIA and reference current sensed apart from the aggressor

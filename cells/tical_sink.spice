@@ -5,7 +5,7 @@
 * the 1.5 mA class-A source of stage 2 can sink. These sources add 1.1 mA a side at code 3 only,
 * so that power at code 0 is unchanged.
 xsrc_p outp vbn2 bp vss sky130_fd_pr__nfet_01v8 W=96 L=0.5 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.06 ; 48 vbn2 diode units, 1.15 mA at the diode's density
-xsw_p bp en3 vss vss sky130_fd_pr__nfet_01v8 W=160 L=0.15 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22 ; about 10 ohm at ss_cold with en3 at vdd, so the source loses about 10 mV of VGS
+xsw_p bp en3 vss vss sky130_fd_pr__nfet_01v8 W=160 L=0.15 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22 ; 2.6 to 6.7 ohm over the corners with en3 high, so the source loses at most 7 mV of VGS
 xsrc_n outn vbn2 bn vss sky130_fd_pr__nfet_01v8 W=96 L=0.5 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.06 ; matches xsrc_p
 xsw_n bn en3 vss vss sky130_fd_pr__nfet_01v8 W=160 L=0.15 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22 ; matches xsw_p
 

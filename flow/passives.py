@@ -59,8 +59,15 @@ def capacitor(name, width, length):
     return name, "sky130_fd_pr__cap_mim_m3_1", f"w {width:g} l {length:g}"
 
 
-def resistor(name, length):
-    return name, "sky130_fd_pr__res_high_po_5p73", f"l {length:g}"
+# widths that Magic's res_high_po generators draw, each with its own contact head
+RESISTOR_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
+
+
+def resistor(name, length, width=5.73):
+    if not any(abs(width - drawn) < 1e-6 for drawn in RESISTOR_WIDTHS):
+        raise ToolError(f"{name}: res_high_po is drawn at {', '.join(f'{w:g}' for w in RESISTOR_WIDTHS)} um, "
+                        f"not W={width:g}")
+    return name, f"sky130_fd_pr__res_high_po_{width:.2f}".replace(".", "p"), f"l {length:g}"
 
 
 def capacitor_terminals(cell):

@@ -16,14 +16,22 @@ FREQUENCY = 20e6
 CELLS = Path("cells")
 EXTRACTED = Path("build/extracted/tical_core_merged.spice")
 # the stage-1 current and the bias come from the schematic operating point of the whole TIA
-TOP_CELLS = ("tical", "tical_core", "tical_ota", "tical_cmfb", "tical_bias", "tical_feedback")
+TOP_CELLS = ("tical", "tical_core", "tical_ota", "tical_cmfb", "tical_bias", "tical_feedback", "tical_gain",
+             "tical_sink")
+# blocks on the signal path; the decoder's outputs are static and stand as AC grounds
+SIGNAL_CELLS = ("tical_core", "tical_feedback", "tical_sink")
+# the prediction is made at code 0, the full transimpedance
+PINS = {"att0": "0", "att1": "0", "vdd": "vdd", "vss": "0"}
 IREF = 20e-6
 VCM = 0.9
 NEXT_STAGE = 1e-12
 
-# half-circuit node of each p-side net; the n-side net carries the same signal negated
-SIDES = {"inp": "inn", "mp": "mn", "dp": "dn", "zp": "zn", "outp": "outn", "kp": "kn"}
-NODES = {"inp": "g", "mp": "m", "dp": "d", "zp": "z", "outp": "o", "kp": "k"}
+# half-circuit node of each p-side net; the n-side net carries the same signal negated. rf and l1 to l3
+# join each feedback branch's resistor to its switch, and b is the code-3 sink's switched source.
+SIDES = {"inp": "inn", "mp": "mn", "dp": "dn", "zp": "zn", "outp": "outn", "kp": "kn",
+         "rfp": "rfn", "l1p": "l1n", "l2p": "l2n", "l3p": "l3n", "bp": "bn"}
+NODES = {"inp": "g", "mp": "m", "dp": "d", "zp": "z", "outp": "o", "kp": "k",
+         "rfp": "rf", "l1p": "l1", "l2p": "l2", "l3p": "l3", "bp": "b"}
 PAIR = ("xin_p", "xin_n")
 GATE = "gi"
 
@@ -33,6 +41,7 @@ GATE = "gi"
 WIRING_ESTIMATE = {"inp": 42e-15, "mp": 31e-15, "dp": 217e-15, "zp": 78e-15, "outp": 278e-15, "kp": 34e-15}
 
 MOS_QUANTITIES = ("gm", "gds", "gmbs", "cgg", "cgs", "cgd", "capbd", "capbs")
+FORWARD, REVERSE = "f", "r"
 
 
 class PredictionError(RuntimeError):
@@ -177,15 +186,15 @@ def schematic_paths(pair):
 
 
 def instances(pair):
-    """Every device of the drawn core and the feedback networks, under ngspice's instance paths."""
+    """Every device of the core, the feedback networks and the code-3 sinks, under ngspice's instance paths."""
     subcircuits = core.read_subcircuits(schematic_paths(pair))
-    for name in ("tical", "tical_core", "tical_feedback"):
+    for name in ("tical",) + SIGNAL_CELLS:
         if name not in subcircuits:
             raise PredictionError(f"no subcircuit {name} in the cells")
     ports = subcircuits["tical"][0]
     found = []
     for instance, nodes, model, _ in subcircuits["tical"][1]:
-        if model in ("tical_core", "tical_feedback"):
+        if model in SIGNAL_CELLS:
             walk(subcircuits, model, f"xdut.{instance}", dict(zip(subcircuits[model][0], nodes)), found)
     if not any(item.name in PAIR for item in found):
         raise PredictionError(f"{pair} gives no input pair {' '.join(PAIR)}")
@@ -196,7 +205,15 @@ def probe(item, quantity):
     return f"@m.{item.path}.m{item.model}[{quantity}]"
 
 
-def deck(corner, pair, parts):
+def top_instance(ports):
+    """The TIA between the deck's nets, with the gain code tied low."""
+    missing = [pin for pin in PINS if pin not in ports]
+    if missing:
+        raise PredictionError(f"tical has no port {', '.join(missing)}")
+    return "xdut " + " ".join(PINS.get(port, port) for port in ports) + " tical"
+
+
+def deck(corner, pair, parts, ports):
     base = spice.pdk_root() / spice.MODEL_DIRECTORY
     lines = [f"* small-signal values of the op-amp at {corner.name}",
              spice.model_header(corner.process, corner.res, corner.cap).rstrip(),
@@ -204,28 +221,30 @@ def deck(corner, pair, parts):
     lines += [f".include {path.resolve()}" for path in schematic_paths(pair)]
     lines += [f".temp {corner.temp:g}", f"vdd vdd 0 {corner.vdd:g}", f"vcm vcm 0 {VCM:g}", f"iref vdd iref {IREF:g}",
               f"cload_p outp 0 {NEXT_STAGE:g}", f"cload_n outn 0 {NEXT_STAGE:g}",
-              "xdut inp inn outp outn vcm iref vdd 0 tical"]
+              top_instance(ports)]
 
-    # each passive alone between a 1 V AC source and a 0 V sense source
+    # each passive alone, driven from one end and then the other with the far end held at 0 V
     fixtures = []
     for number, item in enumerate(parts):
         if "fet" in item.model or item.model in "cr":
             continue
-        ends = list(item.nets)
+        body = " 0" if len(item.nets) == 3 else ""
         sized = " ".join(f"{key.upper()}={value}" for key, value in item.params.items())
-        nodes = f"pa{number} pb{number}" + (" 0" if len(ends) == 3 else "")
-        lines += [f"vpa{number} pa{number} 0 dc 0 ac 1", f"vpb{number} pb{number} 0 0",
-                  f"xpassive{number} {nodes} {item.model} {sized}"]
+        for end, (first, second) in ((FORWARD, ("pa", "pb")), (REVERSE, ("pb", "pa"))):
+            tag = f"{end}{number}"
+            lines += [f"vpa{tag} pa{tag} 0 dc 0 ac 1", f"vpb{tag} pb{tag} 0 0",
+                      f"xpassive{tag} {first}{tag} {second}{tag}{body} {item.model} {sized}"]
         fixtures.append((item, number))
     saves = [probe(item, quantity) for item in parts if "fet" in item.model for quantity in MOS_QUANTITIES]
     control = [".control", "op"] + [f"print {name}" for name in saves]
     control += [f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}"]
-    control += [f"print real(i(vpb{number})) imag(i(vpb{number}))" for _, number in fixtures]
+    control += [f"print real(i({source}{end}{number})) imag(i({source}{end}{number}))"
+                for _, number in fixtures for end in (FORWARD, REVERSE) for source in ("vpa", "vpb")]
     return "\n".join(lines + control + [".endc", ".end"]) + "\n", fixtures
 
 
-def operating_point(corner, pair, parts, work):
-    text, fixtures = deck(corner, pair, parts)
+def operating_point(corner, pair, parts, ports, work):
+    text, fixtures = deck(corner, pair, parts, ports)
     log = spice.run(text, Path(work) / corner.name, "halfcircuit")
     printed = spice.printed_values(log)
     values = {}
@@ -237,11 +256,26 @@ def operating_point(corner, pair, parts, work):
                 raise PredictionError(f"ngspice printed no {missing.args[0]} at {corner.name}") from None
     for item, number in fixtures:
         try:
-            # the sense source's current flows from the far terminal into it
-            values[item.path] = complex(printed[f"real(i(vpb{number}))"], printed[f"imag(i(vpb{number}))"])
+            currents = {(source, end): complex(printed[f"real(i({source}{end}{number}))"],
+                                               printed[f"imag(i({source}{end}{number}))"])
+                        for end in (FORWARD, REVERSE) for source in ("vpa", "vpb")}
         except KeyError:
             raise PredictionError(f"ngspice printed no admittance of {item.path} at {corner.name}") from None
+        values[item.path] = two_terminal(currents)
     return values
+
+
+def two_terminal(currents):
+    """Series admittance and each end's shunt to ground of a passive, from its two fixtures.
+
+    currents[(source, end)] is the current through the drive (vpa) or sense (vpb) source with the
+    passive driven from its first (FORWARD) or second (REVERSE) terminal; each source's current
+    flows from the circuit into it.
+    """
+    series = currents[("vpb", FORWARD)]
+    return {"series": series,
+            "first": -currents[("vpa", FORWARD)] - series,
+            "second": -currents[("vpa", REVERSE)] - currents[("vpb", REVERSE)]}
 
 
 # layout terms
@@ -283,8 +317,13 @@ def half_circuit(parts, values, layout, frequency=FREQUENCY):
             add_mosfet(circuit, nets, values[item.path], s)
         else:
             ends = [terminal(net) for key, net in item.nets.items() if key != "body"]
-            value = s * item.value if item.model == "c" else 1 / item.value if item.model == "r" else values[item.path]
-            circuit.admittance(ends[0], ends[1], value)
+            if item.model in "cr":
+                circuit.admittance(ends[0], ends[1], s * item.value if item.model == "c" else 1 / item.value)
+                continue
+            passive = values[item.path]
+            circuit.admittance(ends[0], ends[1], passive["series"])
+            circuit.admittance(ends[0], None, passive["first"])
+            circuit.admittance(ends[1], None, passive["second"])
     if layout.rg > 0:
         circuit.admittance(terminal("inp"), (GATE, 1), 1 / layout.rg)
     gate = (GATE, 1) if layout.rg > 0 else terminal("inp")
@@ -303,8 +342,8 @@ def estimated_wiring():
 
 def predict(corner, pair, layout_terms, work, extracted=EXTRACTED):
     """|Zin| at 20 MHz: schematic, device terms alone (fitted extrinsic and Rg) and drawn (with the wiring)."""
-    parts, _ = instances(pair)
-    values = operating_point(corner, pair, parts, work)
+    parts, ports = instances(pair)
+    values = operating_point(corner, pair, parts, ports, work)
     measured = wiring(extracted)
     lines = measured if measured is not None else estimated_wiring()
     device_terms = Layout(rg=layout_terms.get("rg", 0.0), extrinsic=layout_terms.get("extrinsic", {}))

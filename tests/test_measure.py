@@ -550,3 +550,170 @@ def test_gain_steps_refuse_too_few_or_nan():
         measure.gain_steps([66.0])
     with pytest.raises(measure.MeasureError):
         measure.gain_steps([66.0, float("nan")])
+
+
+# full-scale tone and gain-code changes
+
+import post_codechange  # noqa: E402
+import post_fullscale  # noqa: E402
+
+
+def uneven_grid(stop, seed=5):
+    rng = np.random.default_rng(seed)
+    time = np.concatenate([[0], np.cumsum(rng.uniform(0.1e-9, 1e-9, int(stop / 0.5e-9) + 100))])
+    return np.append(time[time < stop], stop)
+
+
+@pytest.mark.parametrize("third, expected", [(4e-3, -40.0), (8e-3, -33.979), (0.4e-3, -60.0)])
+def test_third_harmonic_against_tone(third, expected):
+    time = uneven_grid(3e-6)
+    angle = 2 * math.pi * 1e6 * time
+    # a second harmonic twice as large and the aggressor must not reach the third
+    values = 0.4 * np.sin(angle + 0.3) + 2 * third * np.sin(2 * angle) + third * np.sin(3 * angle - 1.1) \
+        + 0.01 * np.sin(2 * math.pi * 32e6 * time) + 0.05
+    assert measure.harmonic_dbc(time, values, 1e6, 3, 1e-6, 3e-6) == pytest.approx(expected, abs=0.01)
+    assert measure.harmonic_dbc(time, -values, 1e6, 3, 1e-6, 3e-6) == pytest.approx(expected, abs=0.01)
+    assert measure.harmonic_dbc(time, values, 1e6, 2, 1e-6, 3e-6) == pytest.approx(expected + 6.0206, abs=0.01)
+
+
+def test_harmonic_needs_whole_periods_and_a_tone():
+    time = uneven_grid(3e-6)
+    angle = 2 * math.pi * 1e6 * time
+    with pytest.raises(MeasureError, match="whole number"):
+        measure.harmonic_dbc(time, np.sin(angle), 1e6, 3, 1e-6, 2.5e-6)
+    with pytest.raises(MeasureError, match="no tone"):
+        measure.harmonic_dbc(time, np.zeros_like(time), 1e6, 3, 1e-6, 3e-6)
+
+
+def test_steady_tone_fits_offset_and_harmonics():
+    time = uneven_grid(3e-6)
+    angle = 2 * math.pi * 1e6 * time
+    values = 0.9 + 0.05 * np.sin(angle - 2.0) + 0.002 * np.cos(3 * angle)
+    steady, peak = measure.steady_tone(time, values, 1e6, 2e-6, 3e-6)
+    assert peak == pytest.approx(0.05, rel=1e-4)
+    assert np.max(np.abs(steady(time) - values)) < 1e-5
+
+
+def code_change_run(time, change, old, new, dm_settle, cm_settle, vcm=0.9):
+    """A 1 MHz output whose peak steps from old to new at change.
+
+    The differential error decays to 1% of new after change + dm_settle, and a common-mode error to 10 mV
+    after change + cm_settle, both from 20 times their tolerance with time constants to match.
+    """
+    after = np.clip(time - change, 0, None)
+    stepped = time >= change
+    tone = np.where(stepped, new, old) * np.sin(2 * math.pi * 1e6 * time)
+    dm = tone + stepped * 20 * 0.01 * new * np.exp(-after * math.log(20) / dm_settle)
+    cm = vcm - stepped * 20 * 0.01 * np.exp(-after * math.log(20) / cm_settle)
+    return dm, cm
+
+
+@pytest.mark.parametrize("dm_settle, cm_settle", [(0.3e-6, 0.6e-6), (0.6e-6, 0.3e-6), (0.45e-6, 0.1e-6)])
+def test_tone_settle_takes_later_of_dm_and_cm(dm_settle, cm_settle):
+    time = uneven_grid(3e-6)
+    dm, cm = code_change_run(time, 0.75e-6, 0.4, 0.05, dm_settle, cm_settle)
+    result = measure.tone_settle_time(time, dm, cm, 0.9, 0.75e-6, 1e6, 2e-6, 3e-6)
+    assert result == pytest.approx(max(dm_settle, cm_settle), rel=2e-3)
+    # the same against a vcm pin that is a waveform
+    result = measure.tone_settle_time(time, dm, cm, np.full_like(time, 0.9), 0.75e-6, 1e6, 2e-6, 3e-6)
+    assert result == pytest.approx(max(dm_settle, cm_settle), rel=2e-3)
+
+
+def test_tone_settle_tolerance_follows_new_peak():
+    time = uneven_grid(3e-6)
+    # judged against 1% of the old 0.4 V peak, the step up would read 0.15 us
+    dm, cm = code_change_run(time, 0.75e-6, 0.4, 0.05, 0.5e-6, 0.05e-6)
+    result = measure.tone_settle_time(time, dm, cm, 0.9, 0.75e-6, 1e6, 2e-6, 3e-6)
+    assert result == pytest.approx(0.5e-6, rel=2e-3)
+    dm, cm = code_change_run(time, 0.75e-6, 0.05, 0.4, 0.5e-6, 0.05e-6)
+    assert measure.tone_settle_time(time, dm, cm, 0.9, 0.75e-6, 1e6, 2e-6, 3e-6) == pytest.approx(0.5e-6, rel=2e-3)
+
+
+def test_tone_never_settling_gives_window_length():
+    time = uneven_grid(3e-6)
+    dm, cm = code_change_run(time, 0.75e-6, 0.4, 0.05, 0.3e-6, 0.3e-6)
+    # a common mode latched 50 mV off
+    assert measure.tone_settle_time(time, dm, cm - 0.05, 0.9, 0.75e-6, 1e6, 2e-6, 3e-6) == pytest.approx(2.25e-6)
+    # an output ringing at 20 MHz with 10% of the tone
+    ringing = dm + 0.005 * np.sin(2 * math.pi * 20e6 * time + 1) * (time > 0.75e-6)
+    assert measure.tone_settle_time(time, ringing, cm, 0.9, 0.75e-6, 1e6, 2e-6, 3e-6) == pytest.approx(2.25e-6)
+
+
+def test_tone_settle_window_before_change_fails():
+    time = uneven_grid(3e-6)
+    dm, cm = code_change_run(time, 0.75e-6, 0.4, 0.05, 0.3e-6, 0.3e-6)
+    with pytest.raises(MeasureError, match="must follow"):
+        measure.tone_settle_time(time, dm, cm, 0.9, 2.5e-6, 1e6, 2e-6, 3e-6)
+    with pytest.raises(MeasureError, match="whole number"):
+        measure.tone_settle_time(time, dm, cm, 0.9, 0.75e-6, 1e6, 2e-6, 2.9e-6)
+
+
+def fullscale_run(folder, third):
+    time = uneven_grid(3e-6)
+    angle = 2 * math.pi * 1e6 * time
+    output = 0.4 * np.sin(angle + 0.2) + third * np.sin(3 * angle) + 0.01 * np.sin(2 * math.pi * 32e6 * time)
+    # a start-up transient that the window leaves out
+    output += 0.2 * np.exp(-time / 50e-9)
+    write_table(folder / "fullscale.dat", ["time", "v(outp,outn)"], [time, output])
+    (folder / "tone.txt").write_text("zt = 2.000000e+03\ntone = 2.000000e-04\n")
+
+
+@pytest.mark.parametrize("third, expected", [(4e-3, -40.0), (1e-3, -52.041)])
+def test_fullscale_figures(tmp_path, third, expected):
+    fullscale_run(tmp_path, third)
+    figures = post_fullscale.compute(tmp_path)
+    assert figures["hd3_dbc"] == pytest.approx(expected, abs=0.01)
+    assert figures["out_peak_v"] == pytest.approx(0.4, rel=1e-4)
+
+
+@pytest.mark.parametrize("name, edit, says", [
+    ("tone.txt", None, r"tone\.txt.*can't read"),
+    ("fullscale.dat", None, r"fullscale\.dat.*can't read"),
+    ("tone.txt", lambda text: text.replace("2.000000e-04", "nan?"), r"tone\.txt.*not a number"),
+    ("fullscale.dat", lambda text: text.replace("e-", "x-", 1), r"fullscale\.dat.*other than numbers"),
+])
+def test_fullscale_missing_or_garbled_fails(tmp_path, name, edit, says):
+    fullscale_run(tmp_path, 4e-3)
+    path = tmp_path / name
+    if edit is None:
+        path.unlink()
+    else:
+        path.write_text(edit(path.read_text()))
+    with pytest.raises(MeasureError, match=says):
+        post_fullscale.compute(tmp_path)
+
+
+def codechange_run(folder, up_settle, down_settle):
+    """Code 0 to 3 at 0.25 us and back at 2.25 us, as the deck has them, on a vcm pin with 2 mV of bounce."""
+    # samples on both changes, where the synthetic output jumps
+    time = np.union1d(uneven_grid(4.25e-6), [0.25e-6, 2.25e-6])
+    vcm = 0.9 + 0.002 * np.sin(2 * math.pi * 32e6 * time)
+    up_dm, up_cm = code_change_run(time, 0.25e-6, 0.4, 0.05, up_settle, 0.1e-6)
+    down_dm, down_cm = code_change_run(time, 2.25e-6, 0.05, 0.4, down_settle, 0.1e-6)
+    up = time <= 2.25e-6
+    output = np.where(up, up_dm, down_dm)
+    common_mode = np.where(up, up_cm, down_cm) - 0.9 + vcm
+    write_table(folder / "codechange.dat", ["time", "v(outp,outn)", "v(outp)", "v(outn)", "v(vcm)"],
+                [time, output, common_mode + output / 2, common_mode - output / 2, vcm])
+    (folder / "timing.txt").write_text("up_at = 2.5e-07\ndown_at = 2.25e-06\nrun_end = 4.25e-06\n")
+
+
+@pytest.mark.parametrize("up_settle, down_settle", [(0.2e-6, 0.5e-6), (0.5e-6, 0.2e-6)])
+def test_codechange_figures_keep_their_edges(tmp_path, up_settle, down_settle):
+    codechange_run(tmp_path, up_settle, down_settle)
+    figures = post_codechange.compute(tmp_path)
+    assert figures["settle_up_us"] == pytest.approx(up_settle * 1e6, rel=1e-2)
+    assert figures["settle_down_us"] == pytest.approx(down_settle * 1e6, rel=1e-2)
+
+
+def test_codechange_cut_short_or_without_timing_fails(tmp_path):
+    codechange_run(tmp_path, 0.3e-6, 0.3e-6)
+    (tmp_path / "timing.txt").write_text("up_at = 2.5e-07\ndown_at = 2.25e-06\n")
+    with pytest.raises(MeasureError, match=r"timing\.txt.*run_end"):
+        post_codechange.compute(tmp_path)
+    (tmp_path / "timing.txt").write_text("up_at = 2.5e-07\ndown_at = 2.25e-06\nrun_end = 5.25e-06\n")
+    with pytest.raises(MeasureError, match="before 5.25e-06"):
+        post_codechange.compute(tmp_path)
+    (tmp_path / "codechange.dat").unlink()
+    with pytest.raises(MeasureError, match=r"codechange\.dat.*can't read"):
+        post_codechange.compute(tmp_path)

@@ -7,7 +7,8 @@ import pytest
 
 from flow import core, spice
 
-CELLS = ("cells/tical_ota.spice", "cells/tical_pair.spice", "cells/tical_cmfb.spice", "cells/tical_bias.spice")
+CELLS = ("cells/tical_ota.spice", "cells/tical_pair.spice", "cells/tical_cmfb.spice", "cells/tical_bias.spice",
+         "cells/tical_feedback.spice", "cells/tical_gain.spice", "cells/tical_sink.spice")
 
 # The kit's own start-up file bins by finger width (ngbehavior=hsa); model checks stay on,
 # because a bin with a negative parameter would only show as a fatal check.
@@ -25,10 +26,11 @@ def transistor_sizes():
 
 def test_cells_hold_transistors():
     models = {model for model, *_ in transistor_sizes()}
-    assert {"sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_lvt"} <= models
+    assert {"sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_lvt",
+            "sky130_fd_pr__pfet_01v8"} <= models
 
 
-@pytest.mark.parametrize("process", ["tt", "ss", "ff"])
+@pytest.mark.parametrize("process", ["tt", "ss", "ff", "fs"])
 def test_every_size_passes_model_checks(process, tmp_path):
     if shutil.which("ngspice") is None:
         raise spice.ToolError("ngspice not found on PATH; this test needs it")

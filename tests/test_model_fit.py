@@ -98,3 +98,46 @@ def test_garbled_transistor_result_named(tmp_path):
     (tmp_path / "t_mixer.dat").write_text((CASES / "model_mixer_garbled.dat").read_text())
     with pytest.raises(measure.MeasureError, match="t_mixer.dat"):
         model.read_transistor(tmp_path)
+
+
+def test_zt_error_known_answer():
+    transistor = np.full(len(FREQ), 2000.0 + 0j)
+    assert model.zt_error(FREQ, transistor, transistor * 10 ** (0.5 / 20)) == pytest.approx(0.5, rel=1e-9)
+    assert model.zt_error(FREQ, transistor, transistor / 2) == pytest.approx(6.0206, rel=1e-4)
+
+
+def test_zt_error_takes_the_largest_of_either_sign_inside_the_band():
+    transistor = np.full(len(FREQ), 2000.0 + 0j)
+    low, high = np.argmin(np.abs(FREQ - 1e6)), np.argmin(np.abs(FREQ - 1e7))
+    for first, second in ((0.3, -0.7), (-0.7, 0.3), (0.7, -0.3), (-0.3, 0.7)):
+        model_zt = transistor.copy()
+        model_zt[low] *= 10 ** (first / 20)
+        model_zt[high] *= 10 ** (second / 20)
+        # 9 dB at 1 GHz lies outside the compared band
+        model_zt[-1] *= 10 ** (9 / 20)
+        assert model.zt_error(FREQ, transistor, model_zt) == pytest.approx(0.7, rel=1e-9)
+
+
+def test_zt_error_refuses_nan_and_an_empty_band():
+    transistor = np.full(len(FREQ), 2000.0 + 0j)
+    broken = transistor.copy()
+    broken[10] = np.nan
+    with pytest.raises(model.BenchError, match="nan"):
+        model.zt_error(FREQ, transistor, broken)
+    with pytest.raises(model.BenchError, match="no frequency"):
+        model.zt_error(FREQ, transistor, transistor, band=(2e9, 3e9))
+
+
+def test_missing_garbled_or_shifted_code_sweep_named(tmp_path):
+    freq = np.logspace(5, 9, 81)
+    with pytest.raises(measure.MeasureError, match="t_code3.dat"):
+        model.response(tmp_path / "t_code3.dat", freq)
+    (tmp_path / "t_code3.dat").write_text((CASES / "model_mixer_garbled.dat").read_text())
+    with pytest.raises(measure.MeasureError, match="t_code3.dat"):
+        model.response(tmp_path / "t_code3.dat", freq)
+    rows = "\n".join(f"{f:.10e} 1 0 {250 + k} 0" for k, f in enumerate(freq[:-1]))
+    header = " frequency v(inp,inn) v(inp,inn) v(outp,outn) v(outp,outn)\n"
+    (tmp_path / "model_code3.dat").write_text(header + rows + "\n")
+    with pytest.raises(measure.MeasureError, match="model_code3.dat"):
+        model.response(tmp_path / "model_code3.dat", freq)
+    assert model.response(tmp_path / "model_code3.dat", freq[:-1])[3] == pytest.approx(253)

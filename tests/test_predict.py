@@ -167,3 +167,58 @@ def test_scratch_configuration_points_at_the_scratch_core(tmp_path):
     broken.write_text('layout = "elsewhere.gds"\n')
     with pytest.raises(technique.TechniqueError, match="no longer holds"):
         technique.scratch_config(broken, tmp_path / "out.toml", "a", "b", "c")
+
+
+def test_feedback_and_sink_nets_map_to_their_own_nodes():
+    assert predict.terminal("xdut.xfb.rfp") == ("rf", 1)
+    assert predict.terminal("xdut.xfb.l2n") == ("l2", -1)
+    assert predict.terminal("xdut.xfb.l3p") == ("l3", 1)
+    assert predict.terminal("xdut.xsink.bn") == ("b", -1)
+    assert predict.terminal("en1_b") is None
+    assert predict.terminal("en3") is None
+
+
+def switch_values(gds, junction=0.0):
+    return {"gm": 0.0, "gds": gds, "gmbs": 0.0, "cgg": 0.0, "cgs": 0.0, "cgd": 0.0, "capbd": junction, "capbs": 0.0}
+
+
+def test_switched_branches_at_code_zero():
+    # Rf's slice in series with its on switch, and leg 1's slice behind an off switch whose drain junction loads inp
+    parts = [
+        predict.Instance("xdut.xfb.xrf_p", "xrf_p", "sky130_fd_pr__res_high_po",
+                         {"upper": "outn", "lower": "xdut.xfb.rfp", "body": "vss"}, {}),
+        predict.Instance("xdut.xfb.xswf_p", "xswf_p", "sky130_fd_pr__pfet_01v8_lvt",
+                         {"drain": "inp", "gate": "vss", "source": "xdut.xfb.rfp", "body": "vdd"}, {}),
+        predict.Instance("xdut.xfb.xr1_p", "xr1_p", "sky130_fd_pr__res_high_po",
+                         {"upper": "outn", "lower": "xdut.xfb.l1p", "body": "vss"}, {}),
+        predict.Instance("xdut.xfb.xsw1_p", "xsw1_p", "sky130_fd_pr__pfet_01v8_lvt",
+                         {"drain": "inp", "gate": "en1_b", "source": "xdut.xfb.l1p", "body": "vdd"}, {}),
+        predict.Instance("xdut.xload", "xload", "r", {"upper": "outp", "lower": "vss"}, {}, 1e-3),
+    ]
+    slice_ = {"series": 1 / 966, "first": 0.0, "second": 0.0}
+    values = {"xdut.xfb.xrf_p": slice_, "xdut.xfb.xswf_p": switch_values(1 / 60),
+              "xdut.xfb.xr1_p": slice_, "xdut.xfb.xsw1_p": switch_values(1e-15, 65e-15)}
+    zin = predict.input_impedance(predict.half_circuit(parts, values, predict.Layout()))
+    # the 1e-3 ohm load holds the outputs at ground, so each side sees 966 + 60 ohm beside 65 fF
+    assert zin == pytest.approx(2 / (1 / 1026 + S * 65e-15), rel=1e-6)
+    values["xdut.xfb.xsw1_p"] = switch_values(1 / 60, 65e-15)
+    both = predict.input_impedance(predict.half_circuit(parts, values, predict.Layout()))
+    assert abs(both) == pytest.approx(abs(zin) / 2, rel=0.02)
+
+
+def test_passive_shunts_come_from_both_fixtures():
+    # 1 kohm with 2 fF on its first end and 7 fF on its second, as the two fixtures' sources see it
+    series, first, second = 1e-3 + 0j, S * 2e-15, S * 7e-15
+    currents = {("vpa", predict.FORWARD): -(series + first), ("vpb", predict.FORWARD): series,
+                ("vpa", predict.REVERSE): -(series + second), ("vpb", predict.REVERSE): series}
+    found = predict.two_terminal(currents)
+    assert found["series"] == pytest.approx(series)
+    assert found["first"] == pytest.approx(first)
+    assert found["second"] == pytest.approx(second)
+
+
+def test_top_instance_ties_the_gain_code_low():
+    ports = ["inp", "inn", "outp", "outn", "vcm", "iref", "att0", "att1", "vdd", "vss"]
+    assert predict.top_instance(ports) == "xdut inp inn outp outn vcm iref 0 0 vdd 0 tical"
+    with pytest.raises(predict.PredictionError, match="att0, att1"):
+        predict.top_instance(["inp", "inn", "outp", "outn", "vcm", "iref", "vdd", "vss"])
