@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PY_PACKAGES := numpy scipy gdstk matplotlib pytest
 MODEL := build/model/tical.osdi
 
-.PHONY: all setup tools fit size size-core technique pair core extract model model-gm1 im3-record datasheet typical crossings test check pending clean
+.PHONY: all setup tools fit size size-core technique pair core feedback extract model model-gm1 im3-record datasheet typical crossings test check pending clean
 
 all: size typical
 
@@ -46,6 +46,10 @@ pair: size
 core: setup tools
 	$(PYTHON) -m flow.core
 
+# drawing of the switched feedback networks into build/gds/tical_feedback.gds
+feedback: setup tools
+	$(PYTHON) -m flow.feedback
+
 # Magic's extraction of the core as signoff makes it, with each transistor's fingers merged for simulation
 extract: core
 	$(SIGNOFF) extract -D merged= signoff/tical_core.toml tical_core
@@ -78,7 +82,7 @@ datasheet: setup
 	$(PYTHON) -m flow.datasheet
 
 # every bench once at typical, then the table of figures
-typical: setup tools extract
+typical: setup tools extract feedback
 	@rm -f build/typical.log
 	@for bench in $(BENCHES); do \
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner tt | tee -a build/typical.log || exit 1; \
@@ -89,7 +93,7 @@ typical: setup tools extract
 # row misses there too, so the table is shown first and its status returned after.
 CROSSINGS := $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' benches/crossings.toml | paste -sd, -)
 
-crossings: setup tools extract
+crossings: setup tools extract feedback
 	@rm -rf build/crossings
 	@$(SIGNOFF) sim benches/crossings.toml ac loop startup --corner $(CROSSINGS) -j 2 --out build/crossings; \
 	  status=$$?; echo; \
@@ -99,7 +103,7 @@ crossings: setup tools extract
 test: fit
 	$(PYTHON) -m pytest -q tests
 
-check: test size extract model
+check: test size extract feedback model
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \

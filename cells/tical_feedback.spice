@@ -43,10 +43,4 @@ xr3b_n outp l3n vss sky130_fd_pr__res_high_po W=5.73 L=15.77
 xr3c_n outp l3n vss sky130_fd_pr__res_high_po W=5.73 L=15.77
 xr3d_n outp l3n vss sky130_fd_pr__res_high_po W=5.73 L=15.77
 xsw3_n inn en3_b l3n vdd sky130_fd_pr__pfet_01v8_lvt W=952.32 L=0.35 nf=96 ad=138.09 as=140.96 pd=980.16 ps=1000.58 ; matches xsw3_p
-
-* estimated wire loads, to be dropped once the block is drawn
-cw_inp inp vss 60f
-cw_inn inn vss 60f
-cw_outp outp vss 60f
-cw_outn outn vss 60f
 .ends tical_feedback

@@ -1,28 +1,60 @@
-"""Layout of tical_core, the op-amp and its CMFB (make core)."""
+"""Row-and-channel layout engine, and the floorplan of tical_core, the op-amp and its CMFB (make core).
+
+Every terminal of a row reaches a met2 track in the channel above or below it, and nets that span
+channels, and the ports, climb met3 trunks at the sides."""
 
 import argparse
 import math
 import re
 import sys
-from collections import defaultdict
-from dataclasses import dataclass, field
+from collections import Counter, defaultdict
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import gdstk
 
 from flow import device, passives
 
+NARROW = 0.4
+
+
+@dataclass
+class Floorplan:
+    """One cell for the engine.
+
+    rows run from the bottom up, each a list of groups of (pattern, letters). A letter is one unit of the
+    device it names, and a device is split into as many equal units as it has letters. "D" is a dummy
+    drawn like the group's first unit, with every terminal on vss. A device may take letters in several
+    rows. mirrored names the devices drawn mirrored left to right, flipped the rows (by index) drawn upside
+    down. left and right give the trunk columns from the rows outward, width the metal of wide tracks and
+    trunks, stub_width that of their stubs.
+    """
+
+    top: str
+    schematic: tuple
+    rows: tuple
+    ports: tuple
+    left: tuple
+    right: tuple
+    mirrored: frozenset = frozenset()
+    flipped: frozenset = frozenset()
+    width: dict = field(default_factory=dict)
+    stub_width: dict = field(default_factory=dict)
+    target: str = "core"
+
+    @property
+    def work(self):
+        return Path("build") / self.target
+
+    def track_width(self, net):
+        return self.width.get(net, NARROW)
+
+
+# tical_core
 SCHEMATIC = ("cells/tical_core.spice", "cells/tical_ota.spice", "cells/tical_pair.spice", "cells/tical_cmfb.spice")
-TOP = "tical_core"
 GDS = Path("build/gds/tical_core.gds")
-WORK = Path("build/core")
 PLOT = Path("doc/tical_core.png")
 
-# Rows from the bottom up, each a list of groups. A letter is one unit of the
-# device it names, and a device is split into as many equal units as it has
-# letters. "D" is a dummy drawn like the group's first unit, with every terminal
-# on vss. Each terminal reaches a met2 track in the channel above or below its
-# row, and nets that span channels climb met3 trunks at the sides.
 ROWS = (
     (("ABABAB", {"A": "xsrc_p", "B": "xsrc_n"}),),
     (("ABABABAB", {"A": "xsink_p", "B": "xsink_n"}), ("ABABABAB", {"A": "xsink_cas_p", "B": "xsink_cas_n"}),
@@ -38,17 +70,22 @@ ROWS = (
      ("OPOP", {"O": "xmirror_o", "P": "xmirror_oc"})),
     (("LCRrcl", {"L": "xlead_p", "C": "xcc_p", "R": "xrz_p", "r": "xrz_n", "c": "xcc_n", "l": "xlead_n"}),),
 )
-# right-hand passives are mirrored, so that both sides are alike about the centre line
-MIRRORED = {"xrz_n", "xcc_n", "xlead_n"}
 
-PORTS = ("inp", "inn", "outp", "outn", "vcm", "cmo", "cmc", "vbn", "vbcn", "vbp", "vbn2", "vdd", "vss")
-# trunk columns from the rows outward; cmo and cmc are neighbours because the CM loop is broken between them
-LEFT = ("vss", "vdd", "inp", "mp", "dp", "kp", "zp", "outp", "sa", "vc", "md", "mo", "vcm", "cmo", "cmc", "vbn", "vbcn")
-RIGHT = ("vss", "vdd", "inn", "mn", "dn", "kn", "zn", "outn", "sb", "vs", "sd", "cf", "vbp", "vbn2")
-# about 1 um of metal per mA
-WIDTH = {"vdd": 2.0, "vss": 2.0, "outp": 1.6, "outn": 1.6, "tail": 0.8}
-STUB_WIDTH = {"vdd": 0.6, "vss": 0.6, "outp": 0.6, "outn": 0.6}
-NARROW = 0.4
+CORE = Floorplan(
+    top="tical_core",
+    schematic=SCHEMATIC,
+    rows=ROWS,
+    ports=("inp", "inn", "outp", "outn", "vcm", "cmo", "cmc", "vbn", "vbcn", "vbp", "vbn2", "vdd", "vss"),
+    # cmo and cmc are neighbours because the CM loop is broken between them
+    left=("vss", "vdd", "inp", "mp", "dp", "kp", "zp", "outp", "sa", "vc", "md", "mo", "vcm", "cmo", "cmc", "vbn",
+          "vbcn"),
+    right=("vss", "vdd", "inn", "mn", "dn", "kn", "zn", "outn", "sb", "vs", "sd", "cf", "vbp", "vbn2"),
+    # right-hand passives are mirrored, so that both sides are alike about the centre line
+    mirrored=frozenset({"xrz_n", "xcc_n", "xlead_n"}),
+    # about 1 um of metal per mA
+    width={"vdd": 2.0, "vss": 2.0, "outp": 1.6, "outn": 1.6, "tail": 0.8},
+    stub_width={"vdd": 0.6, "vss": 0.6, "outp": 0.6, "outn": 0.6},
+)
 
 UNIT_GAP = 1.2
 GROUP_GAP = 3.0
@@ -65,6 +102,8 @@ METALS = (LI, MET1, MET2, MET3, MET4)
 SPACE = {MET1: 0.17, MET2: 0.17, MET3: 0.32, MET4: 0.32, (67, 44): 0.19, (68, 44): 0.17, (69, 44): 0.2, (70, 44): 0.2}
 # a MIM's bottom plate keeps 1.2 um from other met3
 PLATE_MARGIN = 0.9
+# Magic's MIM generator stops at 30 um a side
+MIM_MAX = 30.0
 # cut layer, size, space, enclosure by the metal below and above
 CUTS = {
     LI: ((67, 44), 0.17, 0.19, 0.08, 0.06),
@@ -132,7 +171,7 @@ def flatten(subcircuits, name, mapping, parts, owners):
             flatten(subcircuits, model, dict(zip(subcircuits[model][0], nets)), parts, owners)
             continue
         if instance in parts:
-            raise LayoutError(f"instance name {instance} appears twice in the core")
+            raise LayoutError(f"instance name {instance} appears twice in the cell")
         if "fet" in model:
             terminals = ("drain", "gate", "source", "body")
         elif "cap_mim" in model:
@@ -142,13 +181,15 @@ def flatten(subcircuits, name, mapping, parts, owners):
         parts[instance] = Part(instance, model, dict(zip(terminals, nets)), params)
 
 
-def read_parts(schematic=SCHEMATIC):
-    subcircuits = read_subcircuits(schematic)
-    ports = subcircuits[TOP][0]
-    if tuple(ports) != PORTS:
-        raise LayoutError(f"{TOP} ports are {' '.join(ports)}, the drawing labels {' '.join(PORTS)}")
+def read_parts(plan):
+    subcircuits = read_subcircuits(plan.schematic)
+    if plan.top not in subcircuits:
+        raise LayoutError(f"no subcircuit {plan.top} in {', '.join(plan.schematic)}")
+    ports = subcircuits[plan.top][0]
+    if tuple(ports) != plan.ports:
+        raise LayoutError(f"{plan.top} ports are {' '.join(ports)}, the drawing labels {' '.join(plan.ports)}")
     parts = {}
-    flatten(subcircuits, TOP, {port: port for port in ports}, parts, {port: TOP for port in ports})
+    flatten(subcircuits, plan.top, {port: port for port in ports}, parts, {port: plan.top for port in ports})
     return parts
 
 
@@ -161,6 +202,7 @@ class Unit:
     nets: dict
     letter: str = ""
     mirrored: bool = False
+    flipped: bool = False
     origin: tuple = (0.0, 0.0)
     box: tuple = None
 
@@ -171,17 +213,23 @@ class Unit:
     def place(self, rect):
         x0, y0, x1, y1 = rect
         ox, oy = self.origin
+        left, bottom, right, top = self.box
         if self.mirrored:
-            left, _, right, _ = self.box
             x0, x1 = left + right - x1, left + right - x0
+        if self.flipped:
+            y0, y1 = bottom + top - y1, bottom + top - y0
         return snap(x0 + ox), snap(y0 + oy), snap(x1 + ox), snap(y1 + oy)
 
     def reference(self):
-        if not self.mirrored:
-            return gdstk.Reference(self.cell, self.origin)
-        left, _, right, _ = self.box
-        return gdstk.Reference(self.cell, (self.origin[0] + left + right, self.origin[1]),
-                               rotation=math.pi, x_reflection=True)
+        left, bottom, right, top = self.box
+        x, y = self.origin
+        if self.mirrored and self.flipped:
+            return gdstk.Reference(self.cell, (x + left + right, y + bottom + top), rotation=math.pi)
+        if self.mirrored:
+            return gdstk.Reference(self.cell, (x + left + right, y), rotation=math.pi, x_reflection=True)
+        if self.flipped:
+            return gdstk.Reference(self.cell, (x, y + bottom + top), x_reflection=True)
+        return gdstk.Reference(self.cell, self.origin)
 
 
 def mos_kind(part):
@@ -197,7 +245,7 @@ def mos_units(part, count, cells):
     width, length, fingers = (float(part.params[key]) for key in ("w", "l", "nf"))
     if fingers % count:
         raise LayoutError(f"{part.name} has nf={fingers:g}, which does not split into the {count} equal units "
-                          "of its pattern in flow/core.py; change the pattern or the finger count")
+                          "of its letters in the floorplan; change the patterns or the finger count")
     unit_fingers = int(fingers) // count
     finger_width = round(width / fingers, 4)
     if abs(finger_width / 0.005 - round(finger_width / 0.005)) > 1e-6:
@@ -210,17 +258,26 @@ def mos_units(part, count, cells):
     return cells[key]
 
 
-def passive_cells(parts):
+def passive_cells(parts, counts, work):
+    """Cell and terminals of every passive; a MIM named by several letters becomes that many equal squares."""
     wanted = {}
     for part in parts.values():
         width, length = float(part.params["w"]), float(part.params["l"])
+        count = counts.get(part.name, 1)
         if "cap_mim" in part.model:
+            if count > 1:
+                width = length = round(math.sqrt(width * length / count), 2)
+            if max(width, length) > MIM_MAX + 1e-6:
+                raise LayoutError(f"{part.name}: the kit's MIM is at most {MIM_MAX:g} um a side, not "
+                                  f"{width:g} x {length:g}; split it into more units in its pattern")
             wanted[part.name] = passives.capacitor(f"cap_w{width:g}_l{length:g}".replace(".", "p"), width, length)
         elif "res_high_po" in part.model:
             if abs(width - 5.73) > 1e-6:
                 raise LayoutError(f"{part.name}: only the 5.73 um wide res_high_po is drawn, not W={width:g}")
+            if count > 1:
+                raise LayoutError(f"{part.name}: a resistor is drawn as one unit, so it takes one letter")
             wanted[part.name] = passives.resistor(f"res_l{length:g}".replace(".", "p"), length)
-    drawn = passives.generate(sorted(set(wanted.values())), WORK / "passives")
+    drawn = passives.generate(sorted(set(wanted.values())), work / "passives")
     result = {}
     for name, (cell_name, generator, _) in wanted.items():
         cell = drawn[cell_name]
@@ -229,12 +286,15 @@ def passive_cells(parts):
     return result
 
 
-def build_rows(parts):
+def build_rows(parts, plan):
     cells = {}
-    drawn_passives = passive_cells({name: part for name, part in parts.items() if "fet" not in part.model})
+    counts = Counter(letters[letter] for groups in plan.rows for pattern, letters in groups
+                     for letter in pattern if letter != "D")
+    drawn_passives = passive_cells({name: part for name, part in parts.items() if "fet" not in part.model}, counts,
+                                   plan.work)
     used = set()
     rows = []
-    for groups in ROWS:
+    for index, groups in enumerate(plan.rows):
         row = []
         for pattern, letters in groups:
             group = []
@@ -244,12 +304,12 @@ def build_rows(parts):
                 if part is None:
                     raise LayoutError(f"pattern {pattern} names {name}, which is not in the schematic")
                 if "fet" in part.model:
-                    count = sum(other != "D" and letters[other] == name for other in pattern)
-                    cell, terminals = mos_units(part, count, cells)
+                    cell, terminals = mos_units(part, counts[name], cells)
                 else:
                     cell, terminals = drawn_passives[name]
                 nets = {terminal: "vss" if letter == "D" else part.nets[terminal] for terminal in part.nets}
-                group.append(Unit(cell, terminals, nets, letter, mirrored=name in MIRRORED))
+                group.append(Unit(cell, terminals, nets, letter, mirrored=name in plan.mirrored,
+                                  flipped=index in plan.flipped))
                 used.add(name)
             row.append(group)
         rows.append(row)
@@ -381,7 +441,7 @@ def side(unit, name, rects):
         return "down"
     centre = sum(rect[1] + rect[3] for _, rect in rects) / (2 * len(rects))
     box = unit.box
-    return "up" if centre > (box[1] + box[3]) / 2 else "down"
+    return "up" if (centre > (box[1] + box[3]) / 2) != unit.flipped else "down"
 
 
 def wired_terminals(rows):
@@ -409,13 +469,9 @@ def plan_channels(rows):
     return channels
 
 
-def track_width(net):
-    return WIDTH.get(net, NARROW)
-
-
-def draw(schematic=SCHEMATIC):
-    parts = read_parts(schematic)
-    rows = build_rows(parts)
+def draw(plan):
+    parts = read_parts(plan)
+    rows = build_rows(parts, plan)
     heights = place_rows(rows)
     channels = plan_channels(rows)
 
@@ -427,15 +483,15 @@ def draw(schematic=SCHEMATIC):
         y += CHANNEL_MARGIN
         channel = {}
         for net in nets:
-            channel[net] = (snap(y), snap(y + track_width(net)))
-            y += track_width(net) + TRACK_SPACE
+            channel[net] = (snap(y), snap(y + plan.track_width(net)))
+            y += plan.track_width(net) + TRACK_SPACE
         tracks.append(channel)
         y += CHANNEL_MARGIN - TRACK_SPACE
         if index < len(rows):
             row_bottom.append(snap(y))
             y += heights[index]
 
-    cell = gdstk.Cell(TOP)
+    cell = gdstk.Cell(plan.top)
     drawing = Drawing(cell)
     for index, row in enumerate(rows):
         for group in row:
@@ -456,7 +512,7 @@ def draw(schematic=SCHEMATIC):
     for index, unit, name, rects, up in wired_terminals(rows):
         net = unit.nets[name]
         channel = index + 1 if up else index
-        x = connect(drawing, unit, name, rects, net, tracks[channel][net], up)
+        x = connect(drawing, unit, name, rects, net, tracks[channel][net], up, plan.stub_width.get(net, NARROW))
         reach[net, channel].append(x)
 
     # tracks and trunks
@@ -468,44 +524,45 @@ def draw(schematic=SCHEMATIC):
     spans = defaultdict(list)
     for (net, channel), xs in reach.items():
         spans[net].append(channel)
-    trunked = {net for net, used in spans.items() if len(used) > 1 or net in PORTS}
+    trunked = {net for net, used in spans.items() if len(used) > 1 or net in plan.ports}
     columns = {}
-    for order, direction, edge in ((LEFT, -1, left_edge), (RIGHT, 1, right_edge)):
+    for order, direction, edge in ((plan.left, -1, left_edge), (plan.right, 1, right_edge)):
         x = edge + direction * TRUNK_MARGIN
         for net in order:
             if net in trunked:
-                width = track_width(net) if net in WIDTH else 0.6
+                width = plan.width.get(net, 0.6)
                 columns.setdefault(net, []).append((x, x + direction * width))
                 x += direction * (width + TRUNK_SPACE)
     lost = sorted(trunked - set(columns))
     if lost:
-        raise LayoutError(f"nets with no trunk column: {', '.join(lost)}; add them to LEFT or RIGHT")
+        raise LayoutError(f"nets with no trunk column: {', '.join(lost)}; add them to the left or right order")
 
     bottom_edge = 0.0
     for net, used in spans.items():
         trunk_xs = [value for column in columns.get(net, []) for value in column]
+        # a track ends past the far side of its last stub
+        overhang = max(0.3, plan.stub_width.get(net, NARROW) / 2)
         for channel in used:
             low, high = tracks[channel][net]
             extent = reach[net, channel] + trunk_xs
-            drawing.box(MET2, (min(extent) - 0.3, low, max(extent) + 0.3, high), net)
+            drawing.box(MET2, (min(extent) - overhang, low, max(extent) + overhang, high), net)
         for column in columns.get(net, []):
             x0, x1 = sorted(column)
             ys = [value for channel in used for value in tracks[channel][net]]
-            lowest = bottom_edge if net in PORTS else min(ys)
+            lowest = bottom_edge if net in plan.ports else min(ys)
             drawing.box(MET3, (x0, lowest, x1, max(ys)), net)
             for channel in used:
                 low, high = tracks[channel][net]
                 drawing.cuts(MET2, (x0, low, x1, high))
-        if net in PORTS:
+        if net in plan.ports:
             x0, x1 = sorted(columns[net][0])
             cell.add(gdstk.Label(net, (snap((x0 + x1) / 2), snap(bottom_edge + 0.3)), layer=MET3_LABEL[0],
                                  texttype=MET3_LABEL[1]))
     return cell, rows
 
 
-def connect(drawing, unit, name, rects, net, track, up):
-    """Via stack on the terminal (or beside the unit) and a stub to the track; returns the stub's x."""
-    width = STUB_WIDTH.get(net, NARROW)
+def connect(drawing, unit, name, rects, net, track, up, width):
+    """Via stack on the terminal (or beside the unit) and a stub of the given width to the track; returns its x."""
     low_track, high_track = track
     left, bottom, right, top = unit.place(unit.box)
     options = []
@@ -552,7 +609,7 @@ def connect(drawing, unit, name, rects, net, track, up):
                       f"at x = {left:.2f} um, y = {bottom:.2f} um")
 
 
-def plot(cell, rows, path):
+def plot(cell, rows, path, plan):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -560,7 +617,7 @@ def plot(cell, rows, path):
 
     colours = {(64, 20): "#d9d9d9", (65, 20): "#4caf50", (66, 20): "#e53935", (68, 20): "#1e88e5",
                (69, 20): "#8e24aa", (70, 20): "#fb8c00", (71, 20): "#6d4c41"}
-    flat = cell.copy(TOP + "_plot").flatten()
+    flat = cell.copy(plan.top + "_plot").flatten()
     figure, axes = plt.subplots(figsize=(8, 8))
     for layer, colour in colours.items():
         points = [polygon.points for polygon in flat.polygons if (polygon.layer, polygon.datatype) == layer]
@@ -577,10 +634,28 @@ def plot(cell, rows, path):
     axes.set_ylim(y0 - 5, y1 + 5)
     axes.set_aspect("equal")
     axes.set_xlabel("um")
-    axes.set_title("tical_core")
+    axes.set_title(plan.top)
     figure.tight_layout()
-    figure.savefig(path, dpi=150, metadata={"Description": "Generated by make core (flow.core)"})
+    figure.savefig(path, dpi=150, metadata={"Description": f"Generated by make {plan.target} (flow.{plan.target})"})
     plt.close(figure)
+
+
+def build(plan, gds, plot_path):
+    """Draw the plan into gds and, unless plot_path is 'none', its plot; exits with the engine's message."""
+    gds = Path(gds)
+    try:
+        cell, rows = draw(plan)
+    except (LayoutError, ValueError, KeyError, OSError) as error:
+        sys.exit(f"make {plan.target}: {error}")
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(cell, *cell.dependencies(True))
+    library.write_gds(str(gds), timestamp=device.FIXED_TIME)
+    if str(plot_path) != "none":
+        plot(cell, rows, plot_path, plan)
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    print(f"{gds}: {x1 - x0:.1f} x {y1 - y0:.1f} um, {len(cell.references)} units")
+    return cell
 
 
 def main():
@@ -590,19 +665,7 @@ def main():
     parser.add_argument("--plot", default=str(PLOT), help="layout plot, or 'none'")
     options = parser.parse_args()
     schematic = tuple(options.pair if path == SCHEMATIC[2] else path for path in SCHEMATIC)
-    gds = Path(options.gds)
-    try:
-        cell, rows = draw(schematic)
-    except (LayoutError, ValueError, KeyError, OSError) as error:
-        sys.exit(f"make core: {error}")
-    gds.parent.mkdir(parents=True, exist_ok=True)
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    library.add(cell, *cell.dependencies(True))
-    library.write_gds(str(gds), timestamp=device.FIXED_TIME)
-    if options.plot != "none":
-        plot(cell, rows, options.plot)
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    print(f"{gds}: {x1 - x0:.1f} x {y1 - y0:.1f} um, {len(cell.references)} units")
+    build(replace(CORE, schematic=schematic), options.gds, options.plot)
 
 
 if __name__ == "__main__":

@@ -119,3 +119,9 @@ def folder_name(where):
 
 def cell_label(name):
     return name.removeprefix("tical_")
+
+
+def word_list(words):
+    """Words joined as in a sentence, e.g. 'bias, feedback and gain'."""
+    words = list(words)
+    return ", ".join(words[:-1]) + " and " + words[-1] if len(words) > 1 else "".join(words)

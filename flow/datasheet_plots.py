@@ -57,6 +57,24 @@ def ac(sheet, path):
     save(figure, path, left, right)
 
 
+def codes(sheet, path):
+    least = sheet.least_bandwidth()
+    corners = ["tt"] if least == "tt" else ["tt", least]
+    figure, axes = new_figure()
+    for style, corner in zip(("-", "--"), corners):
+        for code, folder, row, where in sheet.code_runs(corner):
+            data = folder / "ac.dat"
+            freq, output = measure.read_table(data, ["frequency", "v(outp,outn)"])
+            sheet.agrees(data, "a bandwidth", measure.bandwidth(freq, output) / 1e6, row, where)
+            axes.semilogx(freq, 20 * np.log10(np.abs(output)), color=f"C{code}", linestyle=style,
+                          label=f"code {code}, {corner}")
+    axes.axvline(10e6, color="gray", linestyle=":", linewidth=0.8)
+    axes.set(xlabel="frequency (Hz)", ylabel="transimpedance (dBohm)",
+             title=" (solid) and ".join(corners) + (" (dashed)" if len(corners) > 1 else ""))
+    axes.legend(fontsize=6, ncol=2)
+    save(figure, path, axes)
+
+
 def limit_lines(sheet, axes, name, horizontal):
     row = sheet.by_name.get(name)
     if row is None:

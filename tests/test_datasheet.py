@@ -1,6 +1,7 @@
 """Tests of the datasheet generator on a small synthetic sign-off run."""
 
 import math
+import re
 import shutil
 import struct
 import tomllib
@@ -20,12 +21,14 @@ def arguments(folder, **changes):
         "config": CASES / "datasheet_tical.toml",
         "run": folder / "run",
         "core-run": folder / "core_run",
+        "feedback-run": folder / "feedback_run",
         "prediction": folder / "prediction.json",
         "technique-record": folder / "technique_record.csv",
         "crossings": folder / "crossings",
         "crossings-config": folder / "crossings.toml",
         "im3-record": folder / "im3_record.csv",
         "layout": ROOT / "doc" / "tical_core.png",
+        "feedback-layout": CASES / "datasheet_feedback_layout.png",
         "readme": ROOT / "README.md",
         "top": ROOT / "cells" / "tical.spice",
         "supply": ROOT / "benches" / "supply.inc",
@@ -38,6 +41,7 @@ def arguments(folder, **changes):
 def copy_inputs(folder):
     shutil.copytree(CASES / "datasheet_run", folder / "run")
     shutil.copytree(CASES / "datasheet_core_run", folder / "core_run")
+    shutil.copytree(CASES / "datasheet_feedback_run", folder / "feedback_run")
     shutil.copytree(CASES / "datasheet_crossings", folder / "crossings")
     shutil.copy(CASES / "datasheet_crossings.toml", folder / "crossings.toml")
     shutil.copy(CASES / "datasheet_technique_record.csv", folder / "technique_record.csv")
@@ -68,6 +72,17 @@ def spec_rows():
     limits = tomllib.loads((CASES / "datasheet_limits.toml").read_text())
     config = tomllib.loads((CASES / "datasheet_tical.toml").read_text())
     return limits["spec"] + config["spec"]
+
+
+def section(text, heading):
+    return text.split(f"\n{heading}\n")[1].split("\n## ")[0]
+
+
+def code_lines(folder):
+    """The gain-step table's line of each code, by code."""
+    text = section((folder / "datasheet.md").read_text(), "## Gain step")
+    return {line.split(" | ")[0].removeprefix("| "): line for line in text.split("\n") if line[:4] in
+            ("| 0 ", "| 1 ", "| 2 ", "| 3 ")}
 
 
 def png_size(path):
@@ -141,6 +156,115 @@ def test_technique_record_as_make_technique_writes_it(inputs):
     assert "| core model | 4.00 | 8.00 | 4.00 | 8.00 |" in text
 
 
+def test_att_pins_are_described(written):
+    text = (written / "datasheet.md").read_text()
+    assert "| `att0` | input | gain code, low bit, static CMOS (code = 2 att1 + att0) |" in text
+    assert "| `att1` | input | gain code, high bit, static CMOS. Code n lowers the transimpedance by 6n dB" in text
+
+
+# gain step
+
+def test_gain_step_table_gives_each_code_with_its_worst_corner(written):
+    lines = code_lines(written)
+    # steps from the zt figures of the post logs: tt 6.04, 6.03, 5.98 and ss_hot 5.98, 6.06, 6.05
+    assert lines["0"] == ("| 0 | 66.02 (tt) to 66.84 (ss_hot) | 5.98 (ss_hot) to 6.04 (tt) | 0.04 (tt) "
+                          "| 21.91 (ss_hot) | 81.56 (ss_hot) | 49.35 (ss_hot) | 57.83 (ss_hot) | -62.4 (tt) "
+                          "| 9.068 (ss_hot) | 7.52 at tt, 7.52 (tt) |")
+    assert lines["1"] == ("| 1 | 59.98 (tt) to 60.86 (ss_hot) | 6.03 (tt) to 6.06 (ss_hot) | 0.06 (ss_hot) "
+                          "| 29.89 (ss_hot) | 55.4 (ss_hot) | 56.1 (ss_hot) | 57.3 (ss_hot) | -61.3 (ss_hot) "
+                          "| 11.4 (tt) | 7.52 at tt, 7.52 (tt) |")
+    assert lines["2"] == ("| 2 | 53.95 (tt) to 54.8 (ss_hot) | 5.98 (tt) to 6.05 (ss_hot) | 0.05 (ss_hot) "
+                          "| 64.84 (ss_hot) | 39.5 (tt) | 60.4 (ss_hot) | 56.6 (ss_hot) | -64.2 (tt) | 16.2 (ss_hot) "
+                          "| 7.53 at tt, 7.9 (ss_hot) |")
+    assert lines["3"] == ("| 3 | 47.97 (tt) to 48.75 (ss_hot) | none | none | 129.6 (ss_hot) | 22.6 (ss_hot) "
+                          "| 61.7 (tt) | 57.2 (tt) | -57.4 (tt) | 26.2 (ss_hot) | 11.8 at tt, 11.8 (tt) |")
+
+
+def test_gain_step_sources_name_bench_and_netlist(written):
+    text = section((written / "datasheet.md").read_text(), "## Gain step")
+    noise = "step testbench, `in_N_pa`"
+    assert f"| input noise at 1 MHz (pA/rtHz) | {noise} | {noise} | {EXTRACTED} |" in text
+    assert (f"| bandwidth (MHz) | row `bandwidth`, ac testbench | row `bandwidth_codes`, ac testbench | {EXTRACTED} |"
+            in text)
+    assert "![Transimpedance at every code](datasheet_gain_step.png)" in text
+
+
+def rewrite(path, changes):
+    """Every change of a file at once, so that two texts can change places."""
+    text = path.read_text()
+    assert all(old in text for old in changes)
+    path.write_text(re.sub("|".join(map(re.escape, changes)), lambda found: changes[found[0]], text))
+
+
+@pytest.mark.parametrize("swapped", [False, True])
+def test_gain_step_worst_follows_its_corner(inputs, swapped):
+    if swapped:
+        # the post logs of the two corners change places, and with them the gain_step figures
+        step = inputs / "run" / "spec" / "step"
+        tt, hot = (step / corner / "post.log" for corner in ("tt", "ss_hot"))
+        tt_text, hot_text = tt.read_text(), hot.read_text()
+        tt.write_text(hot_text)
+        hot.write_text(tt_text)
+        spec = inputs / "run" / "spec"
+        rewrite(spec / "values.csv", {"gain_step,tt,0.04": "gain_step,tt,0.06",
+                                      "gain_step,ss_hot,0.06": "gain_step,ss_hot,0.04",
+                                      "phase_margin_codes,tt code=2,63.5": "phase_margin_codes,tt code=2,60.4",
+                                      "phase_margin_codes,ss_hot code=2,60.4": "phase_margin_codes,ss_hot code=2,63.5"})
+        rewrite(spec / "table.md", {"| 0.06 | dB | ss_hot | 0.04 |": "| 0.06 | dB | tt | 0.04 |"})
+    assert datasheet.main(arguments(inputs)) == 0
+    lines = code_lines(inputs / "doc")
+    near, far = ("ss_hot", "tt") if swapped else ("tt", "ss_hot")
+    assert f"| 0 | 66.02 ({near}) to 66.84 ({far}) | 5.98 ({far}) to 6.04 ({near}) | 0.04 ({near}) |" in lines["0"]
+    assert f"| 11.4 ({near}) | {6.8 if swapped else 7.52} at tt, 7.52 ({near}) |" in lines["1"]
+    assert f"| 16.2 ({far}) | {7.9 if swapped else 7.53} at tt, 7.9 ({far}) |" in lines["2"]
+    assert f"| 60.4 ({far}) |" in lines["2"]
+    if swapped:
+        assert lines["3"].endswith("| 10.4 at tt, 11.8 (ss_hot) |")
+
+
+def test_code_places_as_signoff_sim_at_names_them(inputs, written):
+    """signoff sim --at names a place 'tt code=1.0' and its folder tt_code_1.0."""
+    spec = inputs / "run" / "spec"
+    for name in ("values.csv", "table.md"):
+        path = spec / name
+        path.write_text(re.sub(r"code=(\d)", r"code=\1.0", path.read_text()))
+    for folder in sorted(spec.glob("*/*_code_?")):
+        folder.rename(folder.with_name(folder.name + ".0"))
+    assert datasheet.main(arguments(inputs)) == 0
+    assert code_lines(inputs / "doc") == code_lines(written)
+
+
+def test_missing_code_folder_fails_naming_it(inputs, capsys):
+    folder = inputs / "run" / "spec" / "ac" / "ss_hot_code_3"
+    shutil.rmtree(folder)
+    assert datasheet.main(arguments(inputs)) == 1
+    assert str(folder) in capsys.readouterr().err
+    assert "### Transimpedance at every code\n\n**Not available:** " in (inputs / "doc" / "datasheet.md").read_text()
+
+
+# drawn feedback networks
+
+def test_drawn_feedback_section(written):
+    text = section((written / "datasheet.md").read_text(), "## Drawn feedback networks")
+    assert "`signoff/tical_feedback.toml`, whose last `signoff run` ended SIGNOFF PASS" in text
+    assert ("| largest error of the 6 dB steps with the extracted feedback networks | at most 0.5 dB "
+            "| 0.0512 (ss_cold) | met |") in text
+    assert "| `tical_feedback.area_um2` | 48287 |" in text
+    assert "| `tical_feedback.wiring_fF` | 412.46 |" in text
+    assert "spec.feedback_step" not in text
+    assert "| capacitance extraction | pass |" in text
+    assert "datasheet_feedback_layout.png)" in (written / "datasheet.md").read_text()
+
+
+def test_missing_feedback_report_named(inputs, capsys):
+    path = inputs / "feedback_run" / "report.json"
+    path.unlink()
+    assert datasheet.main(arguments(inputs)) == 1
+    assert str(path) in capsys.readouterr().err
+    text = (inputs / "doc" / "datasheet.md").read_text()
+    assert "## Drawn feedback networks\n\n**Not available:** " + str(path) in text
+
+
 # supply power over the crossings
 
 @pytest.mark.parametrize("swapped", [False, True])
@@ -174,7 +298,7 @@ def test_plots_are_small_and_embedded(written):
     text = (written / "datasheet.md").read_text()
     plots = sorted(written.glob("*.png"))
     assert [plot.name for plot in plots] == [f"datasheet_{name}.png" for name in
-                                             ("ac", "im3", "loop", "model", "noise", "startup")]
+                                             ("ac", "gain_step", "im3", "loop", "model", "noise", "startup")]
     for plot in plots:
         assert f"]({plot.name})" in text
         assert png_size(plot) == (640, 400)
@@ -195,6 +319,11 @@ def test_plots_are_small_and_embedded(written):
     "run/spec/startup/ss_hot/ramp.txt",
     "run/spec/model/tt/zt_compare.csv",
     "run/spec/model/ss_hot/fit.json",
+    "run/spec/step/ss_hot/post.log",
+    "run/spec/ac/tt_code_2/ac.dat",
+    "run/spec/fullscale/ss_hot_code_0/cells.spice",
+    "feedback_run/report.json",
+    "feedback_run/spec/table.md",
     "prediction.json",
     "technique_record.csv",
     "crossings.toml",
@@ -225,6 +354,15 @@ def test_missing_input_fails_naming_it(inputs, capsys, missing):
     ("crossings/spec/startup/fs_cold_high/post.log", "power_mw = 9.09", "power_mw = 9,09", "not a number"),
     ("crossings/spec/startup/ff_hot_low/post.log", "power_mw = 8.12", "power = 8.12", "no value for power_mw"),
     ("crossings.toml", "process = \"ff\"", "", "lacks its name, process"),
+    ("run/spec/step/tt/post.log", "in_2_pa = 15.2", "in_2 = 15.2", "no value for in_2_pa"),
+    ("run/spec/step/tt/post.log", "zt_2_db = 53.9458", "zt_2_db = 54.9458", "values.csv holds 0.04"),
+    ("run/spec/values.csv", "bandwidth_codes,ss_hot code=2,", "bandwidth_codes,ss_hot code=5,",
+     "no value of row bandwidth_codes at ss_hot code=2"),
+    ("run/spec/values.csv", "fullscale_hd3,tt code=0,", "fullscale_hd3,tt,",
+     "no value of row fullscale_hd3 at tt code=0"),
+    ("feedback_run/report.json", '"pex"', '"extraction"', "no status of check pex"),
+    ("feedback_run/report.json", '"tical_feedback.wiring_fF"', '"wiring_fF"', "no figure tical_feedback.wiring_fF"),
+    ("feedback_run/spec/table.md", "| 0.0512 |", "| 0.05l2 |", "not a number"),
 ])
 def test_garbled_input_fails_naming_it(inputs, capsys, garbled, old, new, says):
     path = inputs / garbled

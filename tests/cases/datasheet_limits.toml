@@ -27,6 +27,13 @@ unit = "dBohm"
 about = "differential transimpedance at 1 MHz"
 
 [[spec]]
+name = "bandwidth"
+figure = "ac.bw_mhz"
+min = 10
+unit = "MHz"
+about = "-3 dB bandwidth"
+
+[[spec]]
 name = "input_impedance"
 figure = "ac.zin_ohm"
 max = 200

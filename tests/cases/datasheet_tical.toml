@@ -23,3 +23,50 @@ about = "supply rejection, worst of the mismatch run"
 samples = 2
 corners = ["tt"]
 reason = "typical only"
+
+[[spec]]
+name = "gain_step"
+figure = "step.step_error_db"
+max = 0.5
+unit = "dB"
+about = "largest error of the 6 dB steps"
+
+[[spec]]
+name = "bandwidth_codes"
+figure = "ac.bw_mhz"
+min = 10
+unit = "MHz"
+about = "-3 dB bandwidth at codes 1 to 3"
+at = {code = [1, 2, 3]}
+
+[[spec]]
+name = "input_impedance_codes"
+figure = "ac.zin_ohm"
+max = 200
+unit = "ohm"
+about = "input impedance at codes 1 to 3"
+at = {code = [1, 2, 3]}
+
+[[spec]]
+name = "phase_margin_codes"
+figure = "loop.pm_dm_deg"
+min = 55
+unit = "deg"
+about = "differential loop at codes 1 to 3"
+at = {code = [1, 2, 3]}
+
+[[spec]]
+name = "cm_phase_margin_codes"
+figure = "loop.pm_cm_deg"
+min = 45
+unit = "deg"
+about = "common-mode loop at codes 1 to 3"
+at = {code = [1, 2, 3]}
+
+[[spec]]
+name = "fullscale_hd3"
+figure = "fullscale.hd3_dbc"
+max = -40
+unit = "dBc"
+about = "third harmonic at full scale"
+at = {code = [0, 1, 2, 3]}

@@ -2,6 +2,7 @@
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | differential transimpedance at 1 MHz | at least 64, at most 68 | 66.84 | dBohm | ss_hot | 66.016 | 66.84 | met on the schematic |
+| -3 dB bandwidth | at least 10 | 21.905 | MHz | ss_hot | 21.905 | 29.887 | met on the schematic |
 | differential input impedance magnitude at 20 MHz | at most 200 | 81.56 | ohm | ss_hot | 59.316 | 81.56 | met on the schematic |
 | input-referred noise current at 1 MHz | at most 12 | 9.0683 | pA/rtHz | ss_hot | 7.8854 | 9.0683 | met on the schematic |
 | differential loop | at least 55 | 49.354 | deg | ss_hot | 49.354 | 52.074 | missed |
@@ -12,3 +13,9 @@
 | two-tone product from the model | at most -60 | -57.9 | dBc | ss_hot | -64.2 | -57.9 | missed (stretch) |
 | output common mode at both ends of the supply | at most 10 | 4.6 | mV | tt vdd=1.98 | 1.6 | 4.6 | met on the schematic |
 | supply rejection, worst of the mismatch run | at least 45 | 68.2 | dB | tt sample 2 | 68.2 | 74.2 | met on the schematic |
+| largest error of the 6 dB steps | at most 0.5 | 0.06 | dB | ss_hot | 0.04 | 0.06 | met on the schematic |
+| -3 dB bandwidth at codes 1 to 3 | at least 10 | 29.887 | MHz | ss_hot code=1 | 29.887 | 178.82 | met on the schematic |
+| input impedance at codes 1 to 3 | at most 200 | 55.4 | ohm | ss_hot code=1 | 16.2 | 55.4 | met on the schematic |
+| differential loop at codes 1 to 3 | at least 55 | 56.1 | deg | ss_hot code=1 | 56.1 | 64 | met on the schematic |
+| common-mode loop at codes 1 to 3 | at least 45 | 56.6 | deg | ss_hot code=2 | 56.6 | 59.9 | met on the schematic |
+| third harmonic at full scale | at most -40 | -57.4 | dBc | tt code=3 | -65.2 | -57.4 | met on the schematic |
