@@ -50,10 +50,13 @@ core: setup tools
 feedback: setup tools
 	$(PYTHON) -m flow.feedback
 
-# Magic's extraction of the core as signoff makes it, with each transistor's fingers merged for simulation
-extract: core
+# Magic's extraction of the core and of the feedback networks as signoff makes them, with each
+# transistor's fingers merged for simulation
+extract: core feedback
 	$(SIGNOFF) extract -D merged= signoff/tical_core.toml tical_core
 	$(PYTHON) -m flow.merge
+	$(SIGNOFF) extract -D merged_feedback= signoff/tical_feedback.toml tical_feedback
+	$(PYTHON) -m flow.merge --source build/extracted/tical_feedback.spice --merged build/extracted/tical_feedback_merged.spice
 
 # behavioural op-amp for ngspice, fitted per corner by the model bench
 model: tools $(MODEL)

@@ -1,10 +1,16 @@
 * Differential-difference common-mode feedback amplifier
 .subckt tical_cmfb outp outn vcm cmo vbn vdd vss
 
+* output common mode
+* The pairs sense the outputs' average, not each output: a pair steered fully by a 0.2 V swing is blind to
+* the common mode, which then sags by up to 70 mV at the peaks at ss_cold and moves the feedback switches.
+xavg_p outp ocm vss sky130_fd_pr__res_high_po W=0.69 L=20 ; 10 kohm, 20 kohm across the outputs beside 2 kohm of feedback
+xavg_n outn ocm vss sky130_fd_pr__res_high_po W=0.69 L=20 ; matches xavg_p
+
 * sensing pairs
-xsense_p vs outp sa vss sky130_fd_pr__nfet_01v8_lvt W=5.4 L=0.5 nf=2 ad=0.783 as=1.566 pd=5.98 ps=11.96 ; input-pair density, so its tail sits at the main tail voltage
+xsense_p vs ocm sa vss sky130_fd_pr__nfet_01v8_lvt W=5.4 L=0.5 nf=2 ad=0.783 as=1.566 pd=5.98 ps=11.96 ; input-pair density, so its tail sits at the main tail voltage
 xref_p vc vcm sa vss sky130_fd_pr__nfet_01v8_lvt W=5.4 L=0.5 nf=2 ad=0.783 as=1.566 pd=5.98 ps=11.96 ; matches xsense_p
-xsense_n vs outn sb vss sky130_fd_pr__nfet_01v8_lvt W=5.4 L=0.5 nf=2 ad=0.783 as=1.566 pd=5.98 ps=11.96 ; matches xsense_p
+xsense_n vs ocm sb vss sky130_fd_pr__nfet_01v8_lvt W=5.4 L=0.5 nf=2 ad=0.783 as=1.566 pd=5.98 ps=11.96 ; matches xsense_p
 xref_n vc vcm sb vss sky130_fd_pr__nfet_01v8_lvt W=5.4 L=0.5 nf=2 ad=0.783 as=1.566 pd=5.98 ps=11.96 ; matches xsense_p
 xtail_a sa vbn vss vss sky130_fd_pr__nfet_01v8 W=15 L=1 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16 ; 1.5 reference units, 30 uA
 xtail_b sb vbn vss vss sky130_fd_pr__nfet_01v8 W=15 L=1 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16 ; matches xtail_a

@@ -14,6 +14,7 @@ from pathlib import Path
 import gdstk
 
 from flow import device, passives
+from flow.spice import ToolError
 
 NARROW = 0.4
 
@@ -68,7 +69,8 @@ ROWS = (
     (("ABABABABABAB", {"A": "xdrv_p", "B": "xdrv_n"}),),
     (("ab", {"a": "xsense_load_dc", "b": "xsense_load_d"}), ("cd", {"c": "xmirror_d", "d": "xmirror_dc"}),
      ("OPOP", {"O": "xmirror_o", "P": "xmirror_oc"})),
-    (("LCRrcl", {"L": "xlead_p", "C": "xcc_p", "R": "xrz_p", "r": "xrz_n", "c": "xcc_n", "l": "xlead_n"}),),
+    (("LCRAarcl", {"L": "xlead_p", "C": "xcc_p", "R": "xrz_p", "A": "xavg_p", "a": "xavg_n", "r": "xrz_n",
+                   "c": "xcc_n", "l": "xlead_n"}),),
 )
 
 CORE = Floorplan(
@@ -78,10 +80,10 @@ CORE = Floorplan(
     ports=("inp", "inn", "outp", "outn", "vcm", "cmo", "cmc", "vbn", "vbcn", "vbp", "vbn2", "vdd", "vss"),
     # cmo and cmc are neighbours because the CM loop is broken between them
     left=("vss", "vdd", "inp", "mp", "dp", "kp", "zp", "outp", "sa", "vc", "md", "mo", "vcm", "cmo", "cmc", "vbn",
-          "vbcn"),
+          "vbcn", "ocm"),
     right=("vss", "vdd", "inn", "mn", "dn", "kn", "zn", "outn", "sb", "vs", "sd", "cf", "vbp", "vbn2"),
     # right-hand passives are mirrored, so that both sides are alike about the centre line
-    mirrored=frozenset({"xrz_n", "xcc_n", "xlead_n"}),
+    mirrored=frozenset({"xrz_n", "xcc_n", "xlead_n", "xavg_n"}),
     # about 1 um of metal per mA
     width={"vdd": 2.0, "vss": 2.0, "outp": 1.6, "outn": 1.6, "tail": 0.8},
     stub_width={"vdd": 0.6, "vss": 0.6, "outp": 0.6, "outn": 0.6},
@@ -272,11 +274,12 @@ def passive_cells(parts, counts, work):
                                   f"{width:g} x {length:g}; split it into more units in its pattern")
             wanted[part.name] = passives.capacitor(f"cap_w{width:g}_l{length:g}".replace(".", "p"), width, length)
         elif "res_high_po" in part.model:
-            if abs(width - 5.73) > 1e-6:
-                raise LayoutError(f"{part.name}: only the 5.73 um wide res_high_po is drawn, not W={width:g}")
             if count > 1:
                 raise LayoutError(f"{part.name}: a resistor is drawn as one unit, so it takes one letter")
-            wanted[part.name] = passives.resistor(f"res_l{length:g}".replace(".", "p"), length)
+            try:
+                wanted[part.name] = passives.resistor(f"res_w{width:g}_l{length:g}".replace(".", "p"), length, width)
+            except ToolError as error:
+                raise LayoutError(str(error)) from None
     drawn = passives.generate(sorted(set(wanted.values())), work / "passives")
     result = {}
     for name, (cell_name, generator, _) in wanted.items():

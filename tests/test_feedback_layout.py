@@ -68,7 +68,7 @@ def test_resistor_legs_centre_on_the_array():
         for leg in ("xr3", "xr2"):
             assert mean(c for name, value in found.items() if name.startswith(leg) and name.endswith(side)
                         for c in value) == pytest.approx(0.0)
-        single = [found[f"xrf_{side}"][0], found[f"xr1_{side}"][0]]
+        single = [found[f"xrf_{side}"][0], found[f"xr1a_{side}"][0]]
         assert sorted(abs(value) for value in single) == [0.5, 0.5]
 
 
@@ -92,3 +92,9 @@ def test_oversized_mim_and_split_resistor_are_refused(tmp_path):
     resistor = core.Part("xr", "sky130_fd_pr__res_high_po", {"upper": "a", "lower": "b"}, {"w": "5.73", "l": "15.77"})
     with pytest.raises(core.LayoutError, match="one letter"):
         core.passive_cells({"xr": resistor}, {"xr": 2}, tmp_path)
+
+
+def test_resistor_of_an_undrawn_width_is_refused(tmp_path):
+    resistor = core.Part("xr", "sky130_fd_pr__res_high_po", {"upper": "a", "lower": "b"}, {"w": "1.0", "l": "20"})
+    with pytest.raises(core.LayoutError, match="not W=1"):
+        core.passive_cells({"xr": resistor}, {"xr": 1}, tmp_path)
