@@ -3,7 +3,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/tical.toml
-BENCHES := ac noise loop psr tran startup startup_slow
+BENCHES := ac noise loop psr tran startup startup_slow step fullscale codechange
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PY_PACKAGES := numpy scipy gdstk matplotlib pytest
 MODEL := build/model/tical.osdi
@@ -79,26 +79,26 @@ im3-record: setup tools extract model
 	$(SIGNOFF) sim $(CONFIG) model --out build/records/model -j 5
 	$(PYTHON) benches/im3_record.py build/records/model/spec/model doc/im3_record.csv
 
-# datasheet and its plots from the last signoff run of $(CONFIG), make size's prediction, the last make
-# crossings run and the IM3 and technique records
+# datasheet and its plots from the last signoff runs of $(CONFIG) and of the core's and feedback networks'
+# own configurations, make size's prediction, the last make crossings run and the IM3 and technique records
 datasheet: setup
 	$(PYTHON) -m flow.datasheet
 
 # every bench once at typical, then the table of figures
-typical: setup tools extract feedback
+typical: setup tools extract
 	@rm -f build/typical.log
 	@for bench in $(BENCHES); do \
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner tt | tee -a build/typical.log || exit 1; \
 	done
-	@echo; echo "figures at tt (extracted core):"; grep -E '^[a-z_]+ tt' build/typical.log
+	@echo; echo "figures at tt (extracted core and feedback networks):"; grep -E '^[a-z_]+ tt' build/typical.log
 
 # each block's shortest benches once at the crossings, outside CI. signoff sim exits non-zero when a
 # row misses there too, so the table is shown first and its status returned after.
 CROSSINGS := $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' benches/crossings.toml | paste -sd, -)
 
-crossings: setup tools extract feedback
+crossings: setup tools extract
 	@rm -rf build/crossings
-	@$(SIGNOFF) sim benches/crossings.toml ac loop startup --corner $(CROSSINGS) -j 2 --out build/crossings; \
+	@$(SIGNOFF) sim benches/crossings.toml ac loop startup step fullscale --corner $(CROSSINGS) -j 6 --out build/crossings; \
 	  status=$$?; echo; \
 	  cat build/crossings/spec/table.md || status=1; \
 	  exit $$status

@@ -18,6 +18,15 @@ the fix that the design carries or the reason for none, and the test or run
 that covers it. Where the covering part is not
 built yet, the case stands in ``signoff/pending`` and the row says so.
 
+The repaired circuit was reviewed once more, which gave cases F1 to F5. F1,
+F2 and F5 are settled here; F3 and F4 concern the receiver, which is not
+built yet and stands in ``signoff/pending``. The gain-step plan was reviewed
+by reading, which gave cases G1 to G3. The gain step as built, and the
+resistive common-mode averager that its full-scale bench called for, changed
+the architecture, so that amendment was reviewed by a reviewer who saw only
+the specification, the plan and the amendment, and who checked device facts
+in scratch ngspice decks of its own. That review gave cases H1 to H3.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 40 8 30 30
@@ -340,3 +349,95 @@ built yet, the case stands in ``signoff/pending`` and the row says so.
        locked files, so the item stands in ``signoff/pending``.
      - scratch ngspice run of a diode-connected device at each process
        (design notes, "Process names of the kit")
+   * - F1
+     - The lock, the plan and E1 called the kit's process fs fast NMOS and
+       slow PMOS, while its models give the reverse.
+     - low
+     - The lock's comment now gives the kit's process name with what its
+       models do. The figures are unchanged.
+     - the lock copied again (``signoff lock``); the pending row removed
+   * - F2
+     - The fault ``halved_tail_mirror`` failed ``input_impedance`` only at
+       fs_hot and by 1% (202.2 against 200 ohm), so a change that lowers
+       Zin could let it pass.
+     - low
+     - The design is kept as it is. With the gain step and the averager in,
+       the fault still fails the row, at 203.5 ohm at fs_hot and 200.5 ohm
+       at ss_hot (extracted core and feedback networks). Its gm1 twin fails
+       with a wide margin.
+     - faults ``halved_tail_mirror`` and ``halved_tail_mirror_gm1`` in every
+       sign-off run
+   * - F5
+     - ``make`` at tt printed "row cm_error, not measured", because 0.63 mV
+       against a 50 mV limit looked to signoff like a figure in the wrong
+       unit.
+     - low
+     - The ac bench declares ``cm_error_mv`` as printed in its unit
+       (``as_printed``).
+     - ``make`` at tt prints the row as met
+   * - G1
+     - An nfet_01v8_lvt switch at 0.9 V with its gate at vdd is near
+       threshold at 1.62 V, so its on-resistance rises 10 to 12 times at
+       ss_cold and the steps and full scale fail.
+     - high
+     - The switches are pfet_01v8_lvt devices with their gates pulled to
+       vss, so VSG is 0.9 V at any supply. A scratch run of one 10/0.15 um
+       nfet_01v8_lvt and one 10/0.35 um pfet_01v8_lvt at 0.9 V gave 0.11 to
+       15 kohm and 1.1 to 2.5 kohm over the five corners. Each slice's
+       switch was sized at ss_cold, then widened by half for H1.
+     - rows ``gain_step`` and ``fullscale_hd3`` at every corner;
+       ``make crossings`` at tt, 1.62 V and at the three cases H1 added
+   * - G2
+     - The plan's 150 fF budget of switch capacitance could not hold beside
+       a low-resistance switch, and its reason was wrong.
+     - medium
+     - The budget is set by what the capacitance moves. The legs' switches
+       put about 1 pF on each input at code 0 and about 7.5 pF at code 3.
+       Zin at code 0 moved by under 2% (schematic). At code 3 the
+       capacitance put a pole in the feedback factor that took the
+       differential margin to 55.1 deg at ff_cold with the first switch
+       width doubled, so each slice carries 1 pF across its resistor, which
+       gave 62.2 deg on the schematic.
+     - rows ``input_impedance`` and ``phase_margin_codes``
+   * - G3
+     - The crossing list dropped ff at 1.62 V and 85 C, the old fifth
+       corner, which stresses what the gain step changes.
+     - low
+     - It is back in the list, with tt at 1.62 V for the step and full-scale
+       rows.
+     - ``make crossings`` with ac, loop, startup, step and fullscale
+   * - H1
+     - With the bulk at vdd, the switches' on-resistance rises with supply
+       and on the slowest PMOS. At sf, -40 C, 1.98 V with res high a slice's
+       switch reached 229 to 243 ohm, and Rf's held-on switch took code 0
+       to about 68.2 dBohm, over 68. No locked corner or crossing reached
+       the case.
+     - high
+     - Rf carries no switch, as the plan allows where the code-0 window
+       cannot afford one, and the steps absorb the legs' spread. Each
+       slice's switch is 357 um instead of 238 um, which keeps the step
+       error at 0.40 dB in that case (schematic). The case and two more the
+       review named (sf at -40 C and 1.62 V, fs at -40 C and 1.62 V with
+       low passives) are crossings.
+     - ``make crossings`` at ``sf_cold_1v98_high``, ``sf_cold_1v62_high``
+       and ``fs_cold_1v62_low``; row ``gain_step`` at every corner
+   * - H2
+     - The amendment's figures did not add up: the unit resistor's value
+       against the switch's, and the on-resistance quoted for a 238 um unit.
+     - low
+     - Rf is 1026 ohm alone, as in the signed-off circuit, and each leg's
+       unit is 986 ohm, shortened by the 40 ohm that its switch has at tt.
+       The comments in ``cells/tical_feedback.spice`` give the on-resistance
+       of the switch as drawn.
+     - row ``transimpedance`` (66.14 dBohm at tt) and the step bench's
+       ``zt_N_db``
+   * - H3
+     - Code 3 takes 11.8 mW at tt, over the specification's 9 mW, because
+       its stage-2 sinks are class A.
+     - medium
+     - None. The specification's power row is judged with both att pins
+       low, as every locked row is, and the plan limits power at code 0.
+       The step bench prints power at every code, and the README and the
+       datasheet give it. A class AB stage 2 would hold code 3 within 9 mW
+       and is the way to go if the radio needs it.
+     - step bench ``power_N_mw`` at every corner (printed)
