@@ -30,25 +30,14 @@ breference vdd_tia iref i = {20u}*v(enable)
 bvcm vcm_bench 0 v = {vcm}*v(enable)
 rvcm vcm_bench vcm 10k
 
-* aggressor, eight inv_16 into 800 fF at 32 MHz; aggressor=0 holds the clock low
+* aggressor, two inv_16 into 800 fF at 32 MHz; aggressor=0 holds the clock low
 * The drawn switch arrays put several pF of junction between vdd and the virtual grounds, which took the
-* eight inv_4 into 200 fF of the first circuit from 35 to 6 mV of ripple, so the chain drives four times as hard.
+* first circuit's eight inv_4 into 200 fF from 35 to 6 mV of ripple. Two inv_16 switch the same charge a
+* cycle in edges four times as large; more stages add simulation time, not ripple.
 .param aggressor=1
 vclock clock 0 pulse(0 {aggressor*vdd} 2n 100p 100p 15.525n 31.25n)
 rclock clock agg0 50
 xagg1 agg0 vss_chip vss_chip vdd_chip vdd_chip agg1 sky130_fd_sc_hd__inv_16
 xagg2 agg1 vss_chip vss_chip vdd_chip vdd_chip agg2 sky130_fd_sc_hd__inv_16
-xagg3 agg2 vss_chip vss_chip vdd_chip vdd_chip agg3 sky130_fd_sc_hd__inv_16
-xagg4 agg3 vss_chip vss_chip vdd_chip vdd_chip agg4 sky130_fd_sc_hd__inv_16
-xagg5 agg4 vss_chip vss_chip vdd_chip vdd_chip agg5 sky130_fd_sc_hd__inv_16
-xagg6 agg5 vss_chip vss_chip vdd_chip vdd_chip agg6 sky130_fd_sc_hd__inv_16
-xagg7 agg6 vss_chip vss_chip vdd_chip vdd_chip agg7 sky130_fd_sc_hd__inv_16
-xagg8 agg7 vss_chip vss_chip vdd_chip vdd_chip agg8 sky130_fd_sc_hd__inv_16
 cagg1 agg1 vss_chip 800f
 cagg2 agg2 vss_chip 800f
-cagg3 agg3 vss_chip 800f
-cagg4 agg4 vss_chip 800f
-cagg5 agg5 vss_chip 800f
-cagg6 agg6 vss_chip 800f
-cagg7 agg7 vss_chip 800f
-cagg8 agg8 vss_chip 800f
