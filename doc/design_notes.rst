@@ -8,7 +8,129 @@ The first circuit was never drawn, so its figures are schematic figures.
 Since tical_core is drawn, "extracted" figures come from Magic's
 capacitance extraction of ``build/gds/tical_core.gds`` with each
 transistor's fingers merged into one device (``make extract``), beside the
-schematic bias block, feedback networks and aggressor.
+schematic bias block, feedback networks and aggressor. Since the gain step,
+tical_feedback is drawn too and extracted the same way, and the
+schematic blocks beside the two extractions are the bias block, the
+gain decoder, the code-3 sinks and the aggressor.
+
+Gain step
+---------
+
+The gain step takes the transimpedance from 66 dBohm (code 0) to 60, 54 and
+48 dBohm through three switched legs a side in ``tical_feedback``, decoded
+from att0 and att1 by ``tical_gain``. At code 3 a 0.4 V peak output drives
+1.6 mA a side through 125 ohm, more than stage 2's 1.5 mA class-A source
+can sink, so ``tical_sink`` adds about 1.15 mA a side at code 3 only. We
+sized one leg's switch at ss_cold first, then ran the code-3 loop, full-scale
+and step benches on the schematic at the five corners (``signoff sim
+signoff/tical.toml loop fullscale step --schematic --at code=0,3``), drew
+both blocks, and ran everything on the extractions. Figures are schematic
+figures from those runs unless a note says otherwise; the final figures are
+in the README and the datasheet.
+
+Switch type (G1)
+   A scratch ngspice run of one switch at 0.9 V, 5 mV across it, gave per
+   10 um of width 0.11 to 15.0 kohm for an nfet_01v8_lvt at L 0.15 um with
+   its gate at vdd, 1.14 to 2.45 kohm for a pfet_01v8_lvt at L 0.35 um
+   with its gate at vss, and 0.10 to 2.1 kohm for the two as a
+   transmission gate, over the five locked corners. The PMOS keeps a VSG
+   of 0.9 V at any supply, so it spreads 2.2 times where the NMOS spreads
+   140 times, and it needs no complement. Its least length is 0.35 um
+   (the kit has no pfet_01v8_lvt model under that), and a pfet_01v8 at
+   0.15 um is near 10 kohm per 10 um at tt.
+
+Full scale at ss_cold
+   The first cut had Rf's switch held on in series with Rf, so that every
+   branch had the same on-resistance to resistance ratio. The full-scale
+   bench gave -35.7 dBc of HD3 at ss_cold at code 0 and -31.3 dBc at code
+   3, against -40. The same deck with the switchless network of the
+   signed-off circuit gave -86.5 dBc, and with Rf's switch ten times wider
+   -55.0 dBc, so the switch made the distortion. Its on-resistance moved
+   at twice the tone frequency because the virtual grounds did: the output
+   common mode sagged from 0.904 to 0.835 V at each output peak (0.912 to
+   0.879 V at tt), and the inputs follow it through the feedback branches.
+   The sag was there in the signed-off circuit too, where a linear
+   feedback network hid it. A DC check of the CMFB alone showed why: a
+   pure 55 mV drop of the output common mode moves cmo by 111 mV at
+   ss_cold, but the same drop at an output peak (outp 0.16 V above vcm,
+   outn 0.27 V below) moves it by 7 mV, because each DDA pair is steered
+   fully once its input passes about 0.1 V. Wider DDA pairs halved the
+   DDA's own even-order error but could not widen its range. We now feed
+   both sensing gates from the outputs' average through two 10 kohm
+   res_high_po resistors (W 0.69, L 20 um), so the pairs see only the
+   common-mode error. With them the HD3 at 0.4 V peak was -69.8 dBc at
+   ss_cold at code 0 and -65.0 dBc at code 3, with both loops' margins
+   unchanged or higher. The averager loads the outputs with 20 kohm,
+   beside 2 kohm of feedback, and passes no DC current.
+
+Code change from 3 to 0
+   The first code-change runs never settled after the change from code 3
+   back to 0 at four corners (the window's 2 us), while the change itself
+   settled in 57 to 156 ns against its own steady waveform. The full-scale
+   tone held the output common mode 14 to 64 mV off vcm, the sag above.
+   The averager mended it.
+
+Rf's switch at high supply (H1)
+   With the switches' bulk at vdd, their threshold rises with supply. The
+   review measured a slice's switch at 229 to 243 ohm at sf, -40 C, 1.98 V
+   against 108 ohm at ss_cold, which with res high took code 0 to about
+   68.2 dBohm through Rf's held-on switch. Rf now carries no switch and is
+   1026 ohm alone, as in the signed-off circuit, and the steps absorb the
+   legs' spread: each leg's unit is 986 ohm, shortened by its switch's
+   40 ohm at tt. With the first switch width the step error reached 0.66 dB
+   in that case by hand estimate, so each slice's switch went from 238 to
+   357 um, which gave 0.40 dB there on a scratch corner and 0.11 dB at
+   ss_cold.
+
+Code-3 margin
+   Doubling the slice switches put about 10 pF of channel on each input at
+   code 3, which with 125 ohm of feedback puts a pole of the feedback
+   factor near 67 MHz, under its zero from Cf at 160 MHz (hand estimates). The differential
+   margin at ff_cold and code 3 fell to 55.1 deg (60.9 deg with the first
+   width). At 1.5 times the width it was 58.4 deg. A 1 pF MIM across each
+   slice's resistor raises the feedback capacitance at the high codes only,
+   because it sits behind the leg's switch, and brought the margin to
+   62.2 deg; 1.5 pF gave 61.7 deg, because crossover rises with it.
+
+Drawing the feedback networks
+   ``make feedback`` draws the block with the core's row engine. The
+   kit's MIM generator stops at 30 um a side, so each 8 pF Cf is six
+   squares, which LVS merges. Switch units of nine fingers of 9.92 um make
+   a diffusion that the KLayout deck refuses (licon.12), so the units
+   have six fingers. A first floorplan routed each slice's net through
+   the side trunks; a hand run of Magic's RC extraction at tt (outside
+   sign-off) raised the transimpedance by 0.86 to 1.66 dB and gave a step
+   error of 0.31 dB. Each resistor row now faces the switch row that takes
+   its current, which left 0.26 to 0.55 dB and 0.12 dB in the same kind of
+   run. signoff's own "rc" extraction of the block fails ("Magic wrote an
+   unknown node, 0"), so the signed-off figures carry the wiring's
+   capacitance but not its resistance, and the datasheet says so.
+   Extracted finger by finger, the switches are 504 devices, and a
+   full-scale run took 7 minutes instead of one, so ``make extract``
+   merges their fingers as it does the core's.
+
+Supply ripple row
+   With both blocks drawn, row ``ripple`` read 5.7 mV at tt against at
+   least 20 mV, from 35.4 mV before the gain step. The old figure was a
+   single-sample spike of about 11 mV either way at each aggressor edge,
+   and the switch arrays' several pF of junction between vdd and the
+   virtual grounds now absorb it. The row is there to show that the
+   transient benches see real ripple, so the aggressor's edges had to grow.
+   Eight inv_16 into 800 fF each gave 22.2 mV, but made every transient
+   six to seven times slower (tran 5 to 6 minutes a corner). A scratch
+   comparison at tt showed that the ripple is set by the size of each edge
+   and the run time by their number: one, two and four inv_16 stages into
+   800 fF gave 22.4, 22.8 and 22.0 mV in 40, 59 and 102 s, against 5.7 mV
+   in 79 s for the old chain, all run side by side. The chain is now two
+   inv_16 into 800 fF, which switches the same charge each cycle as the
+   old eight inv_4 into 200 fF, in edges four times as large.
+
+Testbench notes
+   ngspice reads ``power_$code.txt`` as the variable ``code.txt``, so the
+   step deck writes ``power_{$code}.txt``. With a frequency sweep, .noise
+   makes an integrated-noise plot after the spectrum, so the deck steps
+   back one plot (``setplot previous``) before it writes the spectrum.
+
 
 Crossings of the signed-off circuit
 -----------------------------------
