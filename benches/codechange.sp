@@ -30,8 +30,8 @@ set wr_vecnames
 set wr_singlescale
 save v(outp) v(outn) v(vcm) v(att0) v(att1)
 
-* The aggressor is held off because it makes the run four times longer and leaves both figures
-* within 1 ns at tt.
+* The aggressor is held off. With the first chain of eight inv_4 it made the run four times longer
+* and moved neither figure by 1 ns at tt.
 alterparam aggressor = 0
 reset
 

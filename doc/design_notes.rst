@@ -131,6 +131,29 @@ Testbench notes
    makes an integrated-noise plot after the spectrum, so the deck steps
    back one plot (``setplot previous``) before it writes the spectrum.
 
+Run times
+   Times of single runs at tt inside the final ``signoff run
+   signoff/tical.toml``, with eight runs side by side on 8 cores, from the
+   run folders' file times:
+
+   ============  =======  ==========================================
+   bench         time     note
+   ============  =======  ==========================================
+   ac            2 s      each code and each supply is its own run
+   loop          3 s      each code is its own run
+   step          6 s      four codes in one run, ac and .noise each
+   fullscale     19 s     each code is its own run, aggressor on
+   codechange    13 s     aggressor held off
+   tran          50 s
+   startup       74 s
+   startup_slow  218 s    the longest run
+   model         26 s     fit at code 0 and the code-3 comparison
+   ============  =======  ==========================================
+
+   The whole ``signoff run signoff/tical.toml`` took 8.9 minutes (rows
+   378 s, the four faults 153 s), ``signoff/tical_core.toml`` 30 s and
+   ``signoff/tical_feedback.toml`` 56 s with its layout fault.
+
 
 Crossings of the signed-off circuit
 -----------------------------------

@@ -391,13 +391,15 @@ in scratch ngspice decks of its own. That review gave cases H1 to H3.
      - The plan's 150 fF budget of switch capacitance could not hold beside
        a low-resistance switch, and its reason was wrong.
      - medium
-     - The budget is set by what the capacitance moves. The legs' switches
-       put about 1 pF on each input at code 0 and about 7.5 pF at code 3.
-       Zin at code 0 moved by under 2% (schematic). At code 3 the
-       capacitance put a pole in the feedback factor that took the
-       differential margin to 55.1 deg at ff_cold with the first switch
-       width doubled, so each slice carries 1 pF across its resistor, which
-       gave 62.2 deg on the schematic.
+     - The budget is set by what the capacitance moves. By hand from the
+       device sizes, the legs' switches put about 1 pF of junction and
+       overlap on each input at code 0 and about 7 pF of channel at code 3.
+       Zin at code 0 moved from 112.7 to 111.6 ohm at ss_hot and from 90.7
+       to 89.9 ohm at tt (extracted, before and after the gain step). At
+       code 3 the capacitance put a pole in the feedback factor that took
+       the differential margin to 55.1 deg at ff_cold with the first switch
+       width doubled (schematic), so each slice carries 1 pF across its
+       resistor. The sign-off run gives 56.5 deg there (extracted).
      - rows ``input_impedance`` and ``phase_margin_codes``
    * - G3
      - The crossing list dropped ff at 1.62 V and 85 C, the old fifth

@@ -10,11 +10,14 @@ pair is sized from a layout-aware scalable device model, whose extrinsic
 gate-drain, gate-source and drain-source capacitances are fitted to extracted
 layouts of the device (Gu, Xu and Liu, "Physical design optimization of
 MOSFETs for millimeter wave and sub-millimeter wave circuits", Section 2).
-The op-amp and its CMFB are drawn as one core, `tical_core`, whose extraction
-is what sign-off simulates. A Verilog-A model of the op-amp, fitted to the
-extracted core at every corner, carries the long records. The datasheet,
-`doc/datasheet.md`, holds every figure with its limit, worst corner, source
-and plot.
+Two static CMOS pins, att0 and att1, step the transimpedance down to 60, 54
+and 48 dBohm for strong signals by switching feedback legs in beside Rf.
+The op-amp and its CMFB are drawn as one core, `tical_core`, and the
+feedback networks with their switches as `tical_feedback`; sign-off
+simulates the extractions of both. A Verilog-A model of the op-amp, fitted
+to the extracted core at every corner, carries the long records. The
+datasheet, `doc/datasheet.md`, holds every figure with its limit, worst
+corner, source and plot.
 
 ```
  i -> inp --+-----------------+        +--> outp -> next stage (1 pF)
@@ -24,56 +27,73 @@ and plot.
  i <- inn --+   stage 2       |        +--> outn -> next stage (1 pF)
             +-----------------+
                  ^ cmc
-                 +-- cmo <- tical_cmfb (DDA) <- outp, outn, vcm
+                 +-- cmo <- tical_cmfb (DDA) <- average of outp, outn; vcm
  tical_core:      tical_ota and tical_cmfb, drawn by make core
- tical_feedback:  outn --Rf||Cf-- inp     outp --Rf||Cf-- inn
+ tical_feedback:  outn --Rf||Cf-- inp     outp --Rf||Cf-- inn, drawn by make feedback
+                  legs 1, 2, 3 (1, 2, 4 slices of 986 ohm || 1 pF), each through
+                  a pfet_01v8_lvt switch at inp or inn, gates en1_b en2_b en3_b
+ tical_gain:      att0, att1 -> en1_b en2_b en3_b (legs), en3 (sinks)
+ tical_sink:      1.15 mA more from each of outp, outn to vss at code 3
  tical_bias:      iref, vcm -> vbn vbcn vbp vbn2
 ```
 
+| pin | direction | function |
+|---|---|---|
+| inp, inn | input | virtual grounds at 0.9 V; the mixer's current enters inp and leaves inn |
+| outp, outn | output | differential output, common mode at vcm, for a 1 pF next stage |
+| vcm | input | output common-mode reference, 0.9 V |
+| iref | input | 20 uA bias reference current, from vdd into the pin |
+| att0, att1 | input | gain code, static CMOS: code = 2 att1 + att0, and code n gives 66 - 6n dBohm (1000 / 2^n ohm a side) |
+| vdd, vss | supply | 1.62 to 1.98 V |
+
 ![tical_core as drawn by make core](doc/tical_core.png)
+![tical_feedback as drawn by make feedback](doc/tical_feedback.png)
 
 ## Results
 
 The extracted column comes from one `signoff run signoff/tical.toml` with
-Magic's capacitance extraction of the drawn core (`make extract`), beside the
-schematic bias block, feedback networks and aggressor. The schematic column
-comes from `signoff sim signoff/tical.toml ac noise loop --schematic` at the
-same corners. Both give the worst of the five corners: tt (1.8 V, 27 C),
-ss_cold (1.62 V, -40 C, res and cap high), ss_hot (1.62 V, 85 C, res and cap
-high), ff_cold (1.98 V, -40 C, res and cap low) and fs_hot (process fs,
-1.98 V, 85 C, res and cap high). Both `signoff run signoff/tical.toml` and
-`signoff run signoff/tical_core.toml` end SIGNOFF PASS. `signoff/pending`
-holds one note on the words of the locked files (the kit's process fs has
-slow NMOS and fast PMOS, which the lock calls the reverse) and no unmet row.
-signoff's own table words every row as "met on the schematic", because the
-bias block and the feedback networks stay schematic by design. The two model
-rows come from the model bench of the same run, which fits the model to the
-extracted core at each corner.
+Magic's capacitance extraction of the drawn core and of the drawn feedback
+networks (`make extract`, each transistor's fingers merged), beside the
+schematic bias block, gain decoder, code-3 sinks and aggressor. The
+schematic column comes from `signoff sim signoff/tical.toml ac noise loop
+step --schematic` at the same corners. Both give the worst of the five
+corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high),
+ss_hot (1.62 V, 85 C, res and cap high), ff_cold (1.98 V, -40 C, res and
+cap low) and fs_hot (process fs, 1.98 V, 85 C, res and cap high). The
+locked rows are judged at code 0 (att0 and att1 low). `signoff run` ends
+SIGNOFF PASS on all three configurations, `signoff/tical.toml`,
+`signoff/tical_core.toml` and `signoff/tical_feedback.toml`.
+`signoff/pending` holds no unmet figure; it lists the receiver (the
+passive mixer switches with their LO drivers), which the specification
+names as later work and which is not built yet. signoff's own table words
+every row as "met on the schematic", because the bias block, the decoder
+and the sinks stay schematic. The two model rows come from the model bench
+of the same run, which fits the model to the extracted core at each corner.
 
 | row | limit | tt, extracted | worst, extracted | worst, schematic |
 |---|---|---|---|---|
-| transimpedance at 1 MHz | 64 to 68 dBohm | 66.15 | 64.70 (ff_cold) to 67.42 (fs_hot) | 64.70 to 67.42 |
-| -3 dB bandwidth | at least 10 MHz | 18.1 | 13.7 (fs_hot) | 13.7 (fs_hot) |
-| input impedance at 20 MHz | at most 200 ohm | 90.7 | 112.7 (ss_hot) | 105.7 (fs_hot) |
-| input impedance, drawn core's own configuration | at most 200 ohm | 90.7 | 112.7 (ss_hot) | not run |
-| supply rejection at 1 MHz, worst of 30 mismatch samples | at least 45 dB | 71.0 | tt only | not run |
-| input noise at 1 MHz, Rg excluded (see below) | at most 12 pA/rtHz | 7.66 | 8.57 (ss_hot) | 8.57 (ss_hot) |
-| differential phase margin | at least 55 deg | 74.6 | 70.4 (ff_cold) | 75.1 (ff_cold) |
-| common-mode phase margin | at least 45 deg | 56.9 | 53.8 (ff_cold) | 59.6 (ff_cold) |
+| transimpedance at 1 MHz | 64 to 68 dBohm | 66.14 | 64.57 (ff_cold) to 67.49 (ss_hot) | 64.57 to 67.49 |
+| -3 dB bandwidth | at least 10 MHz | 17.0 | 12.8 (ss_hot) | 13.7 (ss_hot) |
+| input impedance at 20 MHz | at most 200 ohm | 89.9 | 111.6 (ss_hot) | 108.0 (ss_hot) |
+| input impedance, drawn core's own configuration | at most 200 ohm | 92.5 | 115.4 (ss_hot) | not run |
+| supply rejection at 1 MHz, worst of 30 mismatch samples | at least 45 dB | 66.1 | tt only | not run |
+| input noise at 1 MHz, Rg excluded (see below) | at most 12 pA/rtHz | 7.66 | 8.54 (ss_hot) | 8.54 (ss_hot) |
+| differential phase margin | at least 55 deg | 69.9 | 65.6 (ff_cold) | 73.1 (ff_cold) |
+| common-mode phase margin | at least 45 deg | 53.8 | 51.1 (ff_cold) | 58.1 (ff_cold) |
 | supply power | at most 9 mW | 7.69 | tt only | not run |
-| transimpedance from a transient with supply ripple | 64 to 68 dBohm | 66.15 | 64.70 (ff_cold) to 67.42 (fs_hot) | not run |
+| transimpedance from a transient with supply ripple | 64 to 68 dBohm | 66.14 | 64.57 (ff_cold) to 67.49 (ss_hot) | not run |
 | start-up settling after a 100 ns supply ramp | at most 5 us | 0.23 | 0.23 (tt) | not run |
 | start-up settling after a 5 us ramp (own row) | at most 5 us | 0 | 0 (every corner) | not run |
 | output common-mode error (own row) | at most 50 mV | 0.6 | 4.4 (ss_cold) | 4.4 (ss_cold) |
 | common-mode error at 1.62 V and 1.98 V (own row) | at most 10 mV | 2.1 at 1.62 V | 4.4 (ss_cold, 1.62 V) | 4.4 (ss_cold, 1.62 V) |
-| common-mode error, worst of 30 mismatch samples (own row) | at most 35 mV | 10.2 | tt only | not run |
+| common-mode error, worst of 30 mismatch samples (own row) | at most 35 mV | 11.8 | tt only | not run |
 | differential offset, worst of 30 mismatch samples (own row) | at most 25 mV | 8.8 | tt only | not run |
 | input device and cascode headroom (own row) | at least 100 mV | 175 | 154 (ss_cold) | 154 (ss_cold) |
 | tail headroom (own row) | at least 50 mV | 139 | 106 (ss_cold) | 106 (ss_cold) |
 | load, sink, driver and source headroom (own row) | at least 100 mV | 400 | 227 (fs_hot) | 227 (fs_hot) |
-| chip vdd ripple against board ground (own row) | at least 20 mV | 35.4 | tt only | not run |
-| model against transistors, \|Zt\| from 100 kHz to 20 MHz (model) | at most 1 dB | 0.007 | 0.012 (ss_hot) | not run |
-| IM3 at 1 MHz, two 200 uA blockers (stretch, model) | at most -60 dBc | -64.9 | -61.9 (fs_hot) | not run |
+| chip vdd ripple against board ground (own row) | at least 20 mV | 22.8 | tt only | not run |
+| model against transistors, \|Zt\| from 100 kHz to 20 MHz (model) | at most 1 dB | 0.005 | 0.009 (ss_hot) | not run |
+| IM3 at 1 MHz, two 200 uA blockers (stretch, model) | at most -60 dBc | -64.8 | -60.7 (fs_hot) | not run |
 
 The noise row comes from ngspice's .noise, which leaves the input pair's gate
 resistance out. `make size` estimates it at 23 ohm a gate (met1-strapped
@@ -108,10 +128,46 @@ while a search without Rg cannot tell the two straps apart. The predicted
 layout loss is 6.9 ohm against a measured 7.0 ohm at ss_hot, almost all of
 it wiring (`doc/design_notes.rst`, "Technique").
 
+### Gain step
+
+The gain-step rows are the project's own and hold codes 1 to 3 to the
+specification's limits; code 0 is judged by the rows above. Each line
+gives the worst of the five corners from the same sign-off run (extracted
+core and feedback networks). The transimpedance, noise and power columns
+are the step bench's figures at every code, which are printed, not
+judged. Noise at codes 2 and 3 is over the 12 pA/rtHz that the
+specification sets for code 0, because the feedback resistance's own noise
+current grows as it falls (4kT/R), and code 3 takes 11.8 mW at tt, over the
+9 mW of code 0, for its class-A sinks (review case H3).
+
+| code | Zt at 1 MHz (dBohm) | bandwidth (MHz) | Zin at 20 MHz (ohm) | phase margin, dm / cm (deg) | HD3 at 0.4 V peak (dBc) | noise at 1 MHz (pA/rtHz) | power, tt / worst (mW) |
+|---|---|---|---|---|---|---|---|
+| 0 | 64.57 to 67.49 | 12.8 (ss_hot) | 111.6 (ss_hot) | 65.6 / 51.1 (ff_cold) | -81.7 (fs_hot) | 8.54 (ss_hot) | 7.68 / 8.79 (fs_hot) |
+| 1 | 58.55 to 61.50 | 24.5 (ss_hot) | 85.3 (ss_hot) | 62.5 / 50.9 (ff_cold) | -73.5 (fs_hot) | 11.2 (ss_hot) | 7.68 / 8.79 (fs_hot) |
+| 2 | 52.51 to 55.46 | 46.9 (ss_cold) | 59.4 (fs_hot) | 56.9 / 50.4 (ff_cold) | -59.8 (fs_hot) | 16.2 (ss_hot) | 7.68 / 8.79 (fs_hot) |
+| 3 | 46.48 to 49.43 | 78.7 (ss_cold) | 36.6 (ss_hot) | 56.5 / 55.6 (ff_cold) | -63.9 (fs_hot) | 26.2 (ss_hot) | 11.8 / 13.6 (fs_hot) |
+
+The steps are 5.89 to 6.07 dB, and the largest error against 6 dB is
+0.109 dB (ss_cold) against a limit of 0.5 dB (row ``gain_step``; 0.107 dB on
+the schematic). A change from code 0 to 3 with a full-scale tone running
+settles in at most 33 ns and the change back in at most 63 ns (ss_hot),
+against 1 us. The Verilog-A model, fitted at code 0 and placed in the
+code-3 feedback network, follows the transistors' code-3 |Zt| within 0.10 dB
+from 100 kHz to 20 MHz (fs_hot, model bench record `zt_error_code3_db`).
+The drawn feedback networks' own configuration holds the step within
+0.5 dB at tt, ss_cold and ff_cold. Its extraction carries the wiring's
+capacitance but not its resistance, because signoff's resistance
+extraction of the block fails ("Magic wrote an unknown node, 0"); a hand
+run of Magic's RC extraction at tt raised the transimpedance by 0.26 to
+0.55 dB over the codes and gave a step error of 0.12 dB on the block drawn
+for the first cut of the circuit, with Rf's switch still in; the final
+block was not run that way (`doc/design_notes.rst`, "Drawing the feedback
+networks").
+
 ## Commands
 
 ```
-make          # set-up, device fit, pair sizing, the drawn core and every bench at typical, with a table of figures
+make          # set-up, device fit, pair sizing, the drawn core and feedback networks and every bench at typical, with a table of figures
 make check    # tests, build from source, signoff run on every configuration, the pending list
 ```
 
@@ -124,9 +180,11 @@ sizing, its Zin prediction and the fitted-against-extracted check into
 `build/size/`), `make size-core` (the same search with the layout terms
 and Rg set to zero, into `build/size_core/`), `make
 pair` (copy a new sizing into `cells/tical_pair.spice`), `make core` (draw
-`build/gds/tical_core.gds` and `doc/tical_core.png`), `make extract` (Magic's
-extraction of the core with each transistor's fingers merged), `make typical`
-(every bench at tt), `make crossings` (the crossing corners, outside CI),
+`build/gds/tical_core.gds` and `doc/tical_core.png`), `make feedback` (draw
+`build/gds/tical_feedback.gds` and `doc/tical_feedback.png`), `make extract`
+(Magic's extraction of the core and of the feedback networks with each
+transistor's fingers merged), `make typical` (every bench at tt), `make
+crossings` (the crossing corners, outside CI),
 `make model` (compile `model/tical.va` with OpenVAF into `build/model/`),
 `make model-gm1` (the model's fitted gm1 against the sizing's, the check
 behind one planted fault), `make im3-record` (IM3 against blocker level on
@@ -134,17 +192,19 @@ the model at every corner into `doc/im3_record.csv`, outside CI), `make
 technique` (the chosen pair and the pair sized without the layout terms,
 both drawn, extracted and simulated, into `doc/technique_record.csv`, outside
 CI) and `make datasheet` (`doc/datasheet.md` and its plots from the last
-sign-off run, after `make check` and `make crossings`).
+sign-off runs, after `make check` and `make crossings`).
 
 ## Sign-off
 
 `signoff` is the project's sign-off tool and must be installed. It judges
-every row of the specification from the project's benches at the five
-corners, and DRC, LVS and extraction of the drawn core. Only a last line of
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
-failed is listed in `signoff/pending`, which `make check` prints. The
-specification's limits are kept in `signoff/tical.limits.toml` and
-`signoff/tical_core.limits.toml`, unchanged copies of the locked files.
+every row of the specification and of the project's own rows from the
+project's benches at the five corners, and DRC, LVS and extraction of the
+drawn core and feedback networks. Only a last line of `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` means that everything that failed is listed in
+`signoff/pending`, which `make check` prints. The specification's limits
+are kept in `signoff/tical.limits.toml` and `signoff/tical_core.limits.toml`,
+unchanged copies of the locked files; `signoff/tical_feedback.limits.toml`
+holds the project's own limits for the drawn feedback networks.
 
 ## Layout of the repository
 
@@ -153,7 +213,7 @@ specification's limits are kept in `signoff/tical.limits.toml` and
 | cells/ | one SPICE subcircuit a block; `tical_pair.spice` is written by `make size` |
 | benches/ | ngspice testbenches, their measurement scripts, the model bench and the crossing corners |
 | model/ | the Verilog-A op-amp and the top level that puts it beside the feedback networks |
-| flow/ | the device drawing, extraction, fit and sizing flow, the core's drawing and the finger merge |
+| flow/ | the device drawing, extraction, fit and sizing flow, the row engine that draws the core and the feedback networks, and the finger merge |
 | signoff/ | sign-off configurations, locked limits and the pending list |
 | tests/ | unit tests, test cases and planted faults |
-| doc/ | datasheet and its plots, design review, design notes, the IM3 record and the layout plot, which `make core` draws |
+| doc/ | datasheet and its plots, design review, design notes, the IM3 and technique records and the layout plots, which `make core` and `make feedback` draw |
