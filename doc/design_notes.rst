@@ -131,6 +131,51 @@ Testbench notes
    makes an integrated-noise plot after the spectrum, so the deck steps
    back one plot (``setplot previous``) before it writes the spectrum.
 
+Crossings of the gain step
+   ``make crossings`` now runs the ac, loop, startup, step and full-scale
+   benches, each at every code its rows ask for, at the eight crossings of
+   the repaired circuit and the three that review case H1 added, on the
+   extracted core and feedback networks. It took 5.6 minutes on 8 cores.
+
+   =================  =====  ====  =====  =====  =====  ======  ======  ====  =====  ======  =====  ========
+   crossing           Zt     BW    Zin    PM dm  PM cm  dm 1-3  cm 1-3  step  HD3    settle  power  headroom
+   =================  =====  ====  =====  =====  =====  ======  ======  ====  =====  ======  =====  ========
+   ff_hot_1v62_high   67.49  12.8  115.0  73.6   57.6   65.3    56.8    0.07  -61.5  0.21    6.62   157
+   tt_1v62            66.14  17.0  91.7   69.6   53.8   60.9    52.9    0.04  -66.2  0.21    6.80   151
+   ss_cold_1v62_low   64.53  23.6  66.8   66.1   50.2   57.9    48.9    0.18  -63.0  0.21    7.03   150
+   sf_hot_1v62_low    65.02  22.1  95.7   64.7   49.7   52.1    48.9    0.06  -57.1  0.25    6.45   114
+   ff_hot_1v98_low    65.02  22.1  94.5   64.2   47.0   51.5    46.2    0.07  -53.5  0.21    8.33   199
+   sf_hot_1v98_low    65.04  22.1  92.1   65.5   48.1   53.6    47.3    0.09  -63.1  0.23    8.15   172
+   fs_hot_1v62_high   67.47  12.8  114.6  73.1   55.5   65.0    54.4    0.07  -59.8  0.23    7.00   189
+   fs_cold_1v98_low   64.55  23.6  65.5   64.6   47.8   55.8    46.7    0.05  -68.9  0.22    9.21   203
+   sf_cold_1v98_high  67.03  13.7  78.9   72.8   65.7   65.8    64.4    0.40  -57.7  0.25    8.45   147
+   sf_cold_1v62_high  67.02  13.7  82.3   73.1   65.9   67.5    64.7    0.22  -63.4  0.26    6.61   112
+   fs_cold_1v62_low   64.55  23.6  67.7   63.8   47.5   54.6    46.2    0.05  -65.8  0.25    7.26   169
+   =================  =====  ====  =====  =====  =====  ======  ======  ====  =====  ======  =====  ========
+
+   Zt is code 0 in dBohm, BW in MHz and Zin at 20 MHz in ohm at code 0, the
+   margins in degrees at code 0 and the least over codes 1 to 3, step the
+   largest step error in dB, HD3 the worst over the codes in dBc, settle
+   the start-up time in us, power in mW at code 0, and headroom the least
+   input-stack margin over the codes in mV. Every row holds at every
+   crossing except two. Power at fs, 1.98 V, -40 C with low passives is
+   9.21 mW, which the specification limits at typical only, so it stays a
+   record. The differential margin at codes 2 and 3 misses 55 deg at the
+   four crossings with low passives that are hot or slow in NMOS: 51.5 deg
+   at ff, 1.98 V, 85 C (code 3), 52.1 deg at sf, 1.62 V, 85 C, 53.6 deg
+   at sf, 1.98 V, 85 C and 54.6 deg at fs, 1.62 V, -40 C. There the loop
+   crosses over near 126 MHz, where the feedback factor's pole from about
+   13 pF on each input (the mixer's 5 pF and the on switches) against its
+   zero from Cf lags most, and the extracted feedback networks cost 3 deg
+   more than the schematic ones. Three attempts on the schematic at ff,
+   1.98 V, 85 C (56.6 deg at code 3 as drawn) did not mend it: 2 pF a slice
+   gave 56.7 deg, 2 pF on leg 3's slices alone 56.9 deg, and half as much
+   again of code-3 sink current 59.1 deg but took the input-stack headroom
+   at ss_hot and code 3 to 98 mV, under its 100 mV row. Smaller switches
+   would bring back the step error of case H1, and a Miller capacitor
+   switched by the code would change the drawn core. The misses stand in
+   ``signoff/pending``.
+
 Run times
    Times of single runs at tt inside the final ``signoff run
    signoff/tical.toml``, with eight runs side by side on 8 cores, from the
@@ -756,6 +801,26 @@ layout-aware   24 x 4.835 um    23.2  110.8 / 112.7   110.6 / 112.6   8.57 / 8.6
 core model     32 x 3.625 um    18.3  111.1 / 113.0   110.8 / 112.9   8.57 / 8.67
 =============  ===============  ====  ==============  ==============  ============
 
+``make technique`` was run again after the gain step, with the averager in
+the drawn core and the drawn feedback networks in every extracted run:
+
+=============  ===============  ====  ==============  ==============  ============
+search         pair (L 0.5 um)  Rg    Zin ss_hot      Zin fs_hot      noise ss_hot
+                                      pred / ext      pred / ext      / with Rg
+=============  ===============  ====  ==============  ==============  ============
+layout-aware   24 x 4.835 um    23.2  113.4 / 111.6   112.9 / 111.4   8.54 / 8.66
+core model     32 x 3.625 um    18.3  113.7 / 111.9   113.2 / 111.7   8.54 / 8.63
+=============  ===============  ====  ==============  ==============  ============
+
+The two drawn pairs still differ by 0.3 ohm, and the prediction now reads
+1.6% over the extraction. Its layout loss, drawn minus schematic half
+circuit, is 7.2 ohm at ss_hot against a measured 3.6 ohm, where the
+measurement is the ac bench on the extraction minus the schematic. That
+measurement now compares the schematic with both drawn blocks, and the
+drawn feedback networks add about 0.4 pF from each input to the opposite
+output, which the prediction leaves out; we have not separated the two
+causes.
+
 Without the layout terms every finger count from 24 to 40 has the same
 core-model input capacitance, and the search picks 32 fingers on a 0.1 fF
 difference that comes only from rounding the width to the grid (116.00
@@ -857,7 +922,9 @@ transistors with the aggressor held off, and the model then gives
 IM3 against blocker level
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make im3-record`` fits the model at every corner (the model bench, into
+The table is from the run on the circuit with the gain step and the
+common-mode averager, at code 0; the record before them gave -61.9 dBc at
+fs_hot at 0 dB. ``make im3-record`` fits the model at every corner (the model bench, into
 ``build/records/model``) and runs the fitted model with both blockers from
 -10 to +6 dB around 200 uA, in 2 dB steps. It writes
 ``doc/im3_record.csv``. The product is taken against the model's output
@@ -868,16 +935,16 @@ point.
 =========  =======  =======  =======  ======
 corner     -10 dB   0 dB     +6 dB    IIP3
 =========  =======  =======  =======  ======
-tt         -95.5    -64.9    -44.6    8.7
-ss_cold    -96.7    -66.1    -45.9    9.3
-ss_hot     -93.9    -63.3    -43.1    7.9
-ff_cold    -98.4    -67.8    -47.6    10.3
-fs_hot     -92.5    -61.9    -41.1    7.3
+tt         -95.5    -64.8    -44.4    8.7
+ss_cold    -97.2    -66.5    -46.4    9.6
+ss_hot     -93.5    -62.8    -42.3    7.7
+ff_cold    -98.9    -68.3    -48.2    10.6
+fs_hot     -91.6    -60.7    -39.4    6.9
 =========  =======  =======  =======  ======
 
 IM3 is in dBc and the input intercept in mA of blocker current. The slope
-is 3.0 dB/dB at the low levels and steepens above 0 dB, to 3.6 dB/dB
-between +4 and +6 dB (3.8 at fs_hot), so the intercept taken at 200 uA
+is 3.0 dB/dB at the low levels and steepens above 0 dB, to 3.5 to 3.7 dB/dB
+between +4 and +6 dB (3.9 at fs_hot), so the intercept taken at 200 uA
 would read lower. The model holds no term beyond the cubic, so the
 steepening must come through the loop. We take it to be the cubic's own
 compression of stage 1 at 20 and 39 MHz, which raises Zin and so the swing

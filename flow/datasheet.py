@@ -534,11 +534,14 @@ class Datasheet:
         return "\n\n".join([
             "Two static CMOS inputs, `att0` and `att1`, set the gain code, 2 att1 + att0. Code n turns the first n "
             "switched legs of each feedback network on beside Rf, which lowers the transimpedance by 6n dB, from "
-            "66 dBohm at code 0 to 48 dBohm at code 3. The legs hold one, two and four unit slices of Rf's own "
-            "resistor and switch, so that every branch has the same ratio of switch to resistor and the steps "
-            "stay at 6 dB over the switches' spread. At code 3 the decoder also switches in a second set of "
-            "stage-2 current sources (`tical_sink`), so that stage 2 can sink the current of the 125 ohm "
-            "feedback at full scale, and the supply power rises there.",
+            "66 dBohm at code 0 to 48 dBohm at code 3. The legs hold one, two and four unit slices, each a "
+            "986 ohm resistor with 1 pF across it and a pfet_01v8_lvt switch at the virtual ground, and Rf "
+            "carries no switch, so the steps take up the switches' spread (the largest step error is in the "
+            "table). At code 3 the decoder also switches in a second set of stage-2 current sources "
+            "(`tical_sink`), so that stage 2 can sink the current of the 125 ohm feedback at full scale, and the "
+            "supply power rises there. The specification's noise and power limits are judged at code 0. At codes "
+            "2 and 3 the input noise is over 12 pA/rtHz, because the feedback resistance's own noise current "
+            "grows as the resistance falls, and code 3 takes more than 9 mW for its class-A sinks.",
             "The table gives each code over the corners of the sign-off run, each worst with its corner. The "
             "transimpedance and the step to the next code are given as their range.",
             markdown_table(["code"] + headings, rows),

@@ -63,9 +63,10 @@ cap low) and fs_hot (process fs, 1.98 V, 85 C, res and cap high). The
 locked rows are judged at code 0 (att0 and att1 low). `signoff run` ends
 SIGNOFF PASS on all three configurations, `signoff/tical.toml`,
 `signoff/tical_core.toml` and `signoff/tical_feedback.toml`.
-`signoff/pending` holds no unmet figure; it lists the receiver (the
-passive mixer switches with their LO drivers), which the specification
-names as later work and which is not built yet. signoff's own table words
+`signoff/pending` lists the receiver (the passive mixer switches with
+their LO drivers), which the specification names as later work and which
+is not built yet, and one figure unmet at crossings outside the locked
+corners (below); it holds no unmet figure at a locked corner. signoff's own table words
 every row as "met on the schematic", because the bias block, the decoder
 and the sinks stay schematic. The two model rows come from the model bench
 of the same run, which fits the model to the extracted core at each corner.
@@ -97,15 +98,20 @@ of the same run, which fits the model to the extracted core at each corner.
 
 The noise row comes from ngspice's .noise, which leaves the input pair's gate
 resistance out. `make size` estimates it at 23 ohm a gate (met1-strapped
-gates, res high), which adds about 1.44 pA/rtHz in quadrature, so 8.57
-becomes about 8.69 pA/rtHz at ss_hot.
+gates, res high), which adds about 1.44 pA/rtHz in quadrature, so 8.54
+becomes about 8.66 pA/rtHz at ss_hot.
 
 The stretch row IM3 is met at every corner, on the model and on the
-transistors alike (-61.9 dBc on both at fs_hot). Power is limited at
-typical only. Over the crossings of the supply, temperature and process
-ranges (`make crossings`) it is highest at fs, 1.98 V and -40 C with 9.21 mW,
-and every other row holds at every crossing. `doc/design_notes.rst` keeps
-the crossing table.
+transistors alike, but by less than before the gain step: -60.7 dBc on the
+model and -60.9 dBc on the transistors at fs_hot (-61.9 on both before).
+Power is limited at typical only. Over the crossings of the supply,
+temperature and process ranges (`make crossings`) it is highest at fs,
+1.98 V and -40 C with 9.21 mW. The differential phase margin at gain codes
+2 and 3 misses 55 deg at four crossings with low passives, 51.5 deg at
+worst (ff, 1.98 V, 85 C), and stands in `signoff/pending` with the three
+attempts made; every locked corner keeps at least 56.5 deg. Every other
+row holds at every crossing. `doc/design_notes.rst` keeps the crossing
+table ("Crossings of the gain step").
 
 The technique's result, from `make technique`, which draws, extracts and
 simulates the pair that `make size` chooses beside the pair that the same
@@ -116,17 +122,19 @@ extraction and with 4kTRg added):
 
 | search | pair, L 0.5 um | Rg | Zin ss_hot, predicted / extracted | Zin fs_hot, predicted / extracted | noise / with Rg |
 |---|---|---|---|---|---|
-| layout-aware | 24 x 4.835 um | 23 ohm | 110.8 / 112.7 | 110.6 / 112.6 | 8.57 / 8.69 |
-| core model only | 32 x 3.625 um | 18 ohm | 111.1 / 113.0 | 110.8 / 112.9 | 8.57 / 8.67 |
+| layout-aware | 24 x 4.835 um | 23 ohm | 113.4 / 111.6 | 112.9 / 111.4 | 8.54 / 8.66 |
+| core model only | 32 x 3.625 um | 18 ohm | 113.7 / 111.9 | 113.2 / 111.7 | 8.54 / 8.63 |
 
 The two drawn pairs differ by 0.3 ohm, because the device's own extrinsic
 capacitance is small beside its intrinsic input capacitance. What the
 layout-aware model buys is the met1 gate strap: with the gate bar strapped
 in li1 alone, Eq. (3) gives 587 ohm, which its Rg term refuses against the
 noise budget and which would take the ss_hot noise to about 11.2 pA/rtHz,
-while a search without Rg cannot tell the two straps apart. The predicted
-layout loss is 6.9 ohm against a measured 7.0 ohm at ss_hot, almost all of
-it wiring (`doc/design_notes.rst`, "Technique").
+while a search without Rg cannot tell the two straps apart. The prediction
+reads 1.6% over the extraction at ss_hot. Its layout loss is 7.2 ohm there
+against a measured 3.6 ohm, now that the measurement also holds the drawn
+feedback networks, whose 0.4 pF from each input to the opposite output the
+prediction leaves out (`doc/design_notes.rst`, "Technique").
 
 ### Gain step
 

@@ -2,7 +2,7 @@
 
 # TICAL datasheet
 
-TICAL is a fully differential baseband transimpedance amplifier in SKY130 for the current-mode receiver of a 2.4 GHz IoT radio. It takes the passive mixer's output current into two virtual-ground inputs and gives 66 dBohm (2 kohm differential) over 10 MHz, with a low input impedance at 20 MHz and above, where blockers sit. A two-stage Miller op-amp and its CMFB amplifier close the loop through about 1 kohm and 8 pF per side, and the op-amp's input pair is sized from a layout-aware device model.
+TICAL is a fully differential baseband transimpedance amplifier in SKY130 for the current-mode receiver of a 2.4 GHz IoT radio. It takes the passive mixer's output current into two virtual-ground inputs and gives 66 dBohm (2 kohm differential) over 10 MHz, with a low input impedance at 20 MHz and above, where blockers sit. A two-stage Miller op-amp and its CMFB amplifier close the loop through about 1 kohm and 8 pF per side, and the op-amp's input pair is sized from a layout-aware device model. Two static CMOS pins lower the transimpedance in three steps of 6 dB.
 
 ```
  i -> inp --+-----------------+        +--> outp -> next stage (1 pF)
@@ -12,9 +12,13 @@ TICAL is a fully differential baseband transimpedance amplifier in SKY130 for th
  i <- inn --+   stage 2       |        +--> outn -> next stage (1 pF)
             +-----------------+
                  ^ cmc
-                 +-- cmo <- tical_cmfb (DDA) <- outp, outn, vcm
+                 +-- cmo <- tical_cmfb (DDA) <- average of outp, outn; vcm
  tical_core:      tical_ota and tical_cmfb, drawn by make core
- tical_feedback:  outn --Rf||Cf-- inp     outp --Rf||Cf-- inn
+ tical_feedback:  outn --Rf||Cf-- inp     outp --Rf||Cf-- inn, drawn by make feedback
+                  legs 1, 2, 3 (1, 2, 4 slices of 986 ohm || 1 pF), each through
+                  a pfet_01v8_lvt switch at inp or inn, gates en1_b en2_b en3_b
+ tical_gain:      att0, att1 -> en1_b en2_b en3_b (legs), en3 (sinks)
+ tical_sink:      1.15 mA more from each of outp, outn to vss at code 3
  tical_bias:      iref, vcm -> vbn vbcn vbp vbn2
 ```
 
@@ -30,6 +34,8 @@ The pins are the ports of the `tical` subcircuit.
 | `outn` | output | negative output, drives the next stage (1 pF) |
 | `vcm` | input | output common-mode reference (0.9 V) |
 | `iref` | input | bias reference current, sunk by the pin (20 uA) |
+| `att0` | input | gain code, low bit, static CMOS (code = 2 att1 + att0) |
+| `att1` | input | gain code, high bit, static CMOS. Code n lowers the transimpedance by 6n dB from the 66 dBohm of code 0 (both low) |
 | `vdd` | supply | supply |
 | `vss` | supply | ground |
 
@@ -47,36 +53,81 @@ TICAL works from 1.62 to 1.98 V and from -40 to 85 C, with vcm at 0.9 V and a re
 
 ## Electrical characteristics
 
-Every figure comes from one `signoff run signoff/tical.toml`, whose verdict was PASS. A row marked "extracted core with schematic bias and feedback" simulated Magic's capacitance extraction of the drawn op-amp and CMFB amplifier (`tical_core`) beside the schematic `tical_bias` and `tical_feedback`, which stay schematics by design. The mark is read from the cell list of each run. A row marked "model" comes from the Verilog-A model. Typical is the tt corner, and worst is the worst over the corners as signoff judges it, with its corner.
+Every figure comes from one `signoff run signoff/tical.toml`, whose verdict was PASS. A row whose netlist reads "extracted core" simulated Magic's capacitance extraction of the drawn op-amp and CMFB amplifier (`tical_core`) beside the schematics of the blocks named after it. The drawn feedback networks are judged on their extraction by a configuration of their own (see Drawn feedback networks). The netlist is read from the cell list of each run. A row marked "model" comes from the Verilog-A model. Typical is the tt corner, and worst is the worst over the corners as signoff judges it, with its corner.
 
 | row | limit | typical | worst | unit | netlist | run |
 |---|---|---|---|---|---|---|
-| `transimpedance`: differential transimpedance at 1 MHz with the mixer source, untrimmed | at least 64, at most 68 | 66.15 | 67.42 (fs_hot), range 64.7 to 67.42 | dBohm | extracted core with schematic bias and feedback | signoff run signoff/tical.toml |
-| `bandwidth`: -3 dB bandwidth of the transimpedance, from its 1 MHz value | at least 10 | 18.11 | 13.7 (fs_hot) | MHz | extracted core with schematic bias and feedback | signoff run signoff/tical.toml |
-| `input_impedance`: differential input impedance magnitude at 20 MHz, against the floating source | at most 200 | 90.69 | 112.7 (ss_hot) | ohm | extracted core with schematic bias and feedback | signoff run signoff/tical.toml |
-| `supply_rejection`: supply ripple to differential output at 1 MHz, worst of the mismatch run | at least 45 | 76.39 (median of 30 samples) | 71.03 (tt sample 4) | dB | extracted core with schematic bias and feedback | signoff run signoff/tical.toml |
-| `noise`: input-referred differential noise current at 1 MHz from .noise, mixer source noiseless | at most 12 | 7.659, Rg not in it (7.771 with Rg) | 8.568 (ss_hot), Rg not in it (8.688 with Rg) | pA/rtHz | extracted core with schematic bias and feedback | signoff run signoff/tical.toml |
-| `phase_margin`: differential loop, with the mixer source | at least 55 | 74.58 | 70.43 (ff_cold) | deg | extracted core with schematic bias and feedback | signoff run signoff/tical.toml |
-| `cm_phase_margin`: common-mode (CMFB) loop, with the mixer source | at least 45 | 56.92 | 53.84 (ff_cold) | deg | extracted core with schematic bias and feedback | signoff run signoff/tical.toml |
-| `power`: supply power of the settled circuit, taken from a transient | at most 9 | 7.688 | 7.688 (tt) | mW | extracted core with schematic bias and feedback | signoff run signoff/tical.toml |
-| `function_typical`: transimpedance at 1 MHz from a transient of the whole circuit | at least 64, at most 68 | 66.15 | 66.15 (tt) | dBohm | extracted core with schematic bias and feedback | signoff run signoff/tical.toml |
-| `function`: transimpedance at 1 MHz from a transient of the whole circuit | at least 64, at most 68 | 66.15 | 67.42 (fs_hot), range 64.7 to 67.42 | dBohm | extracted core with schematic bias and feedback | signoff run signoff/tical.toml |
-| `startup`: from the end of the supply ramp, started with every node at 0 V, until the output common mode stays within 10 mV of vcm and the differential output within 10 mV of 0 V | at most 5 | 0.2326 | 0.2326 (tt) | us | extracted core with schematic bias and feedback | signoff run signoff/tical.toml |
-| `model_agreement`: largest transimpedance magnitude error of the Verilog-A model against the transistors, 100 kHz to 20 MHz | at most 1 | 0.007456 | 0.01225 (ss_hot) | dB | model | signoff run signoff/tical.toml |
-| `im3`: 1 MHz product of two 200 uA blockers at 20 and 39 MHz, relative to the output of a 200 uA tone at 1 MHz, from the model | at most -60 (stretch) | -64.87 | -61.86 (fs_hot) | dBc | model | signoff run signoff/tical.toml |
-| `cm_error`: output common mode against vcm at the operating point; a latched operating point fails it | at most 50 | 0.6338 | 4.435 (ss_cold) | mV | extracted core with schematic bias and feedback | signoff run signoff/tical.toml |
-| `cm_error_supply`: output common mode against vcm at both ends of the supply, within the start-up window | at most 10 | 2.08 at vdd=1.62, 0.5318 at vdd=1.98 | 4.435 (ss_cold vdd=1.62) | mV | extracted core with schematic bias and feedback | signoff run signoff/tical.toml |
-| `headroom`: least VDS above VDSAT of the input devices and their cascodes at the operating point | at least 100 | 174.7 | 154.1 (ss_cold) | mV | extracted core with schematic bias and feedback | signoff run signoff/tical.toml |
-| `tail_headroom`: VDS above VDSAT of the stage-1 tail at the operating point | at least 50 | 139.1 | 105.8 (ss_cold) | mV | extracted core with schematic bias and feedback | signoff run signoff/tical.toml |
-| `other_headroom`: least VDS above VDSAT of the stage-1 loads and sinks and the stage-2 drivers and sources at the operating point | at least 100 | 400 | 226.5 (fs_hot) | mV | extracted core with schematic bias and feedback | signoff run signoff/tical.toml |
-| `cm_error_mismatch`: output common mode against vcm at the operating point, worst of the mismatch run | at most 35 | 4.611 (median of 30 samples) | 10.22 (tt sample 17) | mV | extracted core with schematic bias and feedback | signoff run signoff/tical.toml |
-| `offset_mismatch`: differential output offset at the operating point, worst of the mismatch run | at most 25 | 2.088 (median of 30 samples) | 8.776 (tt sample 1) | mV | extracted core with schematic bias and feedback | signoff run signoff/tical.toml |
-| `startup_slow`: as row startup, after a 5 us supply ramp | at most 5 | 0 | 0 (tt) | us | extracted core with schematic bias and feedback | signoff run signoff/tical.toml |
-| `ripple`: peak-to-peak ripple of the chip's vdd against the board ground from the inverter chain | at least 20 | 35.39 | 35.38 (tt) | mV | extracted core with schematic bias and feedback | signoff run signoff/tical.toml |
+| `transimpedance`: differential transimpedance at 1 MHz with the mixer source, untrimmed | at least 64, at most 68 | 66.14 | 67.49 (ss_hot), range 64.57 to 67.49 | dBohm | extracted core and feedback with schematic bias, gain and sink | signoff run signoff/tical.toml |
+| `bandwidth`: -3 dB bandwidth of the transimpedance, from its 1 MHz value | at least 10 | 17.04 | 12.82 (ss_hot) | MHz | extracted core and feedback with schematic bias, gain and sink | signoff run signoff/tical.toml |
+| `input_impedance`: differential input impedance magnitude at 20 MHz, against the floating source | at most 200 | 89.93 | 111.6 (ss_hot) | ohm | extracted core and feedback with schematic bias, gain and sink | signoff run signoff/tical.toml |
+| `supply_rejection`: supply ripple to differential output at 1 MHz, worst of the mismatch run | at least 45 | 71.86 (median of 30 samples) | 66.14 (tt sample 23) | dB | extracted core and feedback with schematic bias, gain and sink | signoff run signoff/tical.toml |
+| `noise`: input-referred differential noise current at 1 MHz from .noise, mixer source noiseless | at most 12 | 7.661, Rg not in it (7.773 with Rg) | 8.536 (ss_hot), Rg not in it (8.656 with Rg) | pA/rtHz | extracted core and feedback with schematic bias, gain and sink | signoff run signoff/tical.toml |
+| `phase_margin`: differential loop, with the mixer source | at least 55 | 69.88 | 65.62 (ff_cold) | deg | extracted core and feedback with schematic bias, gain and sink | signoff run signoff/tical.toml |
+| `cm_phase_margin`: common-mode (CMFB) loop, with the mixer source | at least 45 | 53.76 | 51.13 (ff_cold) | deg | extracted core and feedback with schematic bias, gain and sink | signoff run signoff/tical.toml |
+| `power`: supply power of the settled circuit, taken from a transient | at most 9 | 7.688 | 7.688 (tt) | mW | extracted core and feedback with schematic bias, gain and sink | signoff run signoff/tical.toml |
+| `function_typical`: transimpedance at 1 MHz from a transient of the whole circuit | at least 64, at most 68 | 66.14 | 66.14 (tt) | dBohm | extracted core and feedback with schematic bias, gain and sink | signoff run signoff/tical.toml |
+| `function`: transimpedance at 1 MHz from a transient of the whole circuit | at least 64, at most 68 | 66.14 | 67.49 (ss_hot), range 64.57 to 67.49 | dBohm | extracted core and feedback with schematic bias, gain and sink | signoff run signoff/tical.toml |
+| `startup`: from the end of the supply ramp, started with every node at 0 V, until the output common mode stays within 10 mV of vcm and the differential output within 10 mV of 0 V | at most 5 | 0.2325 | 0.2325 (tt) | us | extracted core and feedback with schematic bias, gain and sink | signoff run signoff/tical.toml |
+| `model_agreement`: largest transimpedance magnitude error of the Verilog-A model against the transistors, 100 kHz to 20 MHz | at most 1 | 0.005176 | 0.009372 (ss_hot) | dB | model | signoff run signoff/tical.toml |
+| `im3`: 1 MHz product of two 200 uA blockers at 20 and 39 MHz, relative to the output of a 200 uA tone at 1 MHz, from the model | at most -60 (stretch) | -64.78 | -60.72 (fs_hot) | dBc | model | signoff run signoff/tical.toml |
+| `cm_error`: output common mode against vcm at the operating point; a latched operating point fails it | at most 50 | 0.6338 | 4.435 (ss_cold) | mV | extracted core and feedback with schematic bias, gain and sink | signoff run signoff/tical.toml |
+| `cm_error_supply`: output common mode against vcm at both ends of the supply, within the start-up window | at most 10 | 2.08 at vdd=1.62, 0.5318 at vdd=1.98 | 4.435 (ss_cold vdd=1.62) | mV | extracted core and feedback with schematic bias, gain and sink | signoff run signoff/tical.toml |
+| `headroom`: least VDS above VDSAT of the input devices and their cascodes at the operating point | at least 100 | 174.7 | 154.1 (ss_cold) | mV | extracted core and feedback with schematic bias, gain and sink | signoff run signoff/tical.toml |
+| `tail_headroom`: VDS above VDSAT of the stage-1 tail at the operating point | at least 50 | 139.1 | 105.8 (ss_cold) | mV | extracted core and feedback with schematic bias, gain and sink | signoff run signoff/tical.toml |
+| `other_headroom`: least VDS above VDSAT of the stage-1 loads and sinks and the stage-2 drivers and sources at the operating point | at least 100 | 400 | 226.5 (fs_hot) | mV | extracted core and feedback with schematic bias, gain and sink | signoff run signoff/tical.toml |
+| `cm_error_mismatch`: output common mode against vcm at the operating point, worst of the mismatch run | at most 35 | 3.114 (median of 30 samples) | 11.81 (tt sample 12) | mV | extracted core and feedback with schematic bias, gain and sink | signoff run signoff/tical.toml |
+| `offset_mismatch`: differential output offset at the operating point, worst of the mismatch run | at most 25 | 3.609 (median of 30 samples) | 8.762 (tt sample 13) | mV | extracted core and feedback with schematic bias, gain and sink | signoff run signoff/tical.toml |
+| `startup_slow`: as row startup, after a 5 us supply ramp | at most 5 | 0 | 0 (tt) | us | extracted core and feedback with schematic bias, gain and sink | signoff run signoff/tical.toml |
+| `ripple`: peak-to-peak ripple of the chip's vdd against the board ground from the inverter chain | at least 20 | 22.78 | 22.78 (tt) | mV | extracted core and feedback with schematic bias, gain and sink | signoff run signoff/tical.toml |
+| `gain_step`: largest error of the 6 dB transimpedance steps between neighbouring gain codes, at 1 MHz, from one run of every code | at most 0.5 | 0.0372 | 0.1087 (ss_cold) | dB | extracted core and feedback with schematic bias, gain and sink | signoff run signoff/tical.toml |
+| `bandwidth_codes`: -3 dB bandwidth of the transimpedance at gain codes 1 to 3 | at least 10 | 33.24 at code=1, 73.94 at code=2, 144.6 at code=3 | 24.47 (ss_hot code=1) | MHz | extracted core and feedback with schematic bias, gain and sink | signoff run signoff/tical.toml |
+| `input_impedance_codes`: differential input impedance magnitude at 20 MHz at gain codes 1 to 3 | at most 200 | 64.12 at code=1, 42.85 at code=2, 25.96 at code=3 | 85.34 (ss_hot code=1) | ohm | extracted core and feedback with schematic bias, gain and sink | signoff run signoff/tical.toml |
+| `phase_margin_codes`: differential loop with the mixer source at gain codes 1 to 3 | at least 55 | 66.91 at code=1, 61.61 at code=2, 61.45 at code=3 | 56.53 (ff_cold code=3) | deg | extracted core and feedback with schematic bias, gain and sink | signoff run signoff/tical.toml |
+| `cm_phase_margin_codes`: common-mode loop with the mixer source at gain codes 1 to 3 | at least 45 | 53.45 at code=1, 52.9 at code=2, 58.51 at code=3 | 50.36 (ff_cold code=2) | deg | extracted core and feedback with schematic bias, gain and sink | signoff run signoff/tical.toml |
+| `headroom_codes`: as row headroom, at gain codes 1 to 3 | at least 100 | 174.7 at code=1, 174.7 at code=2, 169.8 at code=3 | 141.1 (ss_hot code=3) | mV | extracted core and feedback with schematic bias, gain and sink | signoff run signoff/tical.toml |
+| `other_headroom_codes`: as row other_headroom, at gain codes 1 to 3 | at least 100 | 400 at code=1, 400 at code=2, 385 at code=3 | 151.8 (ss_hot code=3) | mV | extracted core and feedback with schematic bias, gain and sink | signoff run signoff/tical.toml |
+| `fullscale_hd3`: third harmonic of a 1 MHz tone set for 0.4 V peak differential output from the corner's own transimpedance, with the aggressor running | at most -40 | -93.74 at code=0, -85.3 at code=1, -72.17 at code=2, -68.76 at code=3 | -59.77 (fs_hot code=2) | dBc | extracted core and feedback with schematic bias, gain and sink | signoff run signoff/tical.toml |
+| `fullscale_level`: peak differential output at 1 MHz in the fullscale bench, which shows that its tone was set to full scale | at least 0.36, at most 0.44 | 0.4 at code=0, 0.3999 at code=1, 0.3997 at code=2, 0.3996 at code=3 | 0.3989 (fs_hot code=2), range 0.3989 to 0.4 | V | extracted core and feedback with schematic bias, gain and sink | signoff run signoff/tical.toml |
+| `code_settle_up`: from the step of the att pins from code 0 to 3, on a peak of a full-scale 1 MHz tone, until the output stays within 1% of its new steady tone and the common mode within 10 mV of vcm | at most 1 | 0.02439 | 0.03283 (ss_hot) | us | extracted core and feedback with schematic bias, gain and sink | signoff run signoff/tical.toml |
+| `code_settle_down`: as row code_settle_up, for the step from code 3 back to 0 | at most 1 | 0.04706 | 0.06274 (ss_hot) | us | extracted core and feedback with schematic bias, gain and sink | signoff run signoff/tical.toml |
 
-The `noise` row comes from ngspice's .noise, which does not see the input pair's gate resistance Rg, so every noise figure here leaves it out. `make size` estimates Rg at 23.2 ohm a gate (res high) and its 4kTRg at 1.44 pA/rtHz of input noise current at ss_hot, added in quadrature, so the worst figure of 8.568 pA/rtHz becomes about 8.688 pA/rtHz with Rg.
+The `noise` row comes from ngspice's .noise, which does not see the input pair's gate resistance Rg, so every noise figure here leaves it out. `make size` estimates Rg at 23.2 ohm a gate (res high) and its 4kTRg at 1.44 pA/rtHz of input noise current at ss_hot, added in quadrature, so the worst figure of 8.536 pA/rtHz becomes about 8.656 pA/rtHz with Rg.
 
 Every measured row meets its limit at every corner where it is judged.
+
+## Gain step
+
+Two static CMOS inputs, `att0` and `att1`, set the gain code, 2 att1 + att0. Code n turns the first n switched legs of each feedback network on beside Rf, which lowers the transimpedance by 6n dB, from 66 dBohm at code 0 to 48 dBohm at code 3. The legs hold one, two and four unit slices, each a 986 ohm resistor with 1 pF across it and a pfet_01v8_lvt switch at the virtual ground, and Rf carries no switch, so the steps take up the switches' spread (the largest step error is in the table). At code 3 the decoder also switches in a second set of stage-2 current sources (`tical_sink`), so that stage 2 can sink the current of the 125 ohm feedback at full scale, and the supply power rises there. The specification's noise and power limits are judged at code 0. At codes 2 and 3 the input noise is over 12 pA/rtHz, because the feedback resistance's own noise current grows as the resistance falls, and code 3 takes more than 9 mW for its class-A sinks.
+
+The table gives each code over the corners of the sign-off run, each worst with its corner. The transimpedance and the step to the next code are given as their range.
+
+| code | Zt at 1 MHz (dBohm), range | step to the next code (dB), range | step error (dB), greatest | bandwidth (MHz), least | Zin at 20 MHz (ohm), greatest | differential phase margin (deg), least | common-mode phase margin (deg), least | HD3 at full scale (dBc), greatest | input noise at 1 MHz (pA/rtHz), greatest | power (mW), tt and greatest |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0 | 64.57 (ff_cold) to 67.49 (ss_hot) | 5.891 (ss_cold) to 6.052 (fs_hot) | 0.1086 (ss_cold) | 12.82 (ss_hot) | 111.6 (ss_hot) | 65.62 (ff_cold) | 51.13 (ff_cold) | -81.67 (fs_hot) | 8.536 (ss_hot) | 7.679 at tt, 8.793 (fs_hot) |
+| 1 | 58.55 (ff_cold) to 61.5 (ss_hot) | 5.974 (ss_cold) to 6.07 (fs_hot) | 0.0704 (fs_hot) | 24.47 (ss_hot) | 85.34 (ss_hot) | 62.47 (ff_cold) | 50.89 (ff_cold) | -73.53 (fs_hot) | 11.18 (ss_hot) | 7.679 at tt, 8.793 (fs_hot) |
+| 2 | 52.51 (ff_cold) to 55.46 (ss_hot) | 5.995 (ss_cold) to 6.033 (ff_cold) | 0.0333 (ff_cold) | 46.9 (ss_cold) | 59.44 (fs_hot) | 56.92 (ff_cold) | 50.36 (ff_cold) | -59.77 (fs_hot) | 16.24 (ss_hot) | 7.679 at tt, 8.793 (fs_hot) |
+| 3 | 46.48 (ff_cold) to 49.43 (ss_hot) | none | none | 78.73 (ss_cold) | 36.61 (ss_hot) | 56.53 (ff_cold) | 55.63 (ff_cold) | -63.91 (fs_hot) | 26.22 (ss_hot) | 11.79 at tt, 13.56 (fs_hot) |
+
+The step testbench runs every code one after the other in one simulation at each corner, so that the steps share every device. Its figures are not rows of the specification, so they are read from the post log of each corner's run (`spec/step/CORNER/post.log` in the run folder), and the largest step error worked out from them must agree with row `gain_step`. Its power is the quiescent power at the operating point, where row `power` takes it from a transient, so the two differ a little at code 0. Rows named below are judged with their limits in the table of electrical characteristics.
+
+| figure | code 0 | codes 1 to 3 | netlist |
+|---|---|---|---|
+| Zt at 1 MHz (dBohm) | step testbench, `zt_N_db` | step testbench, `zt_N_db` | extracted core and feedback with schematic bias, gain and sink |
+| step to the next code (dB) | step testbench, `zt_N_db` minus `zt_N+1_db` | step testbench, `zt_N_db` minus `zt_N+1_db` | extracted core and feedback with schematic bias, gain and sink |
+| step error (dB) | step testbench, that step against 6 dB | step testbench, that step against 6 dB | extracted core and feedback with schematic bias, gain and sink |
+| bandwidth (MHz) | row `bandwidth`, ac testbench | row `bandwidth_codes`, ac testbench | extracted core and feedback with schematic bias, gain and sink |
+| Zin at 20 MHz (ohm) | row `input_impedance`, ac testbench | row `input_impedance_codes`, ac testbench | extracted core and feedback with schematic bias, gain and sink |
+| differential phase margin (deg) | row `phase_margin`, loop testbench | row `phase_margin_codes`, loop testbench | extracted core and feedback with schematic bias, gain and sink |
+| common-mode phase margin (deg) | row `cm_phase_margin`, loop testbench | row `cm_phase_margin_codes`, loop testbench | extracted core and feedback with schematic bias, gain and sink |
+| HD3 at full scale (dBc) | row `fullscale_hd3`, fullscale testbench | row `fullscale_hd3`, fullscale testbench | extracted core and feedback with schematic bias, gain and sink |
+| input noise at 1 MHz (pA/rtHz) | step testbench, `in_N_pa` | step testbench, `in_N_pa` | extracted core and feedback with schematic bias, gain and sink |
+| power (mW) | step testbench, `power_N_mw` | step testbench, `power_N_mw` | extracted core and feedback with schematic bias, gain and sink |
+
+### Transimpedance at every code
+
+![Transimpedance at every code](datasheet_gain_step.png)
+
+Differential transimpedance at every gain code at tt (solid) and at the corner with the least bandwidth (dashed), from the ac testbench of the sign-off run (extracted core and feedback with schematic bias, gain and sink). The dotted line is 10 MHz.
 
 ## Supply power
 
@@ -86,16 +137,19 @@ The supply power is 7.688 mW at typical (tt), where the specification limits it 
 |---|---|---|---|---|---|---|
 | ff_hot_1v62_high | ff | 1.62 | 85 | high | high | 6.615 |
 | tt_1v62 | tt | 1.62 | 27 | typical | typical | 6.798 |
-| ss_cold_1v62_low | ss | 1.62 | -40 | low | low | 7.031 |
+| ss_cold_1v62_low | ss | 1.62 | -40 | low | low | 7.032 |
 | sf_hot_1v62_low | sf | 1.62 | 85 | low | low | 6.452 |
 | ff_hot_1v98_low | ff | 1.98 | 85 | low | low | 8.331 |
 | sf_hot_1v98_low | sf | 1.98 | 85 | low | low | 8.152 |
 | fs_hot_1v62_high | fs | 1.62 | 85 | high | high | 6.998 |
 | fs_cold_1v98_low | fs | 1.98 | -40 | low | low | 9.213 |
+| sf_cold_1v98_high | sf | 1.98 | -40 | high | high | 8.446 |
+| sf_cold_1v62_high | sf | 1.62 | -40 | high | high | 6.612 |
+| fs_cold_1v62_low | fs | 1.62 | -40 | low | low | 7.264 |
 
 ## Drawn core
 
-The drawn core has a configuration of its own, `signoff/tical_core.toml`, whose last `signoff run` ended SIGNOFF PASS. Its row `core_input_impedance` (Zin at 20 MHz with the extracted core, at most 200 ohm) is at worst 112.7 ohm at ss_hot.
+The drawn core has a configuration of its own, `signoff/tical_core.toml`, whose last `signoff run` ended SIGNOFF PASS. Its row `core_input_impedance` (Zin at 20 MHz with the extracted core, at most 200 ohm) is at worst 115.4 ohm at ss_hot.
 
 | check | status |
 |---|---|
@@ -105,21 +159,41 @@ The drawn core has a configuration of its own, `signoff/tical_core.toml`, whose 
 | rows on the extraction | pass |
 | planted layout fault caught | pass |
 
+## Drawn feedback networks
+
+The switched feedback networks are drawn by `make feedback`. They have a configuration of their own, `signoff/tical_feedback.toml`, whose last `signoff run` ended SIGNOFF PASS. It checks the drawn block and runs the step testbench with its extraction in the whole circuit, where the rest of TICAL stays schematic.
+
+| check | status |
+|---|---|
+| DRC, KLayout and Magic | pass |
+| LVS | pass |
+| capacitance extraction | pass |
+| rows on the extraction | pass |
+
+| row | limit | worst | status |
+|---|---|---|---|
+| largest error of the 6 dB transimpedance steps between neighbouring gain codes at 1 MHz, with the extracted feedback networks | at most 0.5 dB | 0.1085 (ss_cold) | met |
+
+| layout figure | value |
+|---|---|
+| `tical_feedback.area_um2` | 94544.7 |
+| `tical_feedback.wiring_fF` | 5402.82 |
+
 ## Layout-aware sizing
 
 The input pair is sized from the layout-aware model of Gu, Xu and Liu, "Physical design optimization of MOSFETs for millimeter wave and sub-millimeter wave circuits", Section 2, in which the extrinsic gate-drain, gate-source and drain-source capacitances follow the finger count and width. `make technique` compares the pair that `make size` chooses with the pair it chooses when the layout terms and Rg are set to zero (core model). Both are drawn, extracted and simulated, and the figures are kept in `doc/technique_record.csv`. The first table gives Zin at 20 MHz (ohm) at the two corners with the highest input impedance, as `make size` predicts it for the drawn core and as the ac testbench measures it on Magic's extraction, and the input noise at 1 MHz at ss_hot (pA/rtHz) from .noise on the extraction, alone and with 4kTRg added.
 
 | search | pair | Rg (ohm) | ss_hot predicted | ss_hot extracted | fs_hot predicted | fs_hot extracted | noise | noise with Rg |
 |---|---|---|---|---|---|---|---|---|
-| layout-aware | 24 x 4.835 um, L 0.5 um | 23.2 | 110.8 | 112.7 | 110.6 | 112.6 | 8.57 | 8.69 |
-| core model | 32 x 3.625 um, L 0.5 um | 18.3 | 111.1 | 113.0 | 110.8 | 112.9 | 8.57 | 8.67 |
+| layout-aware | 24 x 4.835 um, L 0.5 um | 23.2 | 113.4 | 111.6 | 112.9 | 111.4 | 8.54 | 8.66 |
+| core model | 32 x 3.625 um, L 0.5 um | 18.3 | 113.7 | 111.8 | 113.2 | 111.7 | 8.54 | 8.63 |
 
 The layout loss is what the drawing adds to Zin at 20 MHz (ohm). It is predicted as the drawn core's figure minus the schematic's in `make size`'s half circuit, and measured as the ac testbench on the extraction minus the same testbench on the schematic.
 
 | search | ss_hot predicted | ss_hot measured | fs_hot predicted | fs_hot measured |
 |---|---|---|---|---|
-| layout-aware | 6.88 | 7.02 | 6.78 | 6.92 |
-| core model | 6.90 | 7.04 | 6.79 | 6.93 |
+| layout-aware | 7.24 | 3.56 | 7.10 | 3.62 |
+| core model | 7.26 | 3.57 | 7.11 | 3.62 |
 
 `make size` also draws the pair device and one core unit with the code of `make fit`, extracts them in Magic and compares their extrinsic capacitances with the fitted equations (fF, fitted / extracted).
 
@@ -134,11 +208,11 @@ The model bench fits the Verilog-A model to the transistor netlists at each corn
 
 | corner | gm1 (mS) | gm3 (mA/V^3) | GBW (MHz) |
 |---|---|---|---|
-| tt | 4.38 | 68.6 | 433.2 |
-| ss_cold | 5.05 | 103 | 445 |
-| ss_hot | 3.93 | 46.3 | 347 |
-| ff_cold | 5.05 | 116 | 565.1 |
-| fs_hot | 4.01 | 55.5 | 353.7 |
+| tt | 4.37 | 70 | 432.3 |
+| ss_cold | 5.04 | 102 | 444.1 |
+| ss_hot | 3.93 | 49.6 | 346.3 |
+| ff_cold | 5.03 | 112 | 563.8 |
+| fs_hot | 4 | 63.1 | 353.1 |
 
 ### Model against transistors
 
@@ -158,28 +232,34 @@ IM3 at 1 MHz against the level of each of the two blockers at 20 and 39 MHz at e
 
 ![Transimpedance and input impedance](datasheet_ac.png)
 
-Differential transimpedance and input impedance at every corner, from the ac testbench of the sign-off run (extracted core with schematic bias and feedback). Dashed lines are the limits, dotted lines 10 and 20 MHz.
+Differential transimpedance and input impedance at every corner, from the ac testbench of the sign-off run (extracted core and feedback with schematic bias, gain and sink). Dashed lines are the limits, dotted lines 10 and 20 MHz.
 
 ### Input noise
 
 ![Input noise](datasheet_noise.png)
 
-Input-referred differential noise current at every corner, from the noise testbench of the sign-off run (extracted core with schematic bias and feedback). Rg is not in these figures, because .noise does not see it (see the noise row above).
+Input-referred differential noise current at every corner, from the noise testbench of the sign-off run (extracted core and feedback with schematic bias, gain and sink). Rg is not in these figures, because .noise does not see it (see the noise row above).
 
 ### Loop gain
 
 ![Loop gain](datasheet_loop.png)
 
-Differential and common-mode loop gain by Tian's double injection at every corner, from the loop testbench of the sign-off run (extracted core with schematic bias and feedback). The common-mode loop starts at -180 degrees because the open CMFB loop has a right-half-plane pole, and its margin is read at the unity crossing.
+Differential and common-mode loop gain by Tian's double injection at every corner, from the loop testbench of the sign-off run (extracted core and feedback with schematic bias, gain and sink). The common-mode loop starts at -180 degrees because the open CMFB loop has a right-half-plane pole, and its margin is read at the unity crossing.
 
 ### Start-up
 
 ![Start-up](datasheet_startup.png)
 
-Start-up from every node at 0 V with a 100 ns supply ramp, from the startup testbench of the sign-off run (extracted core with schematic bias and feedback). The right plot is the larger of the common-mode error and the differential output, against the 10 mV window.
+Start-up from every node at 0 V with a 100 ns supply ramp, from the startup testbench of the sign-off run (extracted core and feedback with schematic bias, gain and sink). The right plot is the larger of the common-mode error and the differential output, against the 10 mV window.
 
-### Layout
+### Layout of the core
 
 ![tical_core as drawn by make core](tical_core.png)
 
 The op-amp and CMFB amplifier as drawn by `make core`, whose extraction the sign-off run simulates.
+
+### Layout of the feedback networks
+
+![tical_feedback as drawn by make feedback](tical_feedback.png)
+
+The switched feedback networks of both sides as drawn by `make feedback`, whose extraction their own configuration simulates.
