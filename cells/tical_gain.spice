@@ -26,17 +26,17 @@ xnand3_nb nand3_m att1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 a
 xinv3_p en3_int nand3 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xinv3_n en3_int nand3 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* switch-gate drivers: legs 1, 2 and 3 hold two, four and eight unit switch gates, so the drivers
-* double from leg to leg. They are kept weak for 10-90% edges of 2 to 8 ns over the corners, which
+* switch-gate drivers: legs 1, 2 and 3 hold two, four and eight slice switch gates, so the drivers
+* double from leg to leg. They are kept weak for 10-90% edges of 3 to 11 ns over the corners, which
 * spreads each switch's gate current, and the outputs still settle within 60 ns of a code change.
-xdrv1_p en1_b en1 vdd vdd sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 ; rise 2.9 to 5 ns into leg 1's gates over the corners
-xdrv1_n en1_b en1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum width, fall 2.4 to 7.6 ns
+xdrv1_p en1_b en1 vdd vdd sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 ; rise 4.2 to 7.3 ns into leg 1's gates over the corners
+xdrv1_n en1_b en1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum width, fall 3.6 to 10.9 ns
 xdrv2_p en2_b en2 vdd vdd sky130_fd_pr__pfet_01v8 W=2.6 L=0.15 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78 ; twice xdrv1_p for leg 2
 xdrv2_n en2_b en2 vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice xdrv1_n
 xdrv3_p en3_b en3_int vdd vdd sky130_fd_pr__pfet_01v8 W=5.2 L=0.15 nf=1 ad=1.508 as=1.508 pd=10.98 ps=10.98 ; four times xdrv1_p for leg 3
 xdrv3_n en3_b en3_int vss vss sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; four times xdrv1_n
-xdrv3s_p en3 en3_b vdd vdd sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 ; the sinks' two switch gates, rise 4.5 to 7.2 ns
-xdrv3s_n en3 en3_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum width, fall 3.3 to 7.2 ns
+xdrv3s_p en3 en3_b vdd vdd sky130_fd_pr__pfet_01v8 W=1.3 L=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 ; the sinks' two switch gates, rise 4.7 to 7.9 ns
+xdrv3s_n en3 en3_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum width, fall 3.5 to 7.6 ns
 
 * estimated wire loads; the enables run the length of the feedback array
 cw_en1_b en1_b vss 30f

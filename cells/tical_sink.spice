@@ -2,7 +2,7 @@
 .subckt tical_sink outp outn vbn2 en3 vss
 
 * At code 3 a 0.4 V peak differential output drives 1.6 mA peak through 125 ohm a side, more than
-* the 1.5 mA class-A source of stage 2 can sink. These sources add 1.1 mA a side at code 3 only,
+* the 1.5 mA class-A source of stage 2 can sink. These sources add 1.1 to 1.2 mA a side at code 3 only,
 * so that power at code 0 is unchanged.
 xsrc_p outp vbn2 bp vss sky130_fd_pr__nfet_01v8 W=96 L=0.5 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.06 ; 48 vbn2 diode units, 1.15 mA at the diode's density
 xsw_p bp en3 vss vss sky130_fd_pr__nfet_01v8 W=160 L=0.15 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22 ; 2.6 to 6.7 ohm over the corners with en3 high, so the source loses at most 7 mV of VGS

@@ -197,7 +197,9 @@ Run times
 
    The whole ``signoff run signoff/tical.toml`` took 8.9 minutes (rows
    378 s, the four faults 153 s), ``signoff/tical_core.toml`` 30 s and
-   ``signoff/tical_feedback.toml`` 56 s with its layout fault.
+   ``signoff/tical_feedback.toml`` 56 s with its layout fault. ``.ci/run``
+   on a clean clone with an empty HOME took 727 s on 8 cores, and its 323
+   sign-off figures equal those quoted here.
 
 
 Crossings of the signed-off circuit
