@@ -152,7 +152,6 @@ def bandwidth(freq, response, reference=1e6):
     return freq[-1]
 
 
-
 STEP_DB = 6.0
 
 

@@ -26,12 +26,12 @@ IREF = 20e-6
 VCM = 0.9
 NEXT_STAGE = 1e-12
 
-# half-circuit node of each p-side net; the n-side net carries the same signal negated. rf and l1 to l3
-# join each feedback branch's resistor to its switch, and b is the code-3 sink's switched source.
+# half-circuit node of each p-side net; the n-side net carries the same signal negated. l1 to l3 join
+# each leg's resistors to its switch, and b is the code-3 sink's switched source.
 SIDES = {"inp": "inn", "mp": "mn", "dp": "dn", "zp": "zn", "outp": "outn", "kp": "kn",
-         "rfp": "rfn", "l1p": "l1n", "l2p": "l2n", "l3p": "l3n", "bp": "bn"}
+         "l1p": "l1n", "l2p": "l2n", "l3p": "l3n", "bp": "bn"}
 NODES = {"inp": "g", "mp": "m", "dp": "d", "zp": "z", "outp": "o", "kp": "k",
-         "rfp": "rf", "l1p": "l1", "l2p": "l2", "l3p": "l3", "bp": "b"}
+         "l1p": "l1", "l2p": "l2", "l3p": "l3", "bp": "b"}
 PAIR = ("xin_p", "xin_n")
 GATE = "gi"
 

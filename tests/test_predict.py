@@ -170,7 +170,7 @@ def test_scratch_configuration_points_at_the_scratch_core(tmp_path):
 
 
 def test_feedback_and_sink_nets_map_to_their_own_nodes():
-    assert predict.terminal("xdut.xfb.rfp") == ("rf", 1)
+    assert predict.terminal("xdut.xfb.l1p") == ("l1", 1)
     assert predict.terminal("xdut.xfb.l2n") == ("l2", -1)
     assert predict.terminal("xdut.xfb.l3p") == ("l3", 1)
     assert predict.terminal("xdut.xsink.bn") == ("b", -1)
@@ -183,12 +183,12 @@ def switch_values(gds, junction=0.0):
 
 
 def test_switched_branches_at_code_zero():
-    # Rf's slice in series with its on switch, and leg 1's slice behind an off switch whose drain junction loads inp
+    # leg 2's slice in series with its on switch, and leg 1's slice behind an off switch whose drain junction loads inp
     parts = [
-        predict.Instance("xdut.xfb.xrf_p", "xrf_p", "sky130_fd_pr__res_high_po",
-                         {"upper": "outn", "lower": "xdut.xfb.rfp", "body": "vss"}, {}),
-        predict.Instance("xdut.xfb.xswf_p", "xswf_p", "sky130_fd_pr__pfet_01v8_lvt",
-                         {"drain": "inp", "gate": "vss", "source": "xdut.xfb.rfp", "body": "vdd"}, {}),
+        predict.Instance("xdut.xfb.xr2a_p", "xr2a_p", "sky130_fd_pr__res_high_po",
+                         {"upper": "outn", "lower": "xdut.xfb.l2p", "body": "vss"}, {}),
+        predict.Instance("xdut.xfb.xsw2_p", "xsw2_p", "sky130_fd_pr__pfet_01v8_lvt",
+                         {"drain": "inp", "gate": "en2_b", "source": "xdut.xfb.l2p", "body": "vdd"}, {}),
         predict.Instance("xdut.xfb.xr1_p", "xr1_p", "sky130_fd_pr__res_high_po",
                          {"upper": "outn", "lower": "xdut.xfb.l1p", "body": "vss"}, {}),
         predict.Instance("xdut.xfb.xsw1_p", "xsw1_p", "sky130_fd_pr__pfet_01v8_lvt",
@@ -196,7 +196,7 @@ def test_switched_branches_at_code_zero():
         predict.Instance("xdut.xload", "xload", "r", {"upper": "outp", "lower": "vss"}, {}, 1e-3),
     ]
     slice_ = {"series": 1 / 966, "first": 0.0, "second": 0.0}
-    values = {"xdut.xfb.xrf_p": slice_, "xdut.xfb.xswf_p": switch_values(1 / 60),
+    values = {"xdut.xfb.xr2a_p": slice_, "xdut.xfb.xsw2_p": switch_values(1 / 60),
               "xdut.xfb.xr1_p": slice_, "xdut.xfb.xsw1_p": switch_values(1e-15, 65e-15)}
     zin = predict.input_impedance(predict.half_circuit(parts, values, predict.Layout()))
     # the 1e-3 ohm load holds the outputs at ground, so each side sees 966 + 60 ohm beside 65 fF
