@@ -3,12 +3,12 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/tical.toml
-BENCHES := ac noise loop psr tran startup startup_slow step fullscale codechange
+BENCHES := ac noise loop psr tran startup startup_slow step fullscale codechange rx rx_loop rx_noise
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PY_PACKAGES := numpy scipy gdstk matplotlib pytest
 MODEL := build/model/tical.osdi
 
-.PHONY: all setup tools fit size size-core technique pair core feedback extract model model-gm1 im3-record datasheet typical crossings test check pending clean
+.PHONY: all setup tools fit size size-core technique pair core feedback extract model model-gm1 im3-record rx-record datasheet typical crossings test check pending clean
 
 all: size typical
 
@@ -79,6 +79,15 @@ im3-record: setup tools extract model
 	$(SIGNOFF) sim $(CONFIG) model --out build/records/model -j 5
 	$(PYTHON) benches/im3_record.py build/records/model/spec/model doc/im3_record.csv
 
+# Receiver records at transistor level, outside CI: blockers at every corner, image rejection over ten
+# mismatch samples at tt and full scale at ss_hot and ss_cold. The CSV files are written even when runs
+# or limits fail, and the target's status says so after.
+rx-record: setup tools extract
+	@$(SIGNOFF) sim benches/rx_records.toml rx_blockers rx_fullscale rx_image -j 6 --out build/records/rx; \
+	  status=$$?; echo; \
+	  $(PYTHON) benches/rx_record.py build/records/rx doc || status=1; \
+	  exit $$status
+
 # datasheet and its plots from the last signoff runs of $(CONFIG) and of the core's and feedback networks'
 # own configurations, make size's prediction, the last make crossings run and the IM3 and technique records
 datasheet: setup
@@ -98,7 +107,7 @@ CROSSINGS := $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' benches/crossings.toml |
 
 crossings: setup tools extract
 	@rm -rf build/crossings
-	@$(SIGNOFF) sim benches/crossings.toml ac loop startup step fullscale --corner $(CROSSINGS) -j 6 --out build/crossings; \
+	@$(SIGNOFF) sim benches/crossings.toml ac loop startup step fullscale rx rx_loop --corner $(CROSSINGS) -j 6 --out build/crossings; \
 	  status=$$?; echo; \
 	  cat build/crossings/spec/table.md || status=1; \
 	  exit $$status

@@ -1,5 +1,6 @@
 """Figures of the TICAL testbenches, computed from the data that each deck writes with wrdata."""
 
+import cmath
 import math
 import os
 import re
@@ -540,3 +541,167 @@ def tone_settle_time(time, differential, common_mode, target, change, frequency,
     dm_error = (differential - steady(moments)) / band
     cm_error = (common_mode - target) / cm_tolerance
     return settle_time(moments, cm_error, dm_error, 0.0, change, tolerance=1.0)
+
+
+# receiver: tones, LO gates and their overlap
+
+def tone(time, values, frequency, start, stop, least):
+    """Complex amplitude of the tone at frequency over whole periods in [start, stop], as fundamental gives it.
+
+    A tone under least in magnitude was not found, and raises rather than giving a phase of noise.
+    """
+    whole_periods(frequency, start, stop)
+    amplitude = fundamental(time, values, frequency, start, stop)
+    if not abs(amplitude) >= least:
+        raise MeasureError(f"no tone at {frequency:g} Hz: {abs(amplitude):.3g} against at least {least:.3g}")
+    return amplitude
+
+
+def signed_phase_deg(reference, other):
+    """Phase of the complex amplitude other against reference, in degrees from -180 to 180.
+
+    Positive when other leads, so a Q channel 90 degrees ahead of I reads +90 and the same channel
+    inverted reads -90.
+    """
+    if reference == 0 or other == 0:
+        raise MeasureError("a phase needs two tones, and one of them is 0")
+    return math.degrees(cmath.phase(other / reference))
+
+
+def above_intervals(time, values, level, start, stop):
+    """The spans of [start, stop] in which values lie above level, their ends interpolated linearly.
+
+    Gives an array of (begin, end) rows in time order.
+    """
+    time, values = window(time, values, start, stop)
+    above = values > level
+    begins, ends = [], []
+    if above[0]:
+        begins.append(time[0])
+    for index in np.nonzero(above[1:] != above[:-1])[0]:
+        share = (level - values[index]) / (values[index + 1] - values[index])
+        moment = time[index] + share * (time[index + 1] - time[index])
+        (begins if above[index + 1] else ends).append(moment)
+    if above[-1]:
+        ends.append(time[-1])
+    return np.column_stack([begins, ends]) if begins else np.zeros((0, 2))
+
+
+def share_above(time, values, level, period, start, stop):
+    """The share of [start, stop], a whole number of periods, that values spend above level."""
+    whole_periods(1 / period, start, stop)
+    spans = above_intervals(time, values, level, start, stop)
+    return float(np.sum(spans[:, 1] - spans[:, 0])) / (stop - start)
+
+
+def both_above(time, first, second, level, start, stop):
+    """The spans of [start, stop] in which first and second both lie above level."""
+    spans_first = above_intervals(time, first, level, start, stop)
+    spans_second = above_intervals(time, second, level, start, stop)
+    shared = []
+    for begin, end in spans_first:
+        for other_begin, other_end in spans_second:
+            if other_begin < end and begin < other_end:
+                shared.append((max(begin, other_begin), min(end, other_end)))
+    shared.sort()
+    return np.array(shared) if shared else np.zeros((0, 2))
+
+
+def longest_overlap(time, first, second, level, period, start, stop):
+    """The longest time that first and second are both above level within any one period of [start, stop].
+
+    Any stretch of one period counts, not only those aligned with start, so an overlap that straddles
+    a period's boundary is not split in two.
+    """
+    whole_periods(1 / period, start, stop)
+    spans = both_above(time, first, second, level, start, stop)
+    longest = 0.0
+    for begin, _ in spans:
+        end = begin + period
+        clipped = np.minimum(spans[:, 1], end) - np.maximum(spans[:, 0], begin)
+        longest = max(longest, float(np.sum(np.maximum(clipped, 0.0))))
+    return longest
+
+
+def largest_difference(time, first, second, start, stop):
+    """The largest |first - second| over [start, stop]."""
+    moments, first = window(time, first, start, stop)
+    _, second = window(time, second, start, stop)
+    return float(np.max(np.abs(first - second)))
+
+
+# receiver records: deck parameters, image rejection and a level found between runs
+
+SPICE_SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    """A SPICE number with its scale suffix (10meg, 200u, 1.1e-6); anything else raises."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(t|g|meg|k|mil|m|u|n|p|f)?[a-z]*", text.strip().lower())
+    if not match:
+        raise MeasureError(f"'{text}' is not a number")
+    return float(match[1]) * SPICE_SCALES.get(match[2], 1.0)
+
+
+def read_parameters(path, names):
+    """The values of .param lines in a deck as ngspice ran it, the first line of each name counting.
+
+    signoff puts the parameters it sets ahead of the deck's own lines and drops those, so the first
+    line is the one simulated. A parameter given as an expression raises, as does a missing one.
+    """
+    path, lines = spice_lines(path)
+    found = {}
+    for line in lines:
+        if line.startswith(".param"):
+            for name, value in re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)", line[len(".param"):]):
+                found.setdefault(name, value)
+    values = []
+    for name in names:
+        if name.lower() not in found:
+            raise MeasureError(f"{path}: no .param {name}")
+        try:
+            values.append(spice_number(found[name.lower()]))
+        except MeasureError:
+            raise MeasureError(f"{path}: .param {name} is '{found[name.lower()]}', where a number belongs") from None
+    return values
+
+
+def image_rejection_db(gain, phase_deg):
+    """Image rejection of a quadrature pair from its Q/I amplitude ratio and signed I/Q phase.
+
+    The phase error is taken from +90 degrees, so a Q channel that lags (-90) converts the image in
+    place of the wanted side and reads strongly negative. A pair that matches exactly has no finite
+    rejection and raises, as does a ratio that is not positive.
+    """
+    if not (math.isfinite(gain) and gain > 0 and math.isfinite(phase_deg)):
+        raise MeasureError(f"image rejection needs a positive gain ratio and a phase, got {gain:g} and {phase_deg:g}")
+    cross = 2 * gain * math.sin(math.radians(phase_deg))
+    wanted, image = 1 + cross + gain ** 2, 1 - cross + gain ** 2
+    if not image > 1e-15 * wanted:
+        raise MeasureError(f"I and Q match exactly (gain ratio {gain:g}, phase {phase_deg:g} deg), so the rejection is unbounded")
+    return 10 * math.log10(wanted / image)
+
+
+def level_at(levels_db, values, target):
+    """The level at which values reach target, by linear interpolation in dB between neighbouring levels.
+
+    levels_db rise. Gives (level, how), how being "interpolated", or "extrapolated" from the two end levels
+    when target lies beyond every value. Fewer than two levels, or two values alike at the ends, raise.
+    """
+    levels_db = [float(level) for level in levels_db]
+    values = [float(value) for value in values]
+    if len(levels_db) < 2 or len(values) != len(levels_db):
+        raise MeasureError(f"a level needs two runs or more, got {len(levels_db)} levels and {len(values)} values")
+    if not all(map(math.isfinite, levels_db + values)):
+        raise MeasureError("a level or a value to interpolate is nan or inf")
+    if any(high <= low for low, high in zip(levels_db, levels_db[1:])):
+        raise MeasureError(f"levels {levels_db} do not rise")
+    pairs = list(zip(levels_db, values))
+    for (low, below), (high, above) in zip(pairs, pairs[1:]):
+        if min(below, above) <= target <= max(below, above) and below != above:
+            return low + (target - below) / (above - below) * (high - low), "interpolated"
+    ends = pairs[-2:] if abs(values[-1] - target) <= abs(values[0] - target) else pairs[:2]
+    (low, below), (high, above) = ends
+    if below == above:
+        raise MeasureError(f"the values at {low:g} and {high:g} dB are alike, so {target:g} can't be extrapolated")
+    return low + (target - below) / (above - below) * (high - low), "extrapolated"

@@ -13,6 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402,F401
+import rx_record  # noqa: E402,F401
 
 
 class DatasheetError(Exception):

@@ -15,6 +15,13 @@ FIGURE_SIZE = (6.4, 4.0)
 DPI = 100
 STARTUP_SHOWN = 0.4e-6
 AGREEMENT_BAND = (100e3, 20e6)
+# the receiver's gates over the last LO periods of the rx testbench, with its on-time and overlap levels
+RX_PHASES = 4
+RX_LO_FREQUENCY = 2.4e9
+RX_SHOWN_PERIODS = 2
+RX_GATE_CORNERS = ("tt", "ss_cold")
+RX_ON_ABOVE_VCM = 0.6
+RX_OVERLAP_ABOVE_VCM = 0.5
 
 
 def new_figure(rows=1, columns=1, **options):
@@ -208,3 +215,24 @@ def im3_record(sheet, path):
              title="two-tone record, model")
     axes.legend(fontsize=7)
     save(figure, path, axes)
+
+
+def rx_gates(sheet, path):
+    figure, axes = new_figure(1, 2, sharey=True)
+    names = ["time"] + [f"v(xrx.g{phase})" for phase in range(RX_PHASES)] + ["v(vcm_bench)"]
+    for panel, corner in zip(axes, RX_GATE_CORNERS):
+        data = sheet.spec / "rx" / corner / "rx.dat"
+        time, *gates, vcm = measure.read_table(data, names)
+        shown = time >= time[-1] - RX_SHOWN_PERIODS / RX_LO_FREQUENCY
+        if shown.sum() < 10:
+            raise DatasheetError(f"{data}: too few points in the last {RX_SHOWN_PERIODS} LO periods")
+        start = time[shown][0]
+        for phase, gate in enumerate(gates):
+            panel.plot((time[shown] - start) * 1e12, gate[shown], linewidth=1, label=f"g{phase}")
+        level = float(np.mean(vcm[shown]))
+        panel.axhline(level + RX_ON_ABOVE_VCM, color="gray", linestyle="--", linewidth=0.8)
+        panel.axhline(level + RX_OVERLAP_ABOVE_VCM, color="gray", linestyle=":", linewidth=0.8)
+        panel.set(xlabel="time (ps)", title=corner)
+    axes[0].set(ylabel="switch gate (V)")
+    axes[0].legend(fontsize=7, loc="upper right")
+    save(figure, path, *axes)

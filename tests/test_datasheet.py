@@ -14,6 +14,7 @@ from flow import datasheet, datasheet_plots, technique
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 EXTRACTED = "extracted core with schematic bias and feedback"
+RX_RECORDS = ["rx_blockers_record.csv", "rx_image_record.csv", "rx_fullscale_record.csv"]
 
 
 def arguments(folder, **changes):
@@ -27,10 +28,14 @@ def arguments(folder, **changes):
         "crossings": folder / "crossings",
         "crossings-config": folder / "crossings.toml",
         "im3-record": folder / "im3_record.csv",
+        "rx-blockers-record": folder / "rx_blockers_record.csv",
+        "rx-image-record": folder / "rx_image_record.csv",
+        "rx-fullscale-record": folder / "rx_fullscale_record.csv",
         "layout": ROOT / "doc" / "tical_core.png",
         "feedback-layout": CASES / "datasheet_feedback_layout.png",
         "readme": ROOT / "README.md",
         "top": ROOT / "cells" / "tical.spice",
+        "rx-top": ROOT / "cells" / "tical_rx.spice",
         "supply": ROOT / "benches" / "supply.inc",
         "out": folder / "doc",
     }
@@ -47,6 +52,8 @@ def copy_inputs(folder):
     shutil.copy(CASES / "datasheet_technique_record.csv", folder / "technique_record.csv")
     shutil.copy(CASES / "datasheet_prediction.json", folder / "prediction.json")
     shutil.copy(CASES / "datasheet_im3_record.csv", folder / "im3_record.csv")
+    for record in RX_RECORDS:
+        shutil.copy(CASES / f"datasheet_{record}", folder / record)
     return folder
 
 
@@ -242,6 +249,90 @@ def test_missing_code_folder_fails_naming_it(inputs, capsys):
     assert "### Transimpedance at every code\n\n**Not available:** " in (inputs / "doc" / "datasheet.md").read_text()
 
 
+# receiver
+
+def rx_ports():
+    line = next(line for line in (ROOT / "cells" / "tical_rx.spice").read_text().split("\n")
+                if line.startswith(".subckt tical_rx "))
+    return line.split()[2:]
+
+
+def test_receiver_section_lists_every_rx_row_and_pin(written):
+    text = section((written / "datasheet.md").read_text(), "## Receiver")
+    assert "8 nfet_01v8_lvt switches of `tical_mixer` (24/0.15 um)" in text
+    assert "1.222 vcm" in text and "gain code 0" in text
+    for port in rx_ports():
+        assert len([line for line in text.split("\n") if line.startswith(f"| `{port}` | ")]) == 1, port
+    names = [row["name"] for row in spec_rows() if row["name"].startswith("rx_")]
+    assert len(names) == 4
+    for name in names:
+        assert len([line for line in text.split("\n") if line.startswith(f"| `{name}` | ")]) == 1, name
+    assert ("| `rx_conversion` | at least 55.5, at most 61.5 | 58.93 | 57.21 (ss_cold), range 57.21 to 58.93 | dBohm "
+            f"| {EXTRACTED} |") in text
+    assert f"| `rx_noise_estimate` | no limit | 3.12 | 2.74 (ss_cold) to 3.12 (tt) | pA/rtHz | {EXTRACTED} |" in text
+
+
+def test_limitless_row_is_printed_with_its_range(written):
+    text = section((written / "datasheet.md").read_text(), "## Electrical characteristics")
+    line = next(line for line in text.split("\n") if line.startswith("| `rx_noise_estimate`:"))
+    assert "| no limit | 3.12 | 2.74 (ss_cold) to 3.12 (tt) | pA/rtHz |" in line
+    assert "Rg not in it" not in line
+    assert "rx_noise_estimate` is short" not in text
+
+
+def test_receiver_records_are_summed_up(written):
+    text = section((written / "datasheet.md").read_text(), "## Receiver")
+    assert "`make rx-record`" in text and "transistor-level TIAs and the extracted core" in text
+    assert "IM3 of the blockers is at worst -63.92 dBc, at ss_hot, against at most -60 dBc." in text
+    assert "| ss_hot | -63.92 | -64.32 | 138.6 | pass |" in text
+    assert "| fs_hot |  |  |  | failed: no run folder |" in text
+    assert ("The worst image rejection is 40.94 dB, in sample 3 at the 20 MHz tone, against at least 30 dB (pass)."
+            in text)
+    assert "| 3 | 0.048 | 90.83 | 42.21 | 0.052 | 90.97 | 40.94 |  |" in text
+    assert "| ss_hot | 0 | -53.62 | pass | 880.4 (extrapolated) |" in text
+    assert "| ss_hot | 2 | not judged |  | 1513 |" in text
+    assert "| ss_cold | 3 | not judged |  | failed: fewer than two levels measured |" in text
+    assert text.count("(extrapolated)") == 5
+
+
+def test_gate_plot_names_its_netlist(written):
+    text = section((written / "datasheet.md").read_text(), "## Receiver")
+    assert "![LO gates](datasheet_rx_gates.png)" in text
+    assert f"at tt and ss_cold, from the sign-off run ({EXTRACTED})." in text
+    assert "dashed line, vcm + 0.6 V" in text and "dotted line, vcm + 0.5 V" in text
+
+
+def test_rx_port_without_description_is_named(inputs, capsys):
+    cells = inputs / "cells"
+    cells.mkdir()
+    shutil.copy(ROOT / "cells" / "tical_mixer.spice", cells)
+    top = cells / "tical_rx.spice"
+    text = (ROOT / "cells" / "tical_rx.spice").read_text()
+    top.write_text(text.replace(" vdd_lo vss_lo\n", " vdd_lo vss_lo lo_test\n", 1))
+    assert datasheet.main(arguments(inputs, **{"rx-top": top})) == 1
+    assert f"{top}: port lo_test of tical_rx has no description" in capsys.readouterr().err
+
+
+def test_failed_image_runs_are_said(inputs):
+    path = inputs / "rx_image_record.csv"
+    rewrite(path, {"3,0.0480,90.8300,42.2113,0.0520,90.9700,40.9357,": "3,,,,,,,failed: no run folder",
+                   "worst,,,,,,40.9357,pass": "worst,,,,,,,failed: the samples do not differ"})
+    assert datasheet.main(arguments(inputs)) == 0
+    text = section((inputs / "doc" / "datasheet.md").read_text(), "## Receiver")
+    assert "The record gives no worst figure (failed: the samples do not differ)." in text
+    assert "| 3 |  |  |  |  |  |  | failed: no run folder |" in text
+
+
+@pytest.mark.parametrize("record", RX_RECORDS)
+def test_missing_rx_record_leaves_the_rest_of_the_section(inputs, record):
+    (inputs / record).unlink()
+    assert datasheet.main(arguments(inputs)) == 1
+    text = section((inputs / "doc" / "datasheet.md").read_text(), "## Receiver")
+    assert f"**Not available:** {inputs / record}: can't read it" in text
+    assert "| `rx_on_time` | at least 20, at most 27 |" in text
+    assert text.count("**Not available:**") == 1
+
+
 # drawn feedback networks
 
 def test_drawn_feedback_section(written):
@@ -298,7 +389,8 @@ def test_plots_are_small_and_embedded(written):
     text = (written / "datasheet.md").read_text()
     plots = sorted(written.glob("*.png"))
     assert [plot.name for plot in plots] == [f"datasheet_{name}.png" for name in
-                                             ("ac", "gain_step", "im3", "loop", "model", "noise", "startup")]
+                                             ("ac", "gain_step", "im3", "loop", "model", "noise", "rx_gates",
+                                              "startup")]
     for plot in plots:
         assert f"]({plot.name})" in text
         assert png_size(plot) == (640, 400)
@@ -329,6 +421,11 @@ def test_plots_are_small_and_embedded(written):
     "crossings.toml",
     "crossings/spec/startup/ff_hot_low/post.log",
     "im3_record.csv",
+    "rx_blockers_record.csv",
+    "rx_image_record.csv",
+    "rx_fullscale_record.csv",
+    "run/spec/rx/ss_cold/rx.dat",
+    "run/spec/rx_noise/tt/cells.spice",
 ])
 def test_missing_input_fails_naming_it(inputs, capsys, missing):
     (inputs / missing).unlink()
@@ -363,6 +460,19 @@ def test_missing_input_fails_naming_it(inputs, capsys, missing):
     ("feedback_run/report.json", '"pex"', '"extraction"', "no status of check pex"),
     ("feedback_run/report.json", '"tical_feedback.wiring_fF"', '"wiring_fF"', "no figure tical_feedback.wiring_fF"),
     ("feedback_run/spec/table.md", "| 0.0512 |", "| 0.05l2 |", "not a number"),
+    ("run/spec/rx/tt/rx.dat", "v(xrx.g2)", "v(xrx.g5)", "no column v(xrx.g2)"),
+    ("rx_blockers_record.csv", "ss_hot,-63.920,", "ss_hot,-63.9 20,", "not a number"),
+    ("rx_blockers_record.csv", ",-60,pass\nss_hot", ",-55,pass\nss_hot", "judged against -55 dBc"),
+    ("rx_blockers_record.csv", "im3_q_dbc,im3_dbc", "im3_dbc,im3_q_dbc", "header"),
+    ("rx_image_record.csv", "worst,,,,,,40.9357,pass", "worst,,,,,,42.2113,pass", "samples' least is 40.9357"),
+    ("rx_image_record.csv", "worst,", "least,", "not the worst of the samples"),
+    ("rx_image_record.csv", "58.2185,", "58.2185,ok", "status 'ok' of row 4"),
+    ("rx_fullscale_record.csv", "ss_hot,1,at_0.4V,", "ss_hot,1,at_0.5V,", "kind 'at_0.5V'"),
+    ("rx_fullscale_record.csv", "ss_hot,2,at_-40dBc,1512.7,", "ss_hot,2,at_-40dBc,15l2.7,", "not a number"),
+    ("rx_fullscale_record.csv", "ss_cold,0,at_0.4V,438.4,0.4,-56.080,interpolated,pass\n", "",
+     "no at_0.4V row of ss_cold at code 0"),
+    ("rx_fullscale_record.csv", "-40,extrapolated,printed\nss_hot,1", "-40,guessed,printed\nss_hot,1",
+     "found by 'guessed'"),
 ])
 def test_garbled_input_fails_naming_it(inputs, capsys, garbled, old, new, says):
     path = inputs / garbled

@@ -717,3 +717,311 @@ def test_codechange_cut_short_or_without_timing_fails(tmp_path):
     (tmp_path / "codechange.dat").unlink()
     with pytest.raises(MeasureError, match=r"codechange\.dat.*can't read"):
         post_codechange.compute(tmp_path)
+
+
+# receiver
+
+import post_rx  # noqa: E402
+
+LO_PERIOD = 1 / 2.4e9
+LO_EDGE = 50e-12 / 0.6
+
+
+def lo_grid(stop, seed=7):
+    """Steps of 1 to 6 ps, as ngspice takes them through the LO edges."""
+    rng = np.random.default_rng(seed)
+    time = np.concatenate([[0], np.cumsum(rng.uniform(1e-12, 6e-12, int(stop / 3.5e-12) + 1000))])
+    return np.append(time[time < stop], stop)
+
+
+def pulse(time, low, high, delay, edge=LO_EDGE, width=LO_PERIOD / 4, period=LO_PERIOD):
+    """A periodic trapezoid from low to high, width wide at mid-swing, its rise starting at delay."""
+    top = width - edge
+    shape = np.interp(np.mod(time - delay, period), [0, edge, edge + top, 2 * edge + top, period], [0, 1, 1, 0, 0])
+    return low + (high - low) * shape
+
+
+def test_signed_phase_reads_quadrature_and_its_swap():
+    time = uneven_grid(200e-9)
+    angle = 2 * math.pi * 10e6 * time
+    channel_i = 0.09 * np.sin(angle + 2.9) + 0.03 * np.sin(2 * angle)
+    tone_i = measure.tone(time, channel_i, 10e6, 100e-9, 200e-9, 1e-3)
+    for shift, expected in [(math.pi / 2, 90.0), (-math.pi / 2, -90.0), (math.pi / 2 + 0.01, 90.573)]:
+        channel_q = 0.08 * np.sin(angle + 2.9 + shift) + 0.03 * np.sin(2 * angle + 1)
+        tone_q = measure.tone(time, channel_q, 10e6, 100e-9, 200e-9, 1e-3)
+        assert measure.signed_phase_deg(tone_i, tone_q) == pytest.approx(expected, abs=0.01)
+    # Q inverted, as lo1 and lo3 exchanged make it
+    assert measure.signed_phase_deg(tone_i, -measure.tone(
+        time, 0.09 * np.sin(angle + 2.9 + math.pi / 2), 10e6, 100e-9, 200e-9, 1e-3)) == pytest.approx(-90.0, abs=0.01)
+
+
+def test_tone_missing_or_window_wrong_fails():
+    time = uneven_grid(200e-9)
+    angle = 2 * math.pi * 10e6 * time
+    with pytest.raises(MeasureError, match="no tone at 1e\\+07"):
+        measure.tone(time, 1e-5 * np.sin(angle) + 0.9, 10e6, 100e-9, 200e-9, 1e-3)
+    with pytest.raises(MeasureError, match="whole number"):
+        measure.tone(time, np.sin(angle), 10e6, 100e-9, 150e-9, 1e-3)
+    with pytest.raises(MeasureError, match="whole number"):
+        measure.tone(time, np.sin(angle), 10e6, 100e-9, 100e-9, 1e-3)
+    with pytest.raises(MeasureError, match="not inside the run"):
+        measure.tone(time, np.sin(angle), 10e6, 100e-9, 300e-9, 1e-3)
+    with pytest.raises(MeasureError, match="one of them is 0"):
+        measure.signed_phase_deg(0j, 1j)
+
+
+@pytest.mark.parametrize("level, expected", [
+    (0.5, 0.25),
+    # a linear edge spends 0.2 of its length above 0.8 of the swing
+    (0.8, (LO_PERIOD / 4 - LO_EDGE + 2 * 0.2 * LO_EDGE) / LO_PERIOD),
+    (1.2, 0.0),
+    (-0.1, 1.0),
+])
+def test_share_above_of_trapezoid(level, expected):
+    time = lo_grid(20e-9)
+    values = pulse(time, 0.0, 1.0, 0.3 * LO_PERIOD)
+    share = measure.share_above(time, values, level, LO_PERIOD, 10e-9 - 12 * LO_PERIOD, 10e-9 + 12 * LO_PERIOD)
+    assert share == pytest.approx(expected, abs=1e-9)
+
+
+def test_share_above_needs_whole_periods():
+    time = lo_grid(20e-9)
+    values = pulse(time, 0.0, 1.0, 0.0)
+    with pytest.raises(MeasureError, match="whole number"):
+        measure.share_above(time, values, 0.5, LO_PERIOD, 1e-9, 1e-9 + 10.5 * LO_PERIOD)
+    with pytest.raises(MeasureError, match="whole number"):
+        measure.share_above(time, values, 0.5, LO_PERIOD, 5e-9, 5e-9)
+
+
+@pytest.mark.parametrize("gap, level, expected", [
+    # the neighbour's rise starts gap after this pulse's fall starts; both are above level for
+    # edge (1 - 2 level) - gap
+    (-30e-12, 0.5, 30e-12),
+    (-30e-12, 0.2, 0.6 * LO_EDGE + 30e-12),
+    (10e-12, 0.2, 0.6 * LO_EDGE - 10e-12),
+    (10e-12, 0.5, 0.0),
+])
+def test_longest_overlap_of_neighbours(gap, level, expected):
+    time = lo_grid(20e-9)
+    first = pulse(time, 0.0, 1.0, 0.0)
+    fall = LO_PERIOD / 4
+    second = pulse(time, 0.0, 1.0, fall + gap)
+    # windows aligned with the period and across the overlap, which a fixed split would halve
+    for start in (4 * LO_PERIOD, 4 * LO_PERIOD + fall + LO_EDGE / 2):
+        stop = start + 30 * LO_PERIOD
+        assert measure.longest_overlap(time, first, second, level, LO_PERIOD, start, stop) == \
+            pytest.approx(expected, abs=1e-15)
+        assert measure.longest_overlap(time, second, first, level, LO_PERIOD, start, stop) == \
+            pytest.approx(expected, abs=1e-15)
+
+
+def test_longest_overlap_takes_worst_period():
+    time = lo_grid(20e-9)
+    first = pulse(time, 0.0, 1.0, 0.0)
+    second = pulse(time, 0.0, 1.0, LO_PERIOD / 4 + 20e-12)
+    # one late fall in period 12 adds 15 ps of overlap
+    late = (time > 12 * LO_PERIOD) & (time < 13 * LO_PERIOD)
+    first[late] = pulse(time[late], 0.0, 1.0, 0.0, width=LO_PERIOD / 4 + 15e-12)
+    overlap = measure.longest_overlap(time, first, second, 0.2, LO_PERIOD, 2 * LO_PERIOD, 32 * LO_PERIOD)
+    assert overlap == pytest.approx(0.6 * LO_EDGE - 20e-12 + 15e-12, abs=1e-15)
+
+
+def test_largest_difference():
+    time = lo_grid(20e-9)
+    gate = pulse(time, 0.65, 2.33, 0.0)
+    channel = 0.9 + 0.05 * np.sin(2 * math.pi * 10e6 * time)
+    expected = np.max(np.abs(gate - channel)[(time >= 5e-9) & (time <= 15e-9)])
+    assert measure.largest_difference(time, gate, channel, 5e-9, 15e-9) == pytest.approx(expected, abs=1e-12)
+    with pytest.raises(MeasureError, match="not inside the run"):
+        measure.largest_difference(time, gate, channel, 15e-9, 5e-9)
+
+
+RX_RUN = """\
+* rx bench run
+xrx rfp rfn lo0 lo1 lo2 lo3 att0 att1 vcm iref iref_q iref_lo outip outin outqp outqn vdd_tia vss_chip vdd_lo vss_lo tical_rx
+.subckt tical_rx rfp rfn lo0 lo1 lo2 lo3 att0 att1 vcm iref_i iref_q iref_lo outip outin outqp outqn vdd vss vdd_lo vss_lo
+xmixer rfp rfn g0 {lo1} g2 {lo3} ip in qp qn vss tical_mixer
+.ends tical_rx
+"""
+
+RX_MIXER = """\
+.subckt tical_mixer rfp rfn g0 g1 g2 g3 ip in qp qn vss
+xsw0_p rfp g0 ip vss sky130_fd_pr__nfet_01v8_lvt W=18 L=0.15
+xsw0_n rfn g0 in vss sky130_fd_pr__nfet_01v8_lvt W=18 L=0.15
+xsw1_p rfp g1 qp vss sky130_fd_pr__nfet_01v8_lvt W=18 L=0.15
+xsw1_n rfn g1 qn vss sky130_fd_pr__nfet_01v8_lvt W=18 L=0.15
+xsw2_p rfp g2 in vss sky130_fd_pr__nfet_01v8_lvt W=18 L=0.15
+xsw2_n rfn g2 ip vss sky130_fd_pr__nfet_01v8_lvt W=18 L=0.15
+xsw3_p rfp g3 qn vss sky130_fd_pr__nfet_01v8_lvt W=18 L=0.15
+xsw3_n rfn g3 qp vss sky130_fd_pr__nfet_01v8_lvt W=18 L=0.15
+xcb_ip ip vss sky130_fd_pr__cap_mim_m3_1 W=50 L=50
+.ends tical_mixer
+"""
+
+
+def rx_run(folder, swapped=False, q_gain=1.0, q_cm=0.0):
+    """A settled receiver: 90 mV at 10 MHz and 45 mV at 20 MHz on both channels, Q leading by 90 degrees.
+
+    swapped exchanges the g1 and g3 lines at the mixer, which inverts Q. qn sits 50 mV low, so the
+    largest oxide voltage is a gate's top against qn.
+    """
+    # the pulses' corners as samples, so that a coarse grid keeps them exact
+    delays = [phase * LO_PERIOD / 4 + lag for phase in range(4) for lag in (0.0, 30e-12)]
+    offsets = [0.0, LO_EDGE, LO_PERIOD / 4, LO_PERIOD / 4 + LO_EDGE, 0.28 * LO_PERIOD, 0.28 * LO_PERIOD + LO_EDGE]
+    corners = np.add.outer(np.add.outer(np.arange(481) * LO_PERIOD, delays), offsets).ravel()
+    time = np.union1d(np.linspace(0, 200e-9, 20001), np.clip(corners, 0, 200e-9))
+    columns = {"time": time}
+    for phase in range(4):
+        columns[f"v(lo{phase})"] = pulse(time, 0.0, 1.8, phase * LO_PERIOD / 4)
+        # the chain's delay, and on-times of 26.1% at vcm + 0.6 V
+        columns[f"v(xrx.g{phase})"] = pulse(time, 0.645, 2.33, phase * LO_PERIOD / 4 + 30e-12, width=0.28 * LO_PERIOD)
+    tone = 2 * math.pi * time
+    sign = -1 if swapped else 1
+    channel_i = 0.09 * np.sin(10e6 * tone) + 0.045 * np.sin(20e6 * tone)
+    channel_q = sign * q_gain * (0.09 * np.cos(10e6 * tone) + 0.045 * np.cos(20e6 * tone))
+    for name, differential, offset in [("i", channel_i, 0.0), ("q", channel_q, q_cm)]:
+        columns[f"v(out{name}p)"] = 0.9 + offset + differential / 2
+        columns[f"v(out{name}n)"] = 0.9 + offset - differential / 2
+    columns["v(vcm_bench)"] = np.full_like(time, 0.9)
+    columns["v(xrx.vlo)"] = np.full_like(time, 1.1)
+    columns["lo_supply_power"] = 3.6e-3 + 2e-3 * np.sin(2 * math.pi * 2.4e9 * time)
+    columns["lo_pin_power"] = np.full_like(time, 40e-6)
+    for node in ["rfp", "rfn"]:
+        columns[f"v({node})"] = 0.9 + 0.01 * np.sin(2 * math.pi * 2.41e9 * time)
+    for node in ["ip", "in", "qp", "qn"]:
+        columns[f"v(xrx.{node})"] = np.full_like(time, 0.9)
+    columns["v(xrx.qn)"] = np.full_like(time, 0.85)
+    write_table(folder / "rx.dat", list(columns), list(columns.values()))
+    (folder / "levels.txt").write_text("vdd_level = 1.8\nvcm_level = 0.9\nrf_amplitude = 1e-4\n")
+    lines = {"lo1": "g3", "lo3": "g1"} if swapped else {"lo1": "g1", "lo3": "g3"}
+    (folder / "run.sp").write_text(RX_RUN.format(**lines))
+    (folder / "cells.spice").write_text(RX_MIXER)
+
+
+def test_rx_figures(tmp_path):
+    rx_run(tmp_path)
+    figures = post_rx.compute(tmp_path)
+    for channel in "iq":
+        assert figures[f"conversion_{channel}_db"] == pytest.approx(measure.db(900), abs=1e-3)
+        assert figures[f"conversion_{channel}_20_db"] == pytest.approx(measure.db(450), abs=1e-3)
+    assert figures["iq_phase_deg"] == pytest.approx(90.0, abs=1e-3)
+    assert figures["iq_phase_20_deg"] == pytest.approx(90.0, abs=1e-3)
+    assert figures["iq_gain_db"] == pytest.approx(0.0, abs=1e-4)
+    on_time = 100 * (0.28 * LO_PERIOD - LO_EDGE + 2 * LO_EDGE * (2.33 - 1.5) / (2.33 - 0.645)) / LO_PERIOD
+    for phase in range(4):
+        assert figures[f"on_time{phase}_pct"] == pytest.approx(on_time, abs=1e-6)
+        assert figures[f"lo_duty{phase}_pct"] == pytest.approx(25.0, abs=1e-6)
+    assert figures["on_time_pct"] == pytest.approx(on_time, abs=1e-6)
+    # above vcm + 0.5 V each edge is 0.6 of the way from its foot, and each pulse 3% of a period late in falling
+    overlap = 0.03 * LO_PERIOD + LO_EDGE * (1 - 2 * (1.4 - 0.645) / (2.33 - 0.645))
+    assert figures["overlap_ps"] == pytest.approx(1e12 * overlap, abs=1e-3)
+    assert figures["oxide_v"] == pytest.approx(2.33 - 0.85, abs=1e-6)
+    assert figures["oxide_settled_v"] == pytest.approx(2.33 - 0.85, abs=1e-6)
+    assert figures["lo_power_mw"] == pytest.approx(3.6, abs=1e-4)
+    assert figures["lo_pin_power_mw"] == pytest.approx(0.04, abs=1e-9)
+    assert figures["cm_error_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["vlo_above_vcm_mv"] == pytest.approx(200.0, abs=1e-6)
+
+
+def test_rx_swapped_lo_reads_minus_90(tmp_path):
+    rx_run(tmp_path, swapped=True, q_gain=10 ** (0.2 / 20), q_cm=-4e-3)
+    figures = post_rx.compute(tmp_path)
+    assert figures["iq_phase_deg"] == pytest.approx(-90.0, abs=1e-3)
+    assert figures["iq_gain_db"] == pytest.approx(0.2, abs=1e-4)
+    assert figures["conversion_db"] == pytest.approx(measure.db(900) + 0.2, abs=1e-3)
+    assert figures["cm_error_q_mv"] == pytest.approx(-4.0, abs=1e-6)
+    assert figures["cm_error_mv"] == pytest.approx(4.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("name, edit, says", [
+    ("rx.dat", None, r"rx\.dat.*can't read"),
+    ("levels.txt", None, r"levels\.txt.*can't read"),
+    ("cells.spice", None, r"cells\.spice.*can't read"),
+    ("rx.dat", lambda text: text.replace("v(xrx.g2)", "v(xrx.g9)", 1), r"rx\.dat.*no column v\(xrx\.g2\)"),
+    ("cells.spice", lambda text: text.replace("xsw", "*xsw"), "no switches"),
+])
+def test_rx_missing_or_garbled_fails(tmp_path, name, edit, says):
+    rx_run(tmp_path)
+    path = tmp_path / name
+    if edit is None:
+        path.unlink()
+    else:
+        path.write_text(edit(path.read_text()))
+    with pytest.raises(MeasureError, match=says):
+        post_rx.compute(tmp_path)
+
+
+def test_rx_dead_channel_fails(tmp_path):
+    rx_run(tmp_path, q_gain=0.0)
+    with pytest.raises(MeasureError, match="no tone"):
+        post_rx.compute(tmp_path)
+
+
+def test_rx_post_without_data_prints_no_figure(tmp_path):
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "post_rx.py")], capture_output=True, text=True,
+                          env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"})
+    assert done.returncode != 0
+    assert "levels.txt" in done.stderr
+    assert "=" not in done.stdout
+
+
+# receiver records
+
+@pytest.mark.parametrize("text, value", [
+    ("10meg", 10e6), ("200u", 200e-6), ("1.1e-6", 1.1e-6), ("4.5", 4.5), ("3MEG", 3e6), ("1m", 1e-3), ("20ns", 20e-9),
+])
+def test_spice_numbers(text, value):
+    assert measure.spice_number(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["{rf_amplitude}", "", "meg"])
+def test_spice_number_rejects_the_rest(text):
+    with pytest.raises(MeasureError, match="not a number"):
+        measure.spice_number(text)
+
+
+def test_deck_parameters_first_line_counts(tmp_path):
+    deck = tmp_path / "run.sp"
+    deck.write_text("* title\n.param run_end=1.1u\n.param tone_c_offset=3meg tone_c_amplitude=200u\n"
+                    ".param run_end=200n\n.param tone_a_amplitude={rf_amplitude}\n")
+    assert measure.read_parameters(deck, ["run_end", "tone_c_offset", "tone_c_amplitude"]) == pytest.approx([1.1e-6, 3e6, 200e-6])
+    with pytest.raises(MeasureError, match="tone_a_amplitude is '{rf_amplitude}'"):
+        measure.read_parameters(deck, ["tone_a_amplitude"])
+    with pytest.raises(MeasureError, match="no .param tone_b_offset"):
+        measure.read_parameters(deck, ["tone_b_offset"])
+
+
+def test_image_rejection_of_small_errors():
+    # about 4 / (gain error^2 + phase error^2) for small errors
+    gain, phase = 10 ** (0.1 / 20), 91.0
+    approximate = 10 * math.log10(4 / ((gain - 1) ** 2 + math.radians(1) ** 2))
+    assert measure.image_rejection_db(gain, phase) == pytest.approx(approximate, abs=0.05)
+    assert measure.image_rejection_db(gain, phase) == pytest.approx(39.614, abs=0.001)
+    assert measure.image_rejection_db(1.0, 89.0) == pytest.approx(measure.image_rejection_db(1.0, 91.0))
+
+
+def test_image_rejection_of_swapped_phase_is_negative():
+    assert measure.image_rejection_db(10 ** (0.1 / 20), -89.0) == pytest.approx(-measure.image_rejection_db(10 ** (0.1 / 20), 89.0))
+    assert measure.image_rejection_db(1.0, -90.0 + 1.0) < -30
+
+
+@pytest.mark.parametrize("gain, phase, says", [
+    (1.0, 90.0, "match exactly"), (0.0, 90.0, "positive gain"), (-1.0, 90.0, "positive gain"), (math.nan, 90.0, "positive gain"),
+])
+def test_image_rejection_that_cant_be_had_fails(gain, phase, says):
+    with pytest.raises(MeasureError, match=says):
+        measure.image_rejection_db(gain, phase)
+
+
+def test_level_interpolated_in_db():
+    assert measure.level_at([0, 4, 8], [-50, -42, -35], -40) == (pytest.approx(4 + 2 / 7 * 4), "interpolated")
+    assert measure.level_at([0, 6], [-60, -48], -40) == (pytest.approx(10), "extrapolated")
+    assert measure.level_at([0, 6], [-30, -20], -40) == (pytest.approx(-6), "extrapolated")
+
+
+@pytest.mark.parametrize("levels, values, says", [
+    ([0], [-40], "two runs"), ([0, 6], [-50, -50], "alike"), ([6, 0], [-50, -40], "do not rise"), ([0, 6], [-50, math.nan], "nan"),
+])
+def test_level_that_cant_be_found_fails(levels, values, says):
+    with pytest.raises(MeasureError, match=says):
+        measure.level_at(levels, values, -40)

@@ -70,3 +70,43 @@ max = -40
 unit = "dBc"
 about = "third harmonic at full scale"
 at = {code = [0, 1, 2, 3]}
+
+# receiver rows, run at the two corners of the gate plot
+[[spec]]
+name = "rx_conversion"
+figure = "rx.conversion_db"
+min = 55.5
+max = 61.5
+unit = "dBohm"
+about = "RF differential current at LO + 10 MHz to baseband differential output"
+corners = ["tt", "ss_cold"]
+reason = "the corners of the gate plot"
+
+[[spec]]
+name = "rx_iq_phase"
+figure = "rx.iq_phase_deg"
+min = 89
+max = 91
+unit = "deg"
+about = "phase of Q against I at the 10 MHz tone"
+corners = ["tt", "ss_cold"]
+reason = "the corners of the gate plot"
+
+[[spec]]
+name = "rx_on_time"
+figure = "rx.on_time_pct"
+min = 20
+max = 27
+unit = "%"
+about = "share of the LO period that a switch gate spends above vcm + 0.6 V"
+corners = ["tt", "ss_cold"]
+reason = "the corners of the gate plot"
+
+[[spec]]
+name = "rx_noise_estimate"
+figure = "rx_noise.in_rf_estimate_pa"
+unit = "pA/rtHz"
+about = "estimate of the input-referred noise current at the RF port at 1 MHz"
+stretch = true
+corners = ["tt", "ss_cold"]
+reason = "the corners of the gate plot"

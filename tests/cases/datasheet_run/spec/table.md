@@ -19,3 +19,7 @@
 | differential loop at codes 1 to 3 | at least 55 | 56.1 | deg | ss_hot code=1 | 56.1 | 64 | met on the schematic |
 | common-mode loop at codes 1 to 3 | at least 45 | 56.6 | deg | ss_hot code=2 | 56.6 | 59.9 | met on the schematic |
 | third harmonic at full scale | at most -40 | -57.4 | dBc | tt code=3 | -65.2 | -57.4 | met on the schematic |
+| RF differential current at LO + 10 MHz to baseband differential output | at least 55.5, at most 61.5 | 57.21 | dBohm | ss_cold | 57.21 | 58.93 | met on the schematic |
+| phase of Q against I at the 10 MHz tone | at least 89, at most 91 | 90.31 | deg | ss_cold | 90.05 | 90.31 | met on the schematic |
+| share of the LO period that a switch gate spends above vcm + 0.6 V | at least 20, at most 27 | 21.4 | % | ss_cold | 21.4 | 23.6 | met on the schematic |
+| estimate of the input-referred noise current at the RF port at 1 MHz | no limit | 3.12 | pA/rtHz | tt | 2.74 | 3.12 | measured on the schematic (stretch) |
