@@ -2,6 +2,9 @@
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
+# signoff shares its cores among the planted faults, and the LO fault reruns the receiver bench at five
+# corners, so make check asks for enough that each fault runs its corners at once
+SIGNOFF_JOBS ?= 25
 CONFIG := signoff/tical.toml
 BENCHES := ac noise loop psr tran startup startup_slow step fullscale codechange rx rx_loop rx_noise
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -115,12 +118,24 @@ crossings: setup tools extract
 test: fit
 	$(PYTHON) -m pytest -q tests
 
-check: test size extract feedback model
-	@for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  $(SIGNOFF) run $$config || exit 1; \
-	done
-	@$(MAKE) --no-print-directory pending
+# The tests and the three configurations run side by side, and each log is shown after.
+check: fit size extract feedback model
+	@rm -rf build/check && mkdir -p build/check
+	@( $(PYTHON) -m pytest -q tests > build/check/tests.log 2>&1; echo $$? > build/check/tests.status ) & \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config > build/check/$$name.log 2>&1; echo $$? > build/check/$$name.status ) & \
+	done; \
+	wait; status=0; \
+	echo "== tests"; cat build/check/tests.log; \
+	test "$$(cat build/check/tests.status 2>/dev/null)" = 0 || status=1; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat build/check/$$name.log; \
+	  test "$$(cat build/check/$$name.status 2>/dev/null)" = 0 || status=1; \
+	done; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
 
 pending:
 	@echo "== signoff/pending"

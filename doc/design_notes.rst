@@ -11,7 +11,220 @@ transistor's fingers merged into one device (``make extract``), beside the
 schematic bias block, feedback networks and aggressor. Since the gain step,
 tical_feedback is drawn too and extracted the same way, and the
 schematic blocks beside the two extractions are the bias block, the
-gain decoder, the code-3 sinks and the aggressor.
+gain decoder, the code-3 sinks and the aggressor. The receiver's mixer, LO
+drivers and gate bias are schematics with estimated wire loads.
+
+Receiver baseband
+-----------------
+
+The receiver puts a quadrature 25% passive mixer in front of two TICAL
+channels, I and Q (``tical_rx``). Eight nfet_01v8_lvt switches of
+24/0.15 um (``tical_mixer``) sit at the TIAs' 0.9 V input common mode, with
+a 5 pF capacitor on each baseband node. Each of the four LO phases drives
+its pair of gates through a two-inverter chain and a coupling capacitor Cc
+(``tical_lo``), and a bias resistor Rb holds each gate's average at vlo,
+1.222 vcm or about vcm + 0.2 V, which ``tical_lobias`` makes from vcm and a
+20 uA reference. We sized the chain on a deck of one phase and two switches
+at ss_cold and fs_hot, then on a deck of the four phases with the baseband
+held at 0.9 V, and then ran the short receiver bench (``rx``, 170 ns, code
+0, the TIA core extracted) at the five corners. Figures below name their
+run; unless a note says otherwise they come from the rx bench with the
+extracted TIA core and feedback networks beside the schematic mixer, LO
+drivers and bias.
+
+Gates at vlo (F4, M2)
+   With the gates' average at vcm, a gate driven to vdd is near threshold
+   at 1.62 V (review case F4). With vlo at 1.222 vcm the gate swings from
+   about 0.68 to 2.30 V at tt, so VGS is about 1.4 V when on and -0.2 V
+   when off. vlo sits 197 to 199 mV above vcm at the five corners (a
+   scratch deck of the bias cell alone).
+
+LO chain, first cut
+   The first chain, with a PMOS to NMOS ratio of 2.5 in its first
+   inverter, widened the pulse by 12 to 16 ps at ss_cold, because its
+   threshold sat low against the divider's slow 50 ps edges. A ratio near
+   5.5 moved the threshold to mid-supply. At ss_hot the first inverter's
+   3 um NMOS left lo_b at 0.26 V within the 104 ps pulse, and 3.5 um pulled
+   it down. With the four phases together the on-time at ss_hot fell to
+   19.3%, because of the 20 fF LO line on each gate and about 70 mV of
+   bounce on vdd_lo and vss_lo where two phases switch at once. Without
+   local decoupling vdd_lo bounced by about 100 mV, so each driver carries
+   about 10 pF of MOS capacitance between vdd_lo and vss_lo.
+
+Conversion at ss_hot
+   The first receiver run gave 54.6 dBohm at ss_hot, under the 55.5 dBohm
+   of row ``rx_conversion``, against 56.2 to 57.2 dBohm at the other
+   corners. The TIA's own transimpedance at 10 MHz (ac bench) would give
+   58.5 dBohm there with ideal switches, so the switches and the LO lost
+   3.9 dB, against 0.7 to 1.7 dB elsewhere. The first inverter drove the
+   second at a fan-out near 8, so the chain took about 110 ps and the
+   104 ps pulse came out triangular, peaking at 1.41 V of 1.62 V. The
+   first inverter is now 1.5 times larger and the switches are 24 um, over
+   the plan's 16 to 20 um, which takes the switch resistance at ss_hot from
+   about 95 to 71 ohm and the loss to 2.3 dB (56.23 dBohm). The faster
+   first stage made the rising path quicker than the falling one, so the
+   pulses widened and overlapped by 11 to 14 ps. The second inverter's NMOS
+   went from 5 to 6 um, which balances the on-time at ss_hot against the
+   overlap at ff_cold.
+
+Oxide at the LO's start
+   The gates start at vlo with Cc charged for a low drive, so the first
+   pulses reach about vlo + k vdd before Rb Cc brings the average down. At
+   fs_hot that gave 2.00 to 2.03 V from gate to channel, over the 1.98 V
+   limit, while the settled window held 1.61 V. Row ``rx_oxide`` is judged
+   over the whole run from the LO's start. Cc went from 15 x 15 to
+   14 x 14 um, which with the larger switch gates gives k near 0.88 and
+   1.92 V at fs_hot.
+
+Settling of the gates' average
+   The gates' average still moved by up to 19 mV across the window
+   (fs_hot). Rb Cc was 25 to 30 ns in place of the planned 10 to 20 ns, and
+   vlo's own loop recovered slowly: when the LO starts, the four Rb
+   currents (up to about 80 uA) exceeded the bias cell's 40 uA sink, its
+   pass device turned off, and the error amplifier at about 1.5 MHz took
+   over 100 ns to recover. Rb is now 20 um long (Rb Cc near 10 ns), the
+   sink 80 uA and the amplifier's tail 10 uA, with a 1 pF Miller capacitor.
+   That alone rang (a 12 mV dip with an 80 ns period), so a 3 kohm resistor
+   in series with the Miller capacitor adds a zero; an AC run of the loop
+   gives 55 to 61 deg of margin at 7 to 12 MHz at the five corners. A
+   160 uA sink left vlo only 65 to 170 mV above vcm at ss_cold, because the
+   pass device's current density was far from the mirror's. The drift is
+   now at most 2.9 mV (fs_hot).
+
+Loops with the mixer attached (F3)
+   The loop bench of the I channel with phase 0's switches held on and the
+   others off (``rx_loop``) gives 60.7 deg differential and 53.4 deg common
+   mode at ff_cold, the worst corner, against 65.6 and 51.1 deg with the
+   specification's mixer source (18 um switches, before the LO rework).
+   The held switch cannot translate the 1 kohm source to baseband, where
+   the 10 pF coupling is open, so the channel sees almost no source
+   resistance and its differential margin drops by about 5 deg. The
+   switching mixer presents about 0.8 kohm instead, so the held bench is
+   the pessimistic one. The Norton resistors go to ground on each side,
+   which adds about 1.5 deg of common-mode margin against a floating
+   2 kohm (51.8 deg at ff_cold). Switches of 12 and 28 um moved the margins
+   by at most 0.2 deg.
+
+Noise estimate
+   ngspice has no periodic noise, so the noise at the RF port is estimated
+   by .noise with phase 0 held on (``rx_noise``). The 10 pF coupling is
+   replaced by 1 uF there, because at 1 MHz 10 pF would block the path that
+   the real 2.4 GHz current takes, and the estimate would read 59 in place
+   of 5.8 pA/rtHz at tt. The held switch passes the current with a gain
+   near 1, while the switching mixer converts with sqrt(2)/pi, so the same
+   output noise referred through the mixer reads about 2.2 times (6.9 dB)
+   higher, before the noise that the LO folds in. Row
+   ``rx_noise_estimate`` therefore refers the held bench's output noise
+   through sqrt(2)/pi, 12.6 pA/rtHz at tt and 13.8 at ss_hot, and the held
+   figure is printed beside it (review case N2).
+
+Bench length and time (M3)
+   A 0.1 us run of the rx bench at tt took 1 min 58 s on one thread
+   (about 100 s of ngspice, first LO version), and a 0.2 us run 4 to 6
+   minutes: tt 4 min 51 s, ss_cold 4 min 29 s, ss_hot 5 min 28 s, ff_cold
+   5 min 41 s and fs_hot 4 min 11 s. The bench steps with
+   ``tran 5p 170n 0 10p`` and gear, because trapezoidal integration rang
+   on the LO edges and the package. A 5 ps maximum step moved the
+   conversion by 0.03 dB, the on-time by 0.03% and the LO power by 1.3%,
+   and took half as long again; a 20 ps step saved 6% of the time and
+   moved the overlap by 0.3 ps.
+
+   The first full sign-off run with the receiver took 16 minutes for the
+   rows and 22 minutes for the faults, while ``make crossings`` ran beside
+   it, because the planted LO fault reruns the rx bench at every corner,
+   two corners at a time. With Rb Cc now near 10 ns the gates settle well
+   inside 70 ns, so the bench runs 170 ns with its window from 70 ns, and
+   the aggressor is held still in it: at tt and ss_cold the aggressor had
+   added 5 to 15% to the run's time and moved no figure by more than 2 mV
+   of oxide voltage or 0.2 ps of overlap. The shorter settling moved the I
+   and Q phase by up to 0.3 deg (90.01 to 90.20 deg in the sign-off run)
+   and leaves the gates' average drifting by up to 9 mV across the window
+   (fs_hot), which moves the on-time by well under 0.1%. The records were run
+   before this change, with the aggressor running; the image record keeps
+   its 200 ns run through its own configuration.
+
+Records (M3, M4)
+   ``make rx-record`` ran the three records at transistor level on the
+   final cells in about 70 minutes on six cores (``signoff sim
+   benches/rx_records.toml``, the TIA cores extracted). The IM3 product at
+   1 MHz of two 200 uA blockers at LO + 20 and LO + 39 MHz is -68.3 to
+   -75.3 dBc against a 200 uA wanted tone at LO + 3 MHz in the same 1.1 us
+   run, worst at ss_cold, where the plan expected about -64 dBc from the
+   switches. Ten mismatch samples at tt give 47.2 to 69.2 dB of image
+   rejection, with I and Q within 0.07 dB and 0.2 deg. At full scale
+   (0.4 V peak) HD3 is -61.4 dBc at code 0 and -50.8 dBc at code 1 (ss_hot).
+   At codes 2 and 3 a 1.6 mA tone gives only 0.16 to 0.35 V peak with HD3
+   near -44 to -48 dBc, so the -40 dBc current (2.1 to 3.2 mA) lies beyond
+   the levels run and is extrapolated, as the record marks. The image
+   record first computed its rejection with the cosine of the I and Q phase
+   itself, which gives 0 dB for any pair near 90 deg; it takes the phase
+   error from +90 deg instead, so that a Q channel at -90 deg reads as
+   converting the image.
+
+Review of the receiver as built
+   The receiver took its switches past the plan's budget, so it was
+   reviewed by a reviewer who saw only the specification, the plan and an
+   amendment with the receiver's sizes, benches and figures (review cases
+   N1 to N6). We added three crossings for it to ``make crossings``:
+   ss, 85 C, 1.62 V with low passives (the least conversion), and ss and
+   sf at -40 C and 1.98 V with low passives (the longest overlap). The
+   crossing run (``make crossings``: rx and rx_loop beside the TIA's
+   benches, extracted core, with the rx bench still at 200 ns and the
+   aggressor running, before the change under "Bench length and time")
+   gave the receiver's figures below: conversion in dBohm, I and Q phase
+   in deg, on-time in %, overlap in ps, oxide in V, LO power in mW, output
+   common-mode error in mV and the two margins in deg.
+
+   ::
+
+      crossing           conv   phase  on     overl  oxide  LO    CM   PMdm  PMcm
+      ff_hot_1v62_high   57.34  89.94  23.04   0.00  1.572  3.47  0.2  66.6  59.4
+      ff_hot_1v98_low    56.42  90.00  23.84   0.74  1.838  5.50  3.0  57.3  49.7
+      fs_cold_1v62_low   55.71  90.01  23.86   3.26  1.564  3.19  3.6  58.6  50.1
+      fs_cold_1v98_low   56.19  90.01  25.47   6.44  1.858  5.01  1.0  59.7  50.3
+      fs_hot_1v62_high   56.57  89.92  22.85   0.00  1.554  3.31  1.2  66.1  57.6
+      sf_cold_1v62_high  57.41  90.02  24.08   4.91  1.519  3.19  4.5  69.4  67.1
+      sf_cold_1v98_high  57.75  89.98  26.90  13.05  1.910  5.09  1.4  69.8  66.9
+      sf_cold_1v98_low   56.30  90.01  26.58  11.83  1.830  5.00  1.4  63.3  55.4
+      sf_hot_1v62_low    55.79  90.00  23.02   0.84  1.478  3.29  1.0  57.7  52.3
+      sf_hot_1v98_low    56.37  89.99  25.01   6.29  1.813  5.28  1.9  58.9  50.7
+      ss_cold_1v62_low   55.50  90.01  23.68   3.16  1.507  3.08  4.5  61.2  52.5
+      ss_cold_1v98_low   56.14  90.01  26.22  10.24  1.850  4.93  1.8  62.6  52.8
+      ss_hot_1v62_low    54.73  90.01  22.21   0.00  1.451  3.13  1.8  57.3  49.1
+      tt_1v62            56.68  89.98  23.68   2.93  1.540  3.27  2.1  63.6  56.0
+
+   Five figures miss. The conversion is 54.73 dBohm at ss, 85 C, 1.62 V
+   and 55.496 dBohm at ss, -40 C, 1.62 V, both with low passives. It is
+   taken at 10 MHz, where the TIA with low passives has lost about 1 dB of
+   its 1 MHz transimpedance, and the plan's own extremes (-1.3 dB of
+   transimpedance and 2.6 dB of switch loss) already give 55.2 dBohm at
+   low frequency. Neighbouring gates overlap by 13.05, 11.83 and 10.24 ps
+   at sf with high and low passives and at ss with low passives, all at
+   -40 C and 1.98 V, against 10 ps. The fixed vcm + 0.5 V level sits lower
+   in the larger swing, and the slow PMOS widens the pulse. Both trade
+   against each other through the chain, and against the LO power through
+   the switch width. The same run gives a gain step error of 0.551 dB at
+   sf, -40 C, 1.98 V with low passives (0.5 dB limit), where the legs'
+   PMOS switches have their highest on-resistance against the low unit
+   resistors, and adds ss, 85 C, 1.62 V with low passives to the crossings
+   where the differential margin at code 3 misses (51.7 deg). They stand
+   in ``signoff/pending``. We made no attempt on them after the review,
+   because each change to the switches or the chain reruns the records.
+
+Start-up of the receiver (N3)
+   vdd_lo and vdd are separate pins, so nothing orders the LO against the
+   TIAs. With the LO running while the TIAs start from 0 V, the switches'
+   channels sit near 0 V while vlo is already up, and the review's scratch
+   run puts 2.1 to 2.8 V across the gate oxide. The rx bench starts from
+   the operating point and cannot see this. The fix (holding the chains
+   until the TIAs settle, or vlo from the sensed baseband common mode)
+   changes the receiver's blocks and stands in ``signoff/pending``.
+
+Rerunning a run folder by hand
+   Rerunning a signoff run folder's ``run.sp`` directly in ngspice stopped
+   on "could not find a valid modelname" for the extracted feedback
+   devices, because signoff runs ngspice with ``ngbehavior=hsa``. A
+   ``.spiceinit`` with ``set ngbehavior=hsa`` in the copied folder fixes it.
 
 Gain step
 ---------

@@ -18,14 +18,20 @@ the fix that the design carries or the reason for none, and the test or run
 that covers it. Where the covering part is not
 built yet, the case stands in ``signoff/pending`` and the row says so.
 
-The repaired circuit was reviewed once more, which gave cases F1 to F5. F1,
-F2 and F5 are settled here; F3 and F4 concern the receiver, which is not
-built yet and stands in ``signoff/pending``. The gain-step plan was reviewed
+The repaired circuit was reviewed once more, which gave cases F1 to F5; F3
+and F4 concern the receiver and are covered by its rows. The gain-step plan was reviewed
 by reading, which gave cases G1 to G3. The gain step as built, and the
 resistive common-mode averager that its full-scale bench called for, changed
 the architecture, so that amendment was reviewed by a reviewer who saw only
 the specification, the plan and the amendment, and who checked device facts
 in scratch ngspice decks of its own. That review gave cases H1 to H3.
+The plan's receiver section was reviewed by reading before the receiver
+was built, which gave cases M1 to M4, and the plan was amended for each.
+The receiver as built took its switches past the plan's budget, so it was
+reviewed by a reviewer who saw only the specification, the plan and an
+amendment giving the receiver's sizes, benches and figures, and who
+checked device facts in scratch ngspice decks of its own. That review gave
+cases N1 to N6.
 
 .. list-table::
    :header-rows: 1
@@ -367,6 +373,28 @@ in scratch ngspice decks of its own. That review gave cases H1 to H3.
        with a wide margin.
      - faults ``halved_tail_mirror`` and ``halved_tail_mirror_gm1`` in every
        sign-off run
+   * - F3
+     - The common-mode margin is the thinnest figure, and the mixer replaces
+       the 1 kohm and 5 pF source at the TIA inputs, which changes the
+       common-mode loop's load.
+     - medium
+     - The loop bench of the I channel runs with the mixer attached, phase
+       0's switches held on at the gate pulse's top level and the others
+       off at its bottom level. Both margins hold at every corner (53.4 deg
+       common mode and 60.7 deg differential at ff_cold, the worst corner).
+       The held switch leaves the channel almost no source resistance at
+       baseband, which costs about 5 deg of differential margin against the
+       switching mixer's 0.8 kohm, so the bench is the pessimistic one.
+     - rows ``rx_pm`` and ``rx_cm_pm`` at every corner (``rx_loop``)
+   * - F4
+     - With the gates driven from 0 to vdd, a double-balanced mixer of
+       nfet_01v8_lvt switches at the TIAs' 0.9 V input common mode passes
+       24 dB less at ss_cold than at tt.
+     - high
+     - The gates are AC-coupled through Cc and their average is held at
+       vlo, 1.222 vcm, through Rb. The conversion at LO + 10 MHz is 56.2 to
+       57.5 dBohm over the five corners, within 1.3 dB (sign-off run).
+     - row ``rx_conversion`` at every corner (``rx``)
    * - F5
      - ``make`` at tt printed "row cm_error, not measured", because 0.63 mV
        against a 50 mV limit looked to signoff like a figure in the wrong
@@ -443,3 +471,118 @@ in scratch ngspice decks of its own. That review gave cases H1 to H3.
        datasheet give it. A class AB stage 2 would hold code 3 within 9 mW
        and is the way to go if the radio needs it.
      - step bench ``power_N_mw`` at every corner (printed)
+   * - M1
+     - A standard-cell inverter as the bench's divider has rise and fall
+       delays that differ by more than the on-time window, so no corner-free
+       pre-skew holds the gates' on-time and overlap.
+     - high
+     - The bench drives each lo pin as the divider must: a 25% pulse within
+       1% of duty, 50 ps edges from 20 to 80%, through 100 ohm. The bench
+       prints the pins' duty beside the gates' on-time. ``tical_lo``'s first
+       inverter has its threshold near mid-supply, so it keeps the duty that
+       it is given.
+     - rows ``rx_on_time`` (22.5 to 25.4%) and ``rx_overlap`` (at most
+       6.6 ps) at every corner
+   * - M2
+     - A chain tapering by 3 leaves the 104 ps pulse short of its top at
+       ss_cold, and a chain fast enough for switches whose gates average vcm
+       costs more than the LO budget.
+     - high
+     - The gates average vlo, about vcm + 0.2 V. The chain is sized at
+       ss_cold for equal edges, with its final inverter at a fan-out near
+       1. The conversion at ss_hot then still missed (54.6 dBohm) with a
+       triangular pulse, so the first inverter is 1.5 times larger and the
+       switches are 24 um, over the plan's 16 to 20 um (design notes,
+       "Conversion at ss_hot"). The four chains take 4.2 mW at tt.
+     - rows ``rx_lo_power``, ``rx_on_time``, ``rx_overlap`` and
+       ``rx_conversion`` at every corner
+   * - M3
+     - A 2.4 GHz receiver transient steps every few picoseconds, so long
+       windows at five corners and a fault rerun would take CI past its
+       time.
+     - high
+     - A 0.1 us run at tt was timed first (1 min 58 s). CI runs one 170 ns
+       transient a corner, about 3 to 5 minutes each, with the aggressor
+       held still, because the planted LO fault reruns it at every
+       corner. The 1 MHz IM3, the image
+       rejection over mismatch and the full-scale sweep are the recorded
+       target ``make rx-record``, at transistor level.
+     - CI time on a clean clone; ``make rx-record``
+   * - M4
+     - At code 3 the full-scale output needs about twice the current that
+       the switches carry before they saturate, so the receiver clips above
+       code 1.
+     - medium
+     - Full scale with HD3 at most -40 dBc is held at codes 0 and 1. At
+       every code the record gives the largest RF current with HD3 at
+       -40 dBc, at ss_hot and ss_cold.
+     - the full-scale record of ``make rx-record``
+   * - N1
+     - The plan's own extremes miss its conversion window: the
+       transimpedance's low end (-1.3 dB) with the largest switch loss
+       (2.6 dB) gives 55.2 dBohm at low frequency, and the row takes the
+       conversion at 10 MHz, where the TIA has lost up to 2 dB more. Slow
+       switches with low passives, which no locked corner combines, fall
+       under 55.5 dBohm.
+     - high
+     - None in the circuit yet. The crossings at ss, 85 C, 1.62 V and at
+       ss, -40 C, 1.62 V with low passives give 54.73 and 55.496 dBohm
+       (``make crossings``); both stand in ``signoff/pending``. The row
+       keeps the plan's 10 MHz tone. Less switch loss at ss (wider
+       switches or more gate drive) must be weighed against the LO power
+       and the overlap at cold 1.98 V (N5).
+     - ``make crossings`` at ``ss_hot_1v62_low`` and ``ss_cold_1v62_low``
+   * - N2
+     - The held-switch noise estimate refers the output noise through a
+       current gain near 1, where the switching mixer converts with
+       sqrt(2)/pi, so it reads about 6.9 dB low before any folding; the
+       held source is also 2 kohm where the switching mixer presents about
+       0.8 kohm.
+     - medium
+     - The noise row refers the held bench's output noise through
+       sqrt(2)/pi, and the held figure is printed beside it. The source
+       impedance's share is not corrected, so the figure remains an
+       estimate, and it says so.
+     - row ``rx_noise_estimate`` (stretch, printed)
+   * - N3
+     - vdd_lo and vdd are separate pins. With the LO running while the
+       TIAs start from 0 V, the switches' channels sit near 0 V while vlo
+       is already up, so the gate-to-channel voltage reaches 2.1 to 2.8 V
+       and every switch is on.
+     - medium
+     - None yet. The LO chains must be held still until the TIAs have
+       settled, or vlo must follow the sensed baseband common mode; either
+       changes the receiver's pins or blocks. The case stands in
+       ``signoff/pending`` with the receiver start-up bench that covers it.
+     - none yet (``signoff/pending``, ``rx_startup_oxide``)
+   * - N4
+     - tical_lobias is a feedback amplifier with no row on its stability,
+       and vlo was printed nowhere.
+     - medium
+     - The rx bench prints vlo against vcm at every corner. The loop was
+       run in a scratch AC deck on a copy of the cell broken at its
+       divider (55 to 61 deg at 7 to 12 MHz over the five corners); no
+       bench row judges it, because the cell's ports do not reach the
+       loop, and that stands in ``signoff/pending``.
+     - ``rx`` bench ``vlo_above_vcm_mv`` (printed); ``signoff/pending``,
+       ``rx_bias_loop``
+   * - N5
+     - At -40 C and 1.98 V with a slow PMOS, the chain widens the pulses and
+       neighbouring gates overlap by about 10 ps.
+     - low
+     - None in the circuit yet. The crossings give 10.24 ps at ss and
+       11.83 ps at sf, -40 C, 1.98 V with low passives, and 13.05 ps at the
+       existing crossing sf, -40 C, 1.98 V with high passives, against
+       10 ps; they stand in ``signoff/pending``. The locked corners give at
+       most 6.6 ps.
+     - ``make crossings`` at ``ss_cold_1v98_low``, ``sf_cold_1v98_low``
+       and ``sf_cold_1v98_high``
+   * - N6
+     - The full-scale record takes HD3 of a 3 MHz tone at 9 MHz, where the
+       TIA's own gain is about 1.5 dB lower at ss_hot, so HD3 reads low by
+       about that much. With two levels a code, a -40 dBc current found
+       outside them is extrapolated.
+     - low
+     - The record marks every extrapolated current. Its HD3 is not
+       corrected for the TIA's response, and the record says so.
+     - the full-scale record of ``make rx-record``

@@ -17,7 +17,9 @@ feedback networks with their switches as `tical_feedback`; sign-off
 simulates the extractions of both. A Verilog-A model of the op-amp, fitted
 to the extracted core at every corner, carries the long records. The
 datasheet, `doc/datasheet.md`, holds every figure with its limit, worst
-corner, source and plot.
+corner, source and plot. Two TICAL channels behind a quadrature passive
+mixer with its LO drivers form the receiver baseband `tical_rx`
+(Receiver baseband, below).
 
 ```
  i -> inp --+-----------------+        +--> outp -> next stage (1 pF)
@@ -63,10 +65,9 @@ cap low) and fs_hot (process fs, 1.98 V, 85 C, res and cap high). The
 locked rows are judged at code 0 (att0 and att1 low). `signoff run` ends
 SIGNOFF PASS on all three configurations, `signoff/tical.toml`,
 `signoff/tical_core.toml` and `signoff/tical_feedback.toml`.
-`signoff/pending` lists the receiver (the passive mixer switches with
-their LO drivers), which the specification names as later work and which
-is not built yet, and one figure unmet at crossings outside the locked
-corners (below); it holds no unmet figure at a locked corner. signoff's own table words
+`signoff/pending` lists the drawn receiver macro, which is not built yet
+(its blocks are schematics), and one figure unmet at crossings outside the
+locked corners (below); it holds no unmet figure at a locked corner. signoff's own table words
 every row as "met on the schematic", because the bias block, the decoder
 and the sinks stay schematic. The two model rows come from the model bench
 of the same run, which fits the model to the extracted core at each corner.
@@ -107,11 +108,15 @@ model and -60.9 dBc on the transistors at fs_hot (-61.9 on both before).
 Power is limited at typical only. Over the crossings of the supply,
 temperature and process ranges (`make crossings`) it is highest at fs,
 1.98 V and -40 C with 9.21 mW. The differential phase margin at gain codes
-2 and 3 misses 55 deg at four crossings with low passives, 51.5 deg at
+2 and 3 misses 55 deg at five crossings with low passives, 51.5 deg at
 worst (ff, 1.98 V, 85 C), and stands in `signoff/pending` with the three
-attempts made; every locked corner keeps at least 56.5 deg. Every other
-row holds at every crossing. `doc/design_notes.rst` keeps the crossing
-table ("Crossings of the gain step").
+attempts made; every locked corner keeps at least 56.5 deg. The three
+crossings that the receiver's review added also give a gain step error of
+0.551 dB at sf, -40 C, 1.98 V with low passives, against 0.5 dB (0.109 dB
+at worst over the locked corners), which stands in `signoff/pending` too.
+Every other TIA row holds at every crossing; the receiver's crossings are
+below. `doc/design_notes.rst` keeps the crossing tables ("Crossings of the
+gain step", "Receiver baseband").
 
 The technique's result, from `make technique`, which draws, extracts and
 simulates the pair that `make size` chooses beside the pair that the same
@@ -172,6 +177,100 @@ for the first cut of the circuit, with Rf's switch still in; the final
 block was not run that way (`doc/design_notes.rst`, "Drawing the feedback
 networks").
 
+## Receiver baseband
+
+TICAL is also the baseband of a quadrature current-mode receiver,
+`tical_rx`. The low-noise transconductor's RF current enters a
+double-balanced passive mixer whose eight switches are driven by four 25%
+LO phases at 2.4 GHz, and two TICAL channels, I and Q, take its baseband
+current. The switches are nfet_01v8_lvt devices of 24/0.15 um at the TIAs'
+0.9 V input common mode, so their gates are AC-coupled from the LO drivers
+and held at vlo, 1.222 vcm (about vcm + 0.2 V), through a bias resistor.
+Each baseband node carries 5 pF. The mixer, the LO drivers and the bias are
+schematics with estimated wire loads; the TIA cores and feedback networks
+are simulated from their extractions.
+
+```
+            lo0..lo3 (25%, from the radio's LO divider)
+               |
+          tical_lo x4: two inverters -> Cc -> gates, Rb to vlo
+               |                                       ^
+ rfp, rfn --> tical_mixer (8 switches, 4 x 5 pF)       tical_lobias: vlo = 1.222 vcm
+               |--> ip, in --> tical (I) --> outip, outin
+               |--> qp, qn --> tical (Q) --> outqp, outqn
+```
+
+| pin | direction | function |
+|---|---|---|
+| rfp, rfn | input | RF current from the transconductor, AC-coupled; phase k joins rfp to ip, qp, in and qn in turn |
+| lo0, lo1, lo2, lo3 | input | 25% LO phases at 0, 90, 180 and 270 degrees, 0 to vdd_lo, from the LO divider |
+| att0, att1 | input | gain code of both channels, as for tical |
+| vcm | input | output common-mode reference of both channels and the reference of vlo, 0.9 V |
+| iref_i, iref_q | input | 20 uA bias reference of the I and Q channel, from vdd into the pin |
+| iref_lo | input | 20 uA reference of the gate bias, from vdd into the pin |
+| outip, outin | output | I channel's differential output |
+| outqp, outqn | output | Q channel's differential output |
+| vdd, vss | supply | the TIAs' and the bias's supply, 1.62 to 1.98 V |
+| vdd_lo, vss_lo | supply | the LO drivers' own supply, on its own package pins |
+
+The receiver rows are the project's own and run at gain code 0. Each
+figure is the worst of the five corners from `signoff run
+signoff/tical.toml`, with the TIA core and feedback networks extracted and
+the mixer, LO drivers and bias as schematics. The short receiver bench
+(`rx`) runs one 170 ns transient a corner with the LO running and two
+100 uA tones at LO + 10 and LO + 20 MHz; the loop and noise benches hold
+phase 0's switches on and the others off.
+
+| row | limit | tt | worst | bench |
+|---|---|---|---|---|
+| conversion at LO + 10 MHz, I and Q | 55.5 to 61.5 dBohm | 57.01 | 56.21 (ss_hot) | rx |
+| I and Q phase, signed | 89 to 91 deg | 90.06 | 90.20 (ss_hot) | rx |
+| I and Q gain | within 0.1 dB | 0.000 | 0.011 (ss_cold) | rx |
+| gate time above vcm + 0.6 V | 20 to 27% of the period | 24.87 | 22.51 (ss_hot) to 25.43 (ff_cold) | rx |
+| neighbouring gates both above vcm + 0.5 V | at most 10 ps | 6.1 | 6.6 (ff_cold) | rx |
+| gate to source or drain of any switch, from the LO's start | at most 1.98 V | 1.72 | 1.92 (fs_hot) | rx |
+| LO power from vdd_lo | at most 6 mW at tt | 4.18 | 5.39 (fs_hot, printed) | rx |
+| output common-mode error with the LO running | at most 10 mV | 0.7 | 4.5 (ss_cold) | rx |
+| differential phase margin, mixer attached | at least 55 deg | 64.1 | 60.7 (ff_cold) | rx_loop |
+| common-mode phase margin, mixer attached | at least 45 deg | 55.9 | 53.4 (ff_cold) | rx_loop |
+| input noise at the RF port at 1 MHz, estimate referred through the mixer (stretch, no limit) | none | 12.64 | 13.82 (ss_hot) | rx_noise |
+
+The lo pins' duty is printed beside the gates' on-time, 24.9 to 25.1% at the
+pins against the bench's 25%, and vlo sits 195 to 199 mV above vcm. The noise figure is an estimate: ngspice has
+no periodic noise, so it leaves out the noise that the LO folds in. The
+held switch passes the current with a gain near 1 where the switching mixer
+converts with sqrt(2)/pi, so the bench refers its output noise through that
+conversion (12.64 pA/rtHz at tt) and prints the held figure beside it
+(5.70 pA/rtHz). The held source is 2 kohm where the switching mixer
+presents about 0.8 kohm, which the estimate does not correct. The three records of `make rx-record`
+(outside CI, transistor level) are below.
+
+| record | limit | result | run |
+|---|---|---|---|
+| IM3 at 1 MHz, two 200 uA blockers at LO + 20 and LO + 39 MHz against a 200 uA wanted tone | at most -60 dBc | -68.3 dBc worst (ss_cold), five corners | `doc/rx_blockers_record.csv` |
+| image rejection, worst of 10 mismatch samples at tt | at least 30 dB | 47.2 dB | `doc/rx_image_record.csv` |
+| HD3 at 0.4 V peak output, codes 0 and 1, ss_hot and ss_cold | at most -40 dBc | -61.4 dBc (code 0) and -50.8 dBc (code 1), both at ss_hot | `doc/rx_fullscale_record.csv` |
+| RF current with HD3 at -40 dBc, every code, ss_hot and ss_cold | printed | 2.1 to 3.2 mA peak, extrapolated beyond the 1.6 mA level | `doc/rx_fullscale_record.csv` |
+
+The IM3 record takes its reference from a wanted tone at LO + 3 MHz in the
+same 1.1 us run, where the TIA's gain is a little lower than at 1 MHz, so
+the figure is slightly pessimistic. The full-scale record reads HD3 of a
+tone at LO + 3 MHz at 9 MHz, where the TIA's gain at ss_hot is about 1.5 dB
+lower than at 3 MHz, so its HD3 reads low by about that much. At codes 2 and
+3 the switches, not the TIA, set the range: the output at 1.6 mA is only
+0.16 to 0.35 V peak there, and a -40 dBc current beyond the two levels run
+is extrapolated.
+
+The crossings of the supply, temperature and process ranges that no locked
+corner covers (`make crossings`, fourteen of them) hold every receiver row
+but five figures: the conversion at ss with low passives and 1.62 V
+(54.73 dBohm at 85 C, 55.496 at -40 C) and the overlap at -40 C and 1.98 V
+(13.05 ps at sf with high passives, 11.83 ps at sf and 10.24 ps at ss with
+low passives). They stand in `signoff/pending`, with
+two findings of the receiver's review that no bench covers yet: the gate
+oxide while the TIAs start from 0 V with the LO running, and a row for the
+gate bias's own loop.
+
 ## Commands
 
 ```
@@ -197,6 +296,8 @@ crossings` (the crossing corners, outside CI),
 `make model-gm1` (the model's fitted gm1 against the sizing's, the check
 behind one planted fault), `make im3-record` (IM3 against blocker level on
 the model at every corner into `doc/im3_record.csv`, outside CI), `make
+rx-record` (the receiver's IM3, image-rejection and full-scale records at
+transistor level into `doc/rx_*_record.csv`, outside CI), `make
 technique` (the chosen pair and the pair sized without the layout terms,
 both drawn, extracted and simulated, into `doc/technique_record.csv`, outside
 CI) and `make datasheet` (`doc/datasheet.md` and its plots from the last

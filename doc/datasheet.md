@@ -55,41 +55,54 @@ TICAL works from 1.62 to 1.98 V and from -40 to 85 C, with vcm at 0.9 V and a re
 
 Every figure comes from one `signoff run signoff/tical.toml`, whose verdict was PASS. A row whose netlist reads "extracted core" simulated Magic's capacitance extraction of the drawn op-amp and CMFB amplifier (`tical_core`) beside the schematics of the blocks named after it. The drawn feedback networks are judged on their extraction by a configuration of their own (see Drawn feedback networks). The netlist is read from the cell list of each run. A row marked "model" comes from the Verilog-A model. Typical is the tt corner, and worst is the worst over the corners as signoff judges it, with its corner.
 
+A stretch row with no limit is printed, not judged, and its worst column gives its range over the corners.
+
 | row | limit | typical | worst | unit | netlist | run |
 |---|---|---|---|---|---|---|
-| `transimpedance`: differential transimpedance at 1 MHz with the mixer source, untrimmed | at least 64, at most 68 | 66.14 | 67.49 (ss_hot), range 64.57 to 67.49 | dBohm | extracted core and feedback with schematic bias, gain and sink | signoff run signoff/tical.toml |
-| `bandwidth`: -3 dB bandwidth of the transimpedance, from its 1 MHz value | at least 10 | 17.04 | 12.82 (ss_hot) | MHz | extracted core and feedback with schematic bias, gain and sink | signoff run signoff/tical.toml |
-| `input_impedance`: differential input impedance magnitude at 20 MHz, against the floating source | at most 200 | 89.93 | 111.6 (ss_hot) | ohm | extracted core and feedback with schematic bias, gain and sink | signoff run signoff/tical.toml |
-| `supply_rejection`: supply ripple to differential output at 1 MHz, worst of the mismatch run | at least 45 | 71.86 (median of 30 samples) | 66.14 (tt sample 23) | dB | extracted core and feedback with schematic bias, gain and sink | signoff run signoff/tical.toml |
-| `noise`: input-referred differential noise current at 1 MHz from .noise, mixer source noiseless | at most 12 | 7.661, Rg not in it (7.773 with Rg) | 8.536 (ss_hot), Rg not in it (8.656 with Rg) | pA/rtHz | extracted core and feedback with schematic bias, gain and sink | signoff run signoff/tical.toml |
-| `phase_margin`: differential loop, with the mixer source | at least 55 | 69.88 | 65.62 (ff_cold) | deg | extracted core and feedback with schematic bias, gain and sink | signoff run signoff/tical.toml |
-| `cm_phase_margin`: common-mode (CMFB) loop, with the mixer source | at least 45 | 53.76 | 51.13 (ff_cold) | deg | extracted core and feedback with schematic bias, gain and sink | signoff run signoff/tical.toml |
-| `power`: supply power of the settled circuit, taken from a transient | at most 9 | 7.688 | 7.688 (tt) | mW | extracted core and feedback with schematic bias, gain and sink | signoff run signoff/tical.toml |
-| `function_typical`: transimpedance at 1 MHz from a transient of the whole circuit | at least 64, at most 68 | 66.14 | 66.14 (tt) | dBohm | extracted core and feedback with schematic bias, gain and sink | signoff run signoff/tical.toml |
-| `function`: transimpedance at 1 MHz from a transient of the whole circuit | at least 64, at most 68 | 66.14 | 67.49 (ss_hot), range 64.57 to 67.49 | dBohm | extracted core and feedback with schematic bias, gain and sink | signoff run signoff/tical.toml |
-| `startup`: from the end of the supply ramp, started with every node at 0 V, until the output common mode stays within 10 mV of vcm and the differential output within 10 mV of 0 V | at most 5 | 0.2325 | 0.2325 (tt) | us | extracted core and feedback with schematic bias, gain and sink | signoff run signoff/tical.toml |
+| `transimpedance`: differential transimpedance at 1 MHz with the mixer source, untrimmed | at least 64, at most 68 | 66.14 | 67.49 (ss_hot), range 64.57 to 67.49 | dBohm | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
+| `bandwidth`: -3 dB bandwidth of the transimpedance, from its 1 MHz value | at least 10 | 17.04 | 12.82 (ss_hot) | MHz | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
+| `input_impedance`: differential input impedance magnitude at 20 MHz, against the floating source | at most 200 | 89.93 | 111.6 (ss_hot) | ohm | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
+| `supply_rejection`: supply ripple to differential output at 1 MHz, worst of the mismatch run | at least 45 | 71.86 (median of 30 samples) | 66.14 (tt sample 23) | dB | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
+| `noise`: input-referred differential noise current at 1 MHz from .noise, mixer source noiseless | at most 12 | 7.661, Rg not in it (7.773 with Rg) | 8.536 (ss_hot), Rg not in it (8.656 with Rg) | pA/rtHz | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
+| `phase_margin`: differential loop, with the mixer source | at least 55 | 69.88 | 65.62 (ff_cold) | deg | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
+| `cm_phase_margin`: common-mode (CMFB) loop, with the mixer source | at least 45 | 53.76 | 51.13 (ff_cold) | deg | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
+| `power`: supply power of the settled circuit, taken from a transient | at most 9 | 7.688 | 7.688 (tt) | mW | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
+| `function_typical`: transimpedance at 1 MHz from a transient of the whole circuit | at least 64, at most 68 | 66.14 | 66.14 (tt) | dBohm | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
+| `function`: transimpedance at 1 MHz from a transient of the whole circuit | at least 64, at most 68 | 66.14 | 67.49 (ss_hot), range 64.57 to 67.49 | dBohm | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
+| `startup`: from the end of the supply ramp, started with every node at 0 V, until the output common mode stays within 10 mV of vcm and the differential output within 10 mV of 0 V | at most 5 | 0.2325 | 0.2325 (tt) | us | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
 | `model_agreement`: largest transimpedance magnitude error of the Verilog-A model against the transistors, 100 kHz to 20 MHz | at most 1 | 0.005176 | 0.009372 (ss_hot) | dB | model | signoff run signoff/tical.toml |
 | `im3`: 1 MHz product of two 200 uA blockers at 20 and 39 MHz, relative to the output of a 200 uA tone at 1 MHz, from the model | at most -60 (stretch) | -64.78 | -60.72 (fs_hot) | dBc | model | signoff run signoff/tical.toml |
-| `cm_error`: output common mode against vcm at the operating point; a latched operating point fails it | at most 50 | 0.6338 | 4.435 (ss_cold) | mV | extracted core and feedback with schematic bias, gain and sink | signoff run signoff/tical.toml |
-| `cm_error_supply`: output common mode against vcm at both ends of the supply, within the start-up window | at most 10 | 2.08 at vdd=1.62, 0.5318 at vdd=1.98 | 4.435 (ss_cold vdd=1.62) | mV | extracted core and feedback with schematic bias, gain and sink | signoff run signoff/tical.toml |
-| `headroom`: least VDS above VDSAT of the input devices and their cascodes at the operating point | at least 100 | 174.7 | 154.1 (ss_cold) | mV | extracted core and feedback with schematic bias, gain and sink | signoff run signoff/tical.toml |
-| `tail_headroom`: VDS above VDSAT of the stage-1 tail at the operating point | at least 50 | 139.1 | 105.8 (ss_cold) | mV | extracted core and feedback with schematic bias, gain and sink | signoff run signoff/tical.toml |
-| `other_headroom`: least VDS above VDSAT of the stage-1 loads and sinks and the stage-2 drivers and sources at the operating point | at least 100 | 400 | 226.5 (fs_hot) | mV | extracted core and feedback with schematic bias, gain and sink | signoff run signoff/tical.toml |
-| `cm_error_mismatch`: output common mode against vcm at the operating point, worst of the mismatch run | at most 35 | 3.114 (median of 30 samples) | 11.81 (tt sample 12) | mV | extracted core and feedback with schematic bias, gain and sink | signoff run signoff/tical.toml |
-| `offset_mismatch`: differential output offset at the operating point, worst of the mismatch run | at most 25 | 3.609 (median of 30 samples) | 8.762 (tt sample 13) | mV | extracted core and feedback with schematic bias, gain and sink | signoff run signoff/tical.toml |
-| `startup_slow`: as row startup, after a 5 us supply ramp | at most 5 | 0 | 0 (tt) | us | extracted core and feedback with schematic bias, gain and sink | signoff run signoff/tical.toml |
-| `ripple`: peak-to-peak ripple of the chip's vdd against the board ground from the inverter chain | at least 20 | 22.78 | 22.78 (tt) | mV | extracted core and feedback with schematic bias, gain and sink | signoff run signoff/tical.toml |
-| `gain_step`: largest error of the 6 dB transimpedance steps between neighbouring gain codes, at 1 MHz, from one run of every code | at most 0.5 | 0.0372 | 0.1087 (ss_cold) | dB | extracted core and feedback with schematic bias, gain and sink | signoff run signoff/tical.toml |
-| `bandwidth_codes`: -3 dB bandwidth of the transimpedance at gain codes 1 to 3 | at least 10 | 33.24 at code=1, 73.94 at code=2, 144.6 at code=3 | 24.47 (ss_hot code=1) | MHz | extracted core and feedback with schematic bias, gain and sink | signoff run signoff/tical.toml |
-| `input_impedance_codes`: differential input impedance magnitude at 20 MHz at gain codes 1 to 3 | at most 200 | 64.12 at code=1, 42.85 at code=2, 25.96 at code=3 | 85.34 (ss_hot code=1) | ohm | extracted core and feedback with schematic bias, gain and sink | signoff run signoff/tical.toml |
-| `phase_margin_codes`: differential loop with the mixer source at gain codes 1 to 3 | at least 55 | 66.91 at code=1, 61.61 at code=2, 61.45 at code=3 | 56.53 (ff_cold code=3) | deg | extracted core and feedback with schematic bias, gain and sink | signoff run signoff/tical.toml |
-| `cm_phase_margin_codes`: common-mode loop with the mixer source at gain codes 1 to 3 | at least 45 | 53.45 at code=1, 52.9 at code=2, 58.51 at code=3 | 50.36 (ff_cold code=2) | deg | extracted core and feedback with schematic bias, gain and sink | signoff run signoff/tical.toml |
-| `headroom_codes`: as row headroom, at gain codes 1 to 3 | at least 100 | 174.7 at code=1, 174.7 at code=2, 169.8 at code=3 | 141.1 (ss_hot code=3) | mV | extracted core and feedback with schematic bias, gain and sink | signoff run signoff/tical.toml |
-| `other_headroom_codes`: as row other_headroom, at gain codes 1 to 3 | at least 100 | 400 at code=1, 400 at code=2, 385 at code=3 | 151.8 (ss_hot code=3) | mV | extracted core and feedback with schematic bias, gain and sink | signoff run signoff/tical.toml |
-| `fullscale_hd3`: third harmonic of a 1 MHz tone set for 0.4 V peak differential output from the corner's own transimpedance, with the aggressor running | at most -40 | -93.74 at code=0, -85.3 at code=1, -72.17 at code=2, -68.76 at code=3 | -59.77 (fs_hot code=2) | dBc | extracted core and feedback with schematic bias, gain and sink | signoff run signoff/tical.toml |
-| `fullscale_level`: peak differential output at 1 MHz in the fullscale bench, which shows that its tone was set to full scale | at least 0.36, at most 0.44 | 0.4 at code=0, 0.3999 at code=1, 0.3997 at code=2, 0.3996 at code=3 | 0.3989 (fs_hot code=2), range 0.3989 to 0.4 | V | extracted core and feedback with schematic bias, gain and sink | signoff run signoff/tical.toml |
-| `code_settle_up`: from the step of the att pins from code 0 to 3, on a peak of a full-scale 1 MHz tone, until the output stays within 1% of its new steady tone and the common mode within 10 mV of vcm | at most 1 | 0.02439 | 0.03283 (ss_hot) | us | extracted core and feedback with schematic bias, gain and sink | signoff run signoff/tical.toml |
-| `code_settle_down`: as row code_settle_up, for the step from code 3 back to 0 | at most 1 | 0.04706 | 0.06274 (ss_hot) | us | extracted core and feedback with schematic bias, gain and sink | signoff run signoff/tical.toml |
+| `cm_error`: output common mode against vcm at the operating point; a latched operating point fails it | at most 50 | 0.6338 | 4.435 (ss_cold) | mV | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
+| `cm_error_supply`: output common mode against vcm at both ends of the supply, within the start-up window | at most 10 | 2.08 at vdd=1.62, 0.5318 at vdd=1.98 | 4.435 (ss_cold vdd=1.62) | mV | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
+| `headroom`: least VDS above VDSAT of the input devices and their cascodes at the operating point | at least 100 | 174.7 | 154.1 (ss_cold) | mV | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
+| `tail_headroom`: VDS above VDSAT of the stage-1 tail at the operating point | at least 50 | 139.1 | 105.8 (ss_cold) | mV | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
+| `other_headroom`: least VDS above VDSAT of the stage-1 loads and sinks and the stage-2 drivers and sources at the operating point | at least 100 | 400 | 226.5 (fs_hot) | mV | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
+| `cm_error_mismatch`: output common mode against vcm at the operating point, worst of the mismatch run | at most 35 | 3.114 (median of 30 samples) | 11.81 (tt sample 12) | mV | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
+| `offset_mismatch`: differential output offset at the operating point, worst of the mismatch run | at most 25 | 3.609 (median of 30 samples) | 8.762 (tt sample 13) | mV | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
+| `startup_slow`: as row startup, after a 5 us supply ramp | at most 5 | 0 | 0 (tt) | us | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
+| `ripple`: peak-to-peak ripple of the chip's vdd against the board ground from the inverter chain | at least 20 | 22.78 | 22.78 (tt) | mV | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
+| `gain_step`: largest error of the 6 dB transimpedance steps between neighbouring gain codes, at 1 MHz, from one run of every code | at most 0.5 | 0.0372 | 0.1087 (ss_cold) | dB | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
+| `bandwidth_codes`: -3 dB bandwidth of the transimpedance at gain codes 1 to 3 | at least 10 | 33.24 at code=1, 73.94 at code=2, 144.6 at code=3 | 24.47 (ss_hot code=1) | MHz | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
+| `input_impedance_codes`: differential input impedance magnitude at 20 MHz at gain codes 1 to 3 | at most 200 | 64.12 at code=1, 42.85 at code=2, 25.96 at code=3 | 85.34 (ss_hot code=1) | ohm | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
+| `phase_margin_codes`: differential loop with the mixer source at gain codes 1 to 3 | at least 55 | 66.91 at code=1, 61.61 at code=2, 61.45 at code=3 | 56.53 (ff_cold code=3) | deg | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
+| `cm_phase_margin_codes`: common-mode loop with the mixer source at gain codes 1 to 3 | at least 45 | 53.45 at code=1, 52.9 at code=2, 58.51 at code=3 | 50.36 (ff_cold code=2) | deg | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
+| `headroom_codes`: as row headroom, at gain codes 1 to 3 | at least 100 | 174.7 at code=1, 174.7 at code=2, 169.8 at code=3 | 141.1 (ss_hot code=3) | mV | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
+| `other_headroom_codes`: as row other_headroom, at gain codes 1 to 3 | at least 100 | 400 at code=1, 400 at code=2, 385 at code=3 | 151.8 (ss_hot code=3) | mV | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
+| `fullscale_hd3`: third harmonic of a 1 MHz tone set for 0.4 V peak differential output from the corner's own transimpedance, with the aggressor running | at most -40 | -93.74 at code=0, -85.3 at code=1, -72.17 at code=2, -68.76 at code=3 | -59.77 (fs_hot code=2) | dBc | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
+| `fullscale_level`: peak differential output at 1 MHz in the fullscale bench, which shows that its tone was set to full scale | at least 0.36, at most 0.44 | 0.4 at code=0, 0.3999 at code=1, 0.3997 at code=2, 0.3996 at code=3 | 0.3989 (fs_hot code=2), range 0.3989 to 0.4 | V | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
+| `code_settle_up`: from the step of the att pins from code 0 to 3, on a peak of a full-scale 1 MHz tone, until the output stays within 1% of its new steady tone and the common mode within 10 mV of vcm | at most 1 | 0.02439 | 0.03283 (ss_hot) | us | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
+| `code_settle_down`: as row code_settle_up, for the step from code 3 back to 0 | at most 1 | 0.04706 | 0.06274 (ss_hot) | us | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
+| `rx_conversion`: RF differential current at LO + 10 MHz to baseband differential output, the one of I and Q further from 58.5 dBohm | at least 55.5, at most 61.5 | 57.01 | 56.21 (ss_hot), range 56.21 to 57.49 | dBohm | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
+| `rx_iq_phase`: phase of Q against I at the 10 MHz tone, signed so that Q leading reads +90 and lo1 and lo3 exchanged read -90 | at least 89, at most 91 | 90.06 | 90.2 (ss_hot), range 90 to 90.2 | deg | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
+| `rx_iq_gain`: conversion of Q against I at the 10 MHz tone | at least -0.1, at most 0.1 | -0.0001669 | 0.01098 (ss_cold), range -0.002182 to 0.01098 | dB | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
+| `rx_on_time`: share of the LO period that a switch gate spends above vcm + 0.6 V, the one of the four gates furthest from 23.5%, with the lo pins at 25% duty and 50 ps edges | at least 20, at most 27 | 24.87 | 25.43 (ff_cold), range 22.51 to 25.43 | % | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
+| `rx_overlap`: longest time within one LO period that two neighbouring gates (0-1, 1-2, 2-3, 3-0) are both above vcm + 0.5 V | at most 10 | 6.068 | 6.612 (ff_cold) | ps | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
+| `rx_oxide`: largest gate-to-source or gate-to-drain voltage of the eight mixer switches from the start of the LO to the end of the run | at most 1.98 | 1.719 | 1.92 (fs_hot) | V | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
+| `rx_lo_power`: power drawn from vdd_lo's own supply over whole LO periods; the lo pins' sources (the divider) are not included | at most 6 | 4.183 | 4.183 (tt) | mW | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
+| `rx_cm`: output common mode of I and Q, the larger error against vcm, averaged over the window with the LO running | at most 10 | 0.6627 | 4.517 (ss_cold) | mV | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
+| `rx_pm`: differential loop of the I channel behind the mixer, phase 0 held on and the others off | at least 55 | 64.06 | 60.73 (ff_cold) | deg | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
+| `rx_cm_pm`: common-mode loop of the I channel behind the mixer, phase 0 held on and the others off | at least 45 | 55.89 | 53.36 (ff_cold) | deg | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
+| `rx_noise_estimate`: estimate of the input-referred noise current at the RF port at 1 MHz, from .noise with phase 0 held on, referred through the 25% mixer's sqrt(2)/pi | no limit | 12.64 | 10.02 (ss_cold) to 13.82 (ss_hot) | pA/rtHz | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
 
 The `noise` row comes from ngspice's .noise, which does not see the input pair's gate resistance Rg, so every noise figure here leaves it out. `make size` estimates Rg at 23.2 ohm a gate (res high) and its 4kTRg at 1.44 pA/rtHz of input noise current at ss_hot, added in quadrature, so the worst figure of 8.536 pA/rtHz becomes about 8.656 pA/rtHz with Rg.
 
@@ -112,22 +125,22 @@ The step testbench runs every code one after the other in one simulation at each
 
 | figure | code 0 | codes 1 to 3 | netlist |
 |---|---|---|---|
-| Zt at 1 MHz (dBohm) | step testbench, `zt_N_db` | step testbench, `zt_N_db` | extracted core and feedback with schematic bias, gain and sink |
-| step to the next code (dB) | step testbench, `zt_N_db` minus `zt_N+1_db` | step testbench, `zt_N_db` minus `zt_N+1_db` | extracted core and feedback with schematic bias, gain and sink |
-| step error (dB) | step testbench, that step against 6 dB | step testbench, that step against 6 dB | extracted core and feedback with schematic bias, gain and sink |
-| bandwidth (MHz) | row `bandwidth`, ac testbench | row `bandwidth_codes`, ac testbench | extracted core and feedback with schematic bias, gain and sink |
-| Zin at 20 MHz (ohm) | row `input_impedance`, ac testbench | row `input_impedance_codes`, ac testbench | extracted core and feedback with schematic bias, gain and sink |
-| differential phase margin (deg) | row `phase_margin`, loop testbench | row `phase_margin_codes`, loop testbench | extracted core and feedback with schematic bias, gain and sink |
-| common-mode phase margin (deg) | row `cm_phase_margin`, loop testbench | row `cm_phase_margin_codes`, loop testbench | extracted core and feedback with schematic bias, gain and sink |
-| HD3 at full scale (dBc) | row `fullscale_hd3`, fullscale testbench | row `fullscale_hd3`, fullscale testbench | extracted core and feedback with schematic bias, gain and sink |
-| input noise at 1 MHz (pA/rtHz) | step testbench, `in_N_pa` | step testbench, `in_N_pa` | extracted core and feedback with schematic bias, gain and sink |
-| power (mW) | step testbench, `power_N_mw` | step testbench, `power_N_mw` | extracted core and feedback with schematic bias, gain and sink |
+| Zt at 1 MHz (dBohm) | step testbench, `zt_N_db` | step testbench, `zt_N_db` | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias |
+| step to the next code (dB) | step testbench, `zt_N_db` minus `zt_N+1_db` | step testbench, `zt_N_db` minus `zt_N+1_db` | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias |
+| step error (dB) | step testbench, that step against 6 dB | step testbench, that step against 6 dB | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias |
+| bandwidth (MHz) | row `bandwidth`, ac testbench | row `bandwidth_codes`, ac testbench | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias |
+| Zin at 20 MHz (ohm) | row `input_impedance`, ac testbench | row `input_impedance_codes`, ac testbench | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias |
+| differential phase margin (deg) | row `phase_margin`, loop testbench | row `phase_margin_codes`, loop testbench | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias |
+| common-mode phase margin (deg) | row `cm_phase_margin`, loop testbench | row `cm_phase_margin_codes`, loop testbench | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias |
+| HD3 at full scale (dBc) | row `fullscale_hd3`, fullscale testbench | row `fullscale_hd3`, fullscale testbench | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias |
+| input noise at 1 MHz (pA/rtHz) | step testbench, `in_N_pa` | step testbench, `in_N_pa` | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias |
+| power (mW) | step testbench, `power_N_mw` | step testbench, `power_N_mw` | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias |
 
 ### Transimpedance at every code
 
 ![Transimpedance at every code](datasheet_gain_step.png)
 
-Differential transimpedance at every gain code at tt (solid) and at the corner with the least bandwidth (dashed), from the ac testbench of the sign-off run (extracted core and feedback with schematic bias, gain and sink). The dotted line is 10 MHz.
+Differential transimpedance at every gain code at tt (solid) and at the corner with the least bandwidth (dashed), from the ac testbench of the sign-off run (extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias). The dotted line is 10 MHz.
 
 ## Supply power
 
@@ -146,6 +159,108 @@ The supply power is 7.688 mW at typical (tt), where the specification limits it 
 | sf_cold_1v98_high | sf | 1.98 | -40 | high | high | 8.446 |
 | sf_cold_1v62_high | sf | 1.62 | -40 | high | high | 6.612 |
 | fs_cold_1v62_low | fs | 1.62 | -40 | low | low | 7.264 |
+| ss_hot_1v62_low | ss | 1.62 | 85 | low | low | 6.804 |
+| ss_cold_1v98_low | ss | 1.98 | -40 | low | low | 8.965 |
+| sf_cold_1v98_low | sf | 1.98 | -40 | low | low | 8.446 |
+
+## Receiver
+
+The receiver baseband, `tical_rx`, puts a quadrature passive mixer with 25% LO phases in front of two TICAL channels, I and Q. The RF current of the low-noise transconductor enters `rfp` and `rfn`, and the 8 nfet_01v8_lvt switches of `tical_mixer` (24/0.15 um) steer it in turn to the I and Q channels' inputs. Phase k (pins `lo0` to `lo3`, 0 to 270 degrees at 2.4 GHz) joins rfp to ip, qp, in and qn in turn and rfn to the opposite input of the same channel. Each of the four baseband nodes carries a 5 pF MIM capacitor, which shunts the LO harmonics of the switched current and is the mixer source's capacitance that each TIA input sees.
+
+The switches sit at the TIAs' input common mode of 0.9 V, where a gate driven only to vdd would leave them near threshold. Their gates are therefore AC-coupled. Each phase's driver, `tical_lo`, is a chain of two inverters on its own supply (`vdd_lo`, `vss_lo`) that drives the gate through a coupling capacitor Cc of 0.4 pF, and a resistor Rb of about 18 kohm holds the gate's average at vlo. `tical_lobias` sets vlo to 1.222 vcm, about vcm + 0.2 V, with an error amplifier and a divider, so that an on switch sees about 1.2 to 1.5 V from gate to source over the supply range. The receiver runs at gain code 0 in sign-off.
+
+The receiver's pins are the ports of the `tical_rx` subcircuit.
+
+| pin | direction | description |
+|---|---|---|
+| `rfp` | input | positive RF current input, from the low-noise transconductor through its coupling capacitor |
+| `rfn` | input | negative RF current input |
+| `lo0` | input | LO phase at 0 degrees, a rail-to-rail 25% pulse at 2.4 GHz from the radio's divider |
+| `lo1` | input | LO phase at 90 degrees |
+| `lo2` | input | LO phase at 180 degrees |
+| `lo3` | input | LO phase at 270 degrees |
+| `att0` | input | gain code of both channels, low bit, as on tical |
+| `att1` | input | gain code of both channels, high bit, as on tical |
+| `vcm` | input | output common-mode reference of both channels, from which tical_lobias also sets vlo |
+| `iref_i` | input | bias reference current of the I channel, sunk by the pin |
+| `iref_q` | input | bias reference current of the Q channel, sunk by the pin |
+| `iref_lo` | input | reference current of the LO gate bias (tical_lobias), sunk by the pin |
+| `outip` | output | I channel, positive output |
+| `outin` | output | I channel, negative output |
+| `outqp` | output | Q channel, positive output |
+| `outqn` | output | Q channel, negative output |
+| `vdd` | supply | supply of the two channels and of tical_lobias |
+| `vss` | supply | ground of the two channels, the mixer and tical_lobias |
+| `vdd_lo` | supply | supply of the four LO drivers, on pins of its own |
+| `vss_lo` | supply | ground of the four LO drivers, on pins of its own |
+
+The receiver's rows are judged in the sign-off run with the rest, at gain code 0, and are described in the table of electrical characteristics.
+
+| row | limit | typical | worst | unit | netlist |
+|---|---|---|---|---|---|
+| `rx_conversion` | at least 55.5, at most 61.5 | 57.01 | 56.21 (ss_hot), range 56.21 to 57.49 | dBohm | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias |
+| `rx_iq_phase` | at least 89, at most 91 | 90.06 | 90.2 (ss_hot), range 90 to 90.2 | deg | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias |
+| `rx_iq_gain` | at least -0.1, at most 0.1 | -0.0001669 | 0.01098 (ss_cold), range -0.002182 to 0.01098 | dB | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias |
+| `rx_on_time` | at least 20, at most 27 | 24.87 | 25.43 (ff_cold), range 22.51 to 25.43 | % | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias |
+| `rx_overlap` | at most 10 | 6.068 | 6.612 (ff_cold) | ps | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias |
+| `rx_oxide` | at most 1.98 | 1.719 | 1.92 (fs_hot) | V | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias |
+| `rx_lo_power` | at most 6 | 4.183 | 4.183 (tt) | mW | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias |
+| `rx_cm` | at most 10 | 0.6627 | 4.517 (ss_cold) | mV | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias |
+| `rx_pm` | at least 55 | 64.06 | 60.73 (ff_cold) | deg | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias |
+| `rx_cm_pm` | at least 45 | 55.89 | 53.36 (ff_cold) | deg | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias |
+| `rx_noise_estimate` | no limit | 12.64 | 10.02 (ss_cold) to 13.82 (ss_hot) | pA/rtHz | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias |
+
+The blocker, image and full-scale figures need microsecond windows or mismatch samples, which take too long for the sign-off run. `make rx-record` simulates them outside CI with transistor-level TIAs and the extracted core, judges them against the limits below and writes the three records. A figure that the record had to extrapolate beyond its two levels, or a run that failed, is marked in the tables.
+
+### Blockers
+
+Two 200 uA RF blockers at LO + 20 and LO + 39 MHz put their third-order product at 1 MHz, which is compared with the output of a 200 uA wanted tone at LO + 3 MHz in the same run, in I and in Q. IM3 of the blockers is at worst -68.31 dBc, at ss_cold, against at most -60 dBc. The record is `doc/rx_blockers_record.csv`.
+
+| corner | IM3 in I (dBc) | IM3 in Q (dBc) | wanted tone in I (mV peak) | status |
+|---|---|---|---|---|
+| tt | -71.34 | -69.01 | 158.8 | pass |
+| ss_cold | -69.36 | -68.31 | 169.1 | pass |
+| ss_hot | -72.95 | -69.55 | 157.1 | pass |
+| ff_cold | -75.55 | -75.34 | 139.4 | pass |
+| fs_hot | -73.4 | -69.69 | 181.3 | pass |
+
+### Image rejection
+
+The image rejection is worked out from the gain and phase of Q against I in 10 mismatch samples of the rx testbench at tt, with tones at LO + 10 and LO + 20 MHz. The worst image rejection is 47.21 dB, in sample 4 at the 10 MHz tone, against at least 30 dB (pass). The record is `doc/rx_image_record.csv`.
+
+| sample | gain at 10 MHz (dB) | phase at 10 MHz (deg) | rejection at 10 MHz (dB) | gain at 20 MHz (dB) | phase at 20 MHz (deg) | rejection at 20 MHz (dB) | failure |
+|---|---|---|---|---|---|---|---|
+| 1 | 0.0378 | 90.2 | 51.05 | 0.05 | 90.29 | 48.36 |  |
+| 2 | 0.0087 | 90.01 | 65.93 | 0.0127 | 89.97 | 62.28 |  |
+| 3 | 0.0012 | 90.04 | 68.95 | 0.0078 | 90.07 | 62.58 |  |
+| 4 | 0.0735 | 89.88 | 47.21 | 0.0596 | 89.89 | 48.94 |  |
+| 5 | 0.0501 | 89.93 | 50.6 | 0.0433 | 89.93 | 51.82 |  |
+| 6 | 0.0077 | 89.91 | 61.22 | -0.0001 | 89.9 | 60.78 |  |
+| 7 | 0.0367 | 90.01 | 53.51 | 0.0371 | 90.01 | 53.4 |  |
+| 8 | -0.0223 | 89.9 | 56.28 | -0.0268 | 89.89 | 54.79 |  |
+| 9 | -0.0054 | 90.02 | 69.23 | 0.0036 | 89.99 | 73.47 |  |
+| 10 | 0.0616 | 90.06 | 48.92 | 0.0606 | 90.11 | 48.85 |  |
+
+### Full scale
+
+One tone at LO + 3 MHz is run at two RF levels a code, 6 dB apart, at ss_hot and ss_cold, and its third harmonic at 9 MHz is read in I and Q, the worse of the two. At codes 0 and 1, HD3 at 0.4 V peak differential output must be at most -40 dBc. At every code the RF current that gives -40 dBc is printed. Above code 1 the switches set that range, and the radio steps its transconductor down first. Both figures are interpolated linearly in dB between the two levels, or extrapolated beyond them where the table says so. The record is `doc/rx_fullscale_record.csv`.
+
+| corner | code | HD3 at 0.4 V peak (dBc) | status | RF current at -40 dBc (uA peak) |
+|---|---|---|---|---|
+| ss_hot | 0 | -61.43 | pass | 2143 (extrapolated) |
+| ss_hot | 1 | -50.78 | pass | 2289 (extrapolated) |
+| ss_hot | 2 | not judged |  | 2171 (extrapolated) |
+| ss_hot | 3 | not judged |  | 2139 (extrapolated) |
+| ss_cold | 0 | -67.9 | pass | 3197 (extrapolated) |
+| ss_cold | 1 | -57.22 | pass | 2712 (extrapolated) |
+| ss_cold | 2 | not judged |  | 2636 (extrapolated) |
+| ss_cold | 3 | not judged |  | 2610 (extrapolated) |
+
+### LO gates
+
+![LO gates](datasheet_rx_gates.png)
+
+The four switch gates over the last 2 LO periods of the rx testbench at tt and ss_cold, from the sign-off run (extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias). A gate above the dashed line, vcm + 0.6 V, counts as on for row `rx_on_time`, and two neighbouring gates above the dotted line, vcm + 0.5 V, count as overlapping for row `rx_overlap`.
 
 ## Drawn core
 
@@ -232,25 +347,25 @@ IM3 at 1 MHz against the level of each of the two blockers at 20 and 39 MHz at e
 
 ![Transimpedance and input impedance](datasheet_ac.png)
 
-Differential transimpedance and input impedance at every corner, from the ac testbench of the sign-off run (extracted core and feedback with schematic bias, gain and sink). Dashed lines are the limits, dotted lines 10 and 20 MHz.
+Differential transimpedance and input impedance at every corner, from the ac testbench of the sign-off run (extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias). Dashed lines are the limits, dotted lines 10 and 20 MHz.
 
 ### Input noise
 
 ![Input noise](datasheet_noise.png)
 
-Input-referred differential noise current at every corner, from the noise testbench of the sign-off run (extracted core and feedback with schematic bias, gain and sink). Rg is not in these figures, because .noise does not see it (see the noise row above).
+Input-referred differential noise current at every corner, from the noise testbench of the sign-off run (extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias). Rg is not in these figures, because .noise does not see it (see the noise row above).
 
 ### Loop gain
 
 ![Loop gain](datasheet_loop.png)
 
-Differential and common-mode loop gain by Tian's double injection at every corner, from the loop testbench of the sign-off run (extracted core and feedback with schematic bias, gain and sink). The common-mode loop starts at -180 degrees because the open CMFB loop has a right-half-plane pole, and its margin is read at the unity crossing.
+Differential and common-mode loop gain by Tian's double injection at every corner, from the loop testbench of the sign-off run (extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias). The common-mode loop starts at -180 degrees because the open CMFB loop has a right-half-plane pole, and its margin is read at the unity crossing.
 
 ### Start-up
 
 ![Start-up](datasheet_startup.png)
 
-Start-up from every node at 0 V with a 100 ns supply ramp, from the startup testbench of the sign-off run (extracted core and feedback with schematic bias, gain and sink). The right plot is the larger of the common-mode error and the differential output, against the 10 mV window.
+Start-up from every node at 0 V with a 100 ns supply ramp, from the startup testbench of the sign-off run (extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias). The right plot is the larger of the common-mode error and the differential output, against the 10 mV window.
 
 ### Layout of the core
 
