@@ -19,7 +19,7 @@ TICAL codechange bench: settling after the gain code steps from 0 to 3 and back,
 vsupply supply 0 dc {vdd}
 venable enable 0 dc 1
 imixer mixn mixp dc 0 ac 1 sin(0 100u 1meg)
-xdut inp inn outp outn vcm iref att0 att1 vdd_tia vss_chip tical
+xdut inp inn outp outn vcm iref att0 att1 en vdd_tia vss_chip tical
 
 * gear, because trapezoidal integration rings point to point on the clock input and the package
 .option method=gear

@@ -187,7 +187,7 @@ def transistor_noise(folder, header, netlist):
 vsupply supply 0 dc {{vdd}}
 venable enable 0 dc 1
 imixer mixn mixp dc 0 ac 1
-xdut inp inn outp outn vcm iref att0 att1 vdd_tia vss_chip tical
+xdut inp inn outp outn vcm iref att0 att1 en vdd_tia vss_chip tical
 
 .control
 set wr_vecnames
@@ -215,7 +215,7 @@ def transistor_tones(folder, header, netlist):
 vsupply supply 0 dc {{vdd}}
 venable enable 0 dc 1
 {two_tone_sources(BLOCKER)}
-xdut inp inn outp outn vcm iref att0 att1 vdd_tia vss_chip tical
+xdut inp inn outp outn vcm iref att0 att1 en vdd_tia vss_chip tical
 
 * gear, because trapezoidal integration rings point to point on the clock input and the package
 .option method=gear
@@ -261,7 +261,7 @@ vsupply supply 0 dc {{vdd}} ac 0
 venable enable 0 dc 1
 {two_tone_sources(0)}
 itest outn outp dc 0 ac 0
-xdut inp inn outp outn vcm iref att0 att1 vdd_tia vss_chip tical_model
+xdut inp inn outp outn vcm iref att0 att1 en vdd_tia vss_chip tical_model
 
 .control
 set wr_vecnames

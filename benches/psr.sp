@@ -8,7 +8,7 @@ TICAL psr bench: supply ripple to differential output, and the operating point o
 vsupply supply 0 dc {vdd} ac 1
 venable enable 0 dc 1
 imixer mixn mixp dc 0 ac 0
-xdut inp inn outp outn vcm iref att0 att1 vdd_tia vss_chip tical
+xdut inp inn outp outn vcm iref att0 att1 en vdd_tia vss_chip tical
 
 .control
 set num_threads=1

@@ -77,7 +77,7 @@ crf_n rf_sourcen 0 0.3p
 ccouple_p rf_sourcep rfp 10p
 ccouple_n rf_sourcen rfn 10p
 
-xrx rfp rfn lo0 lo1 lo2 lo3 att0 att1 vcm iref iref_q iref_lo outip outin outqp outqn vdd_tia vss_chip vdd_lo vss_lo tical_rx
+xrx rfp rfn lo0 lo1 lo2 lo3 att0 att1 en vcm iref iref_q iref_lo outip outin outqp outqn vdd_tia vss_chip vdd_lo vss_lo tical_rx
 
 * next stage
 cload_ip outip vss_chip 1p

@@ -45,8 +45,8 @@ cw_qp qp vss_chip 10f
 cw_qn qn vss_chip 10f
 
 * I and Q channels
-xi ip in outp outn vcm iref att0 att1 vdd_tia vss_chip tical
-xq qp qn outqp outqn vcm iref_q att0 att1 vdd_tia vss_chip tical
+xi ip in outp outn vcm iref att0 att1 en vdd_tia vss_chip tical
+xq qp qn outqp outqn vcm iref_q att0 att1 en vdd_tia vss_chip tical
 
 * next stage
 cload_p outp vss_chip 1p

@@ -10,7 +10,7 @@
 vsupply supply 0 pwl(0 0 {ramp} {vdd})
 venable enable 0 pwl(0 0 {ramp} 1)
 imixer mixn mixp dc 0
-xdut inp inn outp outn vcm iref att0 att1 vdd_tia vss_chip tical
+xdut inp inn outp outn vcm iref att0 att1 en vdd_tia vss_chip tical
 
 * gear, because trapezoidal integration rings point to point on the clock input and the package
 .option method=gear

@@ -11,7 +11,7 @@ TICAL step bench: transimpedance at 1 MHz at every gain code in one run, with ea
 vsupply supply 0 dc {vdd}
 venable enable 0 dc 1
 imixer mixn mixp dc 0 ac 1
-xdut inp inn outp outn vcm iref att0 att1 vdd_tia vss_chip tical
+xdut inp inn outp outn vcm iref att0 att1 en vdd_tia vss_chip tical
 
 .control
 set num_threads=1

@@ -1,5 +1,6 @@
 * TICAL bench environment: package, on-chip rail, reference and aggressor
-* Each deck sets the bench supply (node supply) and the enable node (1 when powered).
+* Each deck sets the bench supply (node supply) and the enable node (1 when powered), which ramps the
+* reference, vcm and the att and en pins with the supply.
 
 * package, 0.5 ohm and 1 nH each way
 rpkg_vdd supply pkg_vdd 0.5
@@ -21,6 +22,11 @@ batt0 att0_drive 0 v = {vdd}*v(att0_bit)*v(enable)
 ratt0 att0_drive att0 100
 batt1 att1_drive 0 v = {vdd}*v(att1_bit)*v(enable)
 ratt1 att1_drive att1 100
+
+* en pin, high = on, driven as the att pins; a deck may alter en_bit to pwl to turn the block off or on
+ven_bit en_bit 0 dc 1
+ben en_drive 0 v = {vdd}*v(en_bit)*v(enable)
+ren en_drive en 100
 
 * TIA and reference current sensed apart from the aggressor
 vsense_tia vdd_chip vdd_tia 0

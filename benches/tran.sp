@@ -15,7 +15,7 @@ venable enable 0 dc 1
 imixer mixn mixp dc 0 sin(0 {blockers ? 0 : 100u} 1meg)
 iblocker_a mixn mixp dc 0 sin(0 {blockers ? 200u : 0} 20meg)
 iblocker_b mixn mixp dc 0 sin(0 {blockers ? 200u : 0} 39meg)
-xdut inp inn outp outn vcm iref att0 att1 vdd_tia vss_chip tical
+xdut inp inn outp outn vcm iref att0 att1 en vdd_tia vss_chip tical
 
 * gear, because trapezoidal integration rings point to point on the clock input and the package
 .option method=gear

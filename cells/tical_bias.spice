@@ -1,5 +1,5 @@
 * Bias generator from the 20 uA reference
-.subckt tical_bias iref vcm vbn vbcn vbp vbn2 vdd vss
+.subckt tical_bias iref vcm en vbn vbcn vbp vbn2 vdd vss
 
 * reference diode
 xrep_ref iref vcm tref vss sky130_fd_pr__nfet_01v8_lvt W=7.2 L=0.5 nf=1 ad=2.088 as=2.088 pd=14.98 ps=14.98 ; input-device replica, holds xref at the tail VDS

@@ -1,5 +1,5 @@
 * LO driver of one phase: two inverters, then AC coupling to the switch gates
-.subckt tical_lo lo g vlo vdd_lo vss_lo
+.subckt tical_lo lo en g vlo vdd_lo vss_lo
 
 * inverter chain
 * The first stage keeps its PMOS wide so that its threshold sits near mid-supply, because the

@@ -1,5 +1,5 @@
 * LO gate bias, vlo = vcm (1 + R1/R2), about 0.2 V above vcm
-.subckt tical_lobias vcm iref_lo vlo vdd vss
+.subckt tical_lobias vcm iref_lo ip in qp qn vlo vlo_s en vdd vss
 
 * reference mirror
 xref iref_lo iref_lo vss vss sky130_fd_pr__nfet_01v8 W=20 L=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 ; four 5 um units at 20 uA

@@ -38,6 +38,7 @@ PINS = {
     "att0": ("input", "gain code, low bit, static CMOS (code = 2 att1 + att0)"),
     "att1": ("input", "gain code, high bit, static CMOS. Code n lowers the transimpedance by 6n dB from the "
                       "66 dBohm of code 0 (both low)"),
+    "en": ("input", "enable, static CMOS, high = on. Low turns the bias off with every bias node at its off rail"),
     "vdd": ("supply", "supply"),
     "vss": ("supply", "ground"),
 }
@@ -51,6 +52,7 @@ RX_PINS = {
     "lo3": ("input", "LO phase at 270 degrees"),
     "att0": ("input", "gain code of both channels, low bit, as on tical"),
     "att1": ("input", "gain code of both channels, high bit, as on tical"),
+    "en": ("input", "enable of both channels, tical_lobias and the four LO drivers, static CMOS, high = on"),
     "vcm": ("input", "output common-mode reference of both channels, from which tical_lobias also sets vlo"),
     "iref_i": ("input", "bias reference current of the I channel, sunk by the pin"),
     "iref_q": ("input", "bias reference current of the Q channel, sunk by the pin"),
