@@ -6,6 +6,7 @@ import numpy as np
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+from flow import datasheet_gain_step as gain_step  # noqa: E402
 from flow.datasheet_io import DatasheetError, measure, number_in, read_csv, read_numbers  # noqa: E402
 
 COMPARE_COLUMNS = ["frequency_hz", "transistor_db", "model_db"]
@@ -65,11 +66,11 @@ def ac(sheet, path):
 
 
 def codes(sheet, path):
-    least = sheet.least_bandwidth()
+    least = gain_step.least_bandwidth(sheet)
     corners = ["tt"] if least == "tt" else ["tt", least]
     figure, axes = new_figure()
     for style, corner in zip(("-", "--"), corners):
-        for code, folder, row, where in sheet.code_runs(corner):
+        for code, folder, row, where in gain_step.code_runs(sheet, corner):
             data = folder / "ac.dat"
             freq, output = measure.read_table(data, ["frequency", "v(outp,outn)"])
             sheet.agrees(data, "a bandwidth", measure.bandwidth(freq, output) / 1e6, row, where)
