@@ -32,7 +32,7 @@ mixer with its LO drivers form the receiver baseband `tical_rx`
                  +-- cmo <- tical_cmfb (DDA) <- average of outp, outn; vcm
  tical_core:      tical_ota and tical_cmfb, drawn by make core
  tical_feedback:  outn --Rf||Cf-- inp     outp --Rf||Cf-- inn, drawn by make feedback
-                  legs 1, 2, 3 (1, 2, 4 slices of 986 ohm || 1 pF), each through
+                  legs 1, 2, 3 (1, 2, 4 slices of 939 ohm || 1 pF), each through
                   a pfet_01v8_lvt switch at inp or inn, gates en1_b en2_b en3_b
  tical_gain:      att0, att1 -> en1_b en2_b en3_b (legs), en3 (sinks)
  tical_sink:      1.15 mA more from each of outp, outn to vss at code 3
