@@ -21,17 +21,18 @@ TOP_CELLS = ("tical", "tical_core", "tical_ota", "tical_cmfb", "tical_bias", "ti
 # blocks on the signal path; the decoder's outputs are static and stand as AC grounds
 SIGNAL_CELLS = ("tical_core", "tical_feedback", "tical_sink")
 # the prediction is made at code 0, the full transimpedance
-PINS = {"att0": "0", "att1": "0", "vdd": "vdd", "vss": "0"}
+PINS = {"att0": "0", "att1": "0", "en": "vdd", "vdd": "vdd", "vss": "0"}
 IREF = 20e-6
 VCM = 0.9
 NEXT_STAGE = 1e-12
 
 # half-circuit node of each p-side net; the n-side net carries the same signal negated. l1 to l3 join
-# each leg's resistors to its switch, and b is the code-3 sink's switched source.
+# each leg's resistors to its switch, b is the code-3 sink's switched source, and ccs joins the Miller
+# capacitance of codes 2 and 3 to its switch.
 SIDES = {"inp": "inn", "mp": "mn", "dp": "dn", "zp": "zn", "outp": "outn", "kp": "kn",
-         "l1p": "l1n", "l2p": "l2n", "l3p": "l3n", "bp": "bn"}
+         "l1p": "l1n", "l2p": "l2n", "l3p": "l3n", "bp": "bn", "ccsp": "ccsn"}
 NODES = {"inp": "g", "mp": "m", "dp": "d", "zp": "z", "outp": "o", "kp": "k",
-         "l1p": "l1", "l2p": "l2", "l3p": "l3", "bp": "b"}
+         "l1p": "l1", "l2p": "l2", "l3p": "l3", "bp": "b", "ccsp": "cs"}
 PAIR = ("xin_p", "xin_n")
 GATE = "gi"
 

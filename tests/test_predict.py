@@ -217,8 +217,8 @@ def test_passive_shunts_come_from_both_fixtures():
     assert found["second"] == pytest.approx(second)
 
 
-def test_top_instance_ties_the_gain_code_low():
-    ports = ["inp", "inn", "outp", "outn", "vcm", "iref", "att0", "att1", "vdd", "vss"]
-    assert predict.top_instance(ports) == "xdut inp inn outp outn vcm iref 0 0 vdd 0 tical"
-    with pytest.raises(predict.PredictionError, match="att0, att1"):
+def test_top_instance_ties_the_gain_code_low_and_the_enable_high():
+    ports = ["inp", "inn", "outp", "outn", "vcm", "iref", "att0", "att1", "en", "vdd", "vss"]
+    assert predict.top_instance(ports) == "xdut inp inn outp outn vcm iref 0 0 vdd vdd 0 tical"
+    with pytest.raises(predict.PredictionError, match="att0, att1, en"):
         predict.top_instance(["inp", "inn", "outp", "outn", "vcm", "iref", "vdd", "vss"])
