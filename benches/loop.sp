@@ -14,7 +14,7 @@ xcore inp inn outp_amp outn_amp vcm cmo cmc vbn vbcn vbp vbn2 vdd_tia vss_chip t
 xfb inp inn outp outn en1_b en2_b en3_b vdd_tia vss_chip tical_feedback
 xbias iref vcm en vbn vbcn vbp vbn2 vdd_tia vss_chip tical_bias
 xgain att0 att1 en1_b en2_b en3_b en3 vdd_tia vss_chip tical_gain
-xsink outp_amp outn_amp vbn2 en3 vss_chip tical_sink
+xsink outp_amp outn_amp vbn2 en3 en vdd_tia vss_chip tical_sink
 
 * differential probe at the op-amp outputs, injected antisymmetrically
 vprobe_p outp outp_amp dc 0 ac 0

@@ -50,7 +50,7 @@ xcore ip in outp_amp outn_amp vcm cmo cmc vbn vbcn vbp vbn2 vdd_tia vss_chip tic
 xfb ip in outp outn en1_b en2_b en3_b vdd_tia vss_chip tical_feedback
 xbias iref vcm en vbn vbcn vbp vbn2 vdd_tia vss_chip tical_bias
 xgain att0 att1 en1_b en2_b en3_b en3 vdd_tia vss_chip tical_gain
-xsink outp_amp outn_amp vbn2 en3 vss_chip tical_sink
+xsink outp_amp outn_amp vbn2 en3 en vdd_tia vss_chip tical_sink
 
 * next stage
 cload_p outp vss_chip 1p

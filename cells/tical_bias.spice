@@ -21,6 +21,17 @@ xpc vbcn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=60 L=1 nf=4 ad=8.7 as=13.05 p
 xpn2 vbn2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=30 L=1 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16 ; 20 uA, a copy of the vbp diode
 xdiode_n2 vbn2 vbn2 vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1/41 of a stage-2 source
 
+* enable
+* With en low every bias node sits at its off rail, and the reference current, which the chip's bias
+* generator keeps sending, goes to vss through xoff_iref instead of a mirror.
+xen_p en_b en vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives four small gates, twice the NMOS for even edges
+xen_n en_b en vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xoff_iref iref en_b vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; takes the 20 uA with iref at 12 to 29 mV over the corners; L 0.5 um, so that it leaks at most 2 pA off the reference when on
+xoff_vbn vbn en_b vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; carries only what xrgate passes from the clamped iref
+xoff_vbcn vbcn en_b vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; xpc is off with vbp at vdd
+xoff_vbn2 vbn2 en_b vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; xpn2 is off with vbp at vdd
+xoff_vbp vbp en vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; xnp is off with vbn at vss, so only leakage flows
+
 * estimated wire loads, to be dropped once the block is drawn
 cw_vbn vbn vss 20f
 cw_vbp vbp vss 20f
