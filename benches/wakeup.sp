@@ -6,6 +6,8 @@ TICAL wakeup bench: settling after en rises, with the supply, reference and vcm 
 .include benches/mixer.inc
 
 * supply, reference and vcm ramp together with en low, and en rises once the block is off
+* The bias nodes reach their off rails within tens of ns and the outputs reach vdd within 0.3 us of the
+* ramp's end. The run goes on for twice the 1 us limit after en rises, so that a drift shows.
 .param ramp=100n
 .param en_at=1u
 .param edge=1n

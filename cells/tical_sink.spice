@@ -15,7 +15,7 @@ xsw_n bn en3 vss vss sky130_fd_pr__nfet_01v8 W=160 L=0.15 nf=16 ad=23.2 as=26.1 
 * current with. Leakage alone takes them there as well, but at tt they were still 80 mV short 0.9 us
 * after the supply ramp, drawing 0.8 uA as they charged. The inputs follow through Rf, so whatever
 * hangs on them (the mixer, the receiver's common-mode sense) sees vdd while off.
-xoff_p outp en vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; takes an output and, through Rf, its input with the mixer's 5 pF to vdd within 0.3 us of the supply ramp
+xoff_p outp en vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; takes an output and, through Rf, its input with the mixer's 5 pF to vdd within 0.3 us of the supply ramp's end at ss_cold, the slowest
 xoff_n outn en vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches xoff_p
 
 * estimated wire loads to the core's outputs
