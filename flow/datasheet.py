@@ -40,7 +40,8 @@ PINS = {
     "att0": ("input", "gain code, low bit, static CMOS (code = 2 att1 + att0)"),
     "att1": ("input", "gain code, high bit, static CMOS. Code n lowers the transimpedance by 6n dB from the "
                       "66 dBohm of code 0 (both low)"),
-    "en": ("input", "enable, static CMOS, high = on. Low turns the bias off with every bias node at its off rail"),
+    "en": ("input", "enable, static CMOS, high = on. Low turns the bias off, with every bias node at its "
+                   "off rail, and holds both outputs at vdd"),
     "vdd": ("supply", "supply"),
     "vss": ("supply", "ground"),
 }
