@@ -1,4 +1,4 @@
-"""Receiver records (blockers, image rejection, full scale) from the run folders of make rx-record."""
+"""Receiver records (sequence, blockers, image rejection, full scale) from the run folders of make rx-record."""
 
 import csv
 import itertools
@@ -19,6 +19,8 @@ IRR_LIMIT_DB = 30
 HD3_LIMIT_DBC = -40
 FULL_SCALE_V = 0.4
 FULL_SCALE_CODES = (0, 1)
+OXIDE_LIMIT_V = 1.98
+WAKE_LIMIT_US = 1
 
 
 def rows_of(bench):
@@ -214,11 +216,46 @@ def fullscale(folder, output):
     return failures
 
 
+# sequence
+
+SEQUENCE_RUNS = {"rx_sequence_powerup": ("powerup", "en_low", "en_high"),
+                 "rx_sequence_en_cycle": ("start", "en_high", "en_low")}
+
+
+def sequence(folder, output):
+    rows = {row["name"]: row for row in rows_of("rx_sequence")}
+    found = runs(folder, "rx_sequence", ["tt", "ss_cold", "ss_hot", "ff_cold", "fs_hot"])
+    table, failures = [], 0
+    print(f"{'corner':>8} {'run':>22} {'phase':>8} {'oxide V':>8} {'wake us':>8}")
+    for name, phases in SEQUENCE_RUNS.items():
+        for corner, parameters in points(rows[name]):
+            figures, fault = measured("sequence", matching(found, corner, parameters))
+            if fault:
+                failures += 1
+                table.append([corner, name, "", "", "", OXIDE_LIMIT_V, WAKE_LIMIT_US, fault])
+                print(f"{corner:>8} {name:>22} {fault}")
+                continue
+            for phase in phases:
+                oxide = figures[f"oxide_{phase}_v"]
+                wake = figures["wake_us"] if phase == "en_high" else None
+                passed = oxide <= OXIDE_LIMIT_V and (wake is None or wake <= WAKE_LIMIT_US)
+                failures += not passed
+                table.append([corner, name, phase, number(oxide), number(wake), OXIDE_LIMIT_V, WAKE_LIMIT_US,
+                              "pass" if passed else "fail"])
+                print(f"{corner:>8} {name:>22} {phase:>8} {oxide:>8.3f} {'' if wake is None else f'{wake:8.3f}':>8}")
+    write(output / "rx_sequence_record.csv",
+          "largest gate-to-source or gate-to-drain voltage of the eight switches over each phase, and the time "
+          "from en's rise until both channels' outputs settle (common mode within 10 mV of vcm, differential "
+          "within 10 mV), with the LO running throughout, transistor level",
+          ["corner", "run", "phase", "oxide_v", "wake_us", "oxide_limit_v", "wake_limit_us", "status"], table)
+    return failures
+
+
 def main(folder, output):
     folder, output = Path(folder), Path(output)
     if not (folder / "spec").is_dir():
         raise measure.MeasureError(f"{folder}: no spec folder; run signoff sim on {CONFIG} into it first")
-    failures = sum(record(folder, output) for record in (blockers, image, fullscale))
+    failures = sum(record(folder, output) for record in (sequence, blockers, image, fullscale))
     print(f"{failures} failure(s) in the receiver records" if failures else "every receiver record passed")
     return 1 if failures else 0
 
