@@ -8,20 +8,20 @@
 * baseband nodes already carry 5 pF.
 
 * phase 0, I positive
-xsw0_p rfp g0 ip vss sky130_fd_pr__nfet_01v8_lvt W=24 L=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 ; about 70 ohm at ss_hot, the loss that sets the conversion there
-xsw0_n rfn g0 in vss sky130_fd_pr__nfet_01v8_lvt W=24 L=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 ; matches xsw0_p
+xsw0_p rfp g0 ip vss sky130_fd_pr__nfet_01v8_lvt W=32 L=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 ; about 51 ohm at the top of the gate pulse at ss_hot, the loss that sets the conversion there
+xsw0_n rfn g0 in vss sky130_fd_pr__nfet_01v8_lvt W=32 L=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 ; matches xsw0_p
 
 * phase 1, Q positive
-xsw1_p rfp g1 qp vss sky130_fd_pr__nfet_01v8_lvt W=24 L=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-xsw1_n rfn g1 qn vss sky130_fd_pr__nfet_01v8_lvt W=24 L=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+xsw1_p rfp g1 qp vss sky130_fd_pr__nfet_01v8_lvt W=32 L=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+xsw1_n rfn g1 qn vss sky130_fd_pr__nfet_01v8_lvt W=32 L=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 
 * phase 2, I negative
-xsw2_p rfp g2 in vss sky130_fd_pr__nfet_01v8_lvt W=24 L=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-xsw2_n rfn g2 ip vss sky130_fd_pr__nfet_01v8_lvt W=24 L=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+xsw2_p rfp g2 in vss sky130_fd_pr__nfet_01v8_lvt W=32 L=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+xsw2_n rfn g2 ip vss sky130_fd_pr__nfet_01v8_lvt W=32 L=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 
 * phase 3, Q negative
-xsw3_p rfp g3 qn vss sky130_fd_pr__nfet_01v8_lvt W=24 L=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-xsw3_n rfn g3 qp vss sky130_fd_pr__nfet_01v8_lvt W=24 L=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+xsw3_p rfp g3 qn vss sky130_fd_pr__nfet_01v8_lvt W=32 L=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+xsw3_n rfn g3 qp vss sky130_fd_pr__nfet_01v8_lvt W=32 L=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 
 * baseband capacitors, which shunt the switched current's LO harmonics
 xcb_ip ip vss sky130_fd_pr__cap_mim_m3_1 W=50 L=50 ; 5 pF, the mixer source's capacitance at each TIA input

@@ -259,7 +259,7 @@ def rx_ports():
 
 def test_receiver_section_lists_every_rx_row_and_pin(written):
     text = section((written / "datasheet.md").read_text(), "## Receiver")
-    assert "8 nfet_01v8_lvt switches of `tical_mixer` (24/0.15 um)" in text
+    assert "8 nfet_01v8_lvt switches of `tical_mixer` (32/0.15 um)" in text
     assert "1.222 vcm" in text and "gain code 0" in text
     for port in rx_ports():
         assert len([line for line in text.split("\n") if line.startswith(f"| `{port}` | ")]) == 1, port
