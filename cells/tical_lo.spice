@@ -17,7 +17,7 @@ xinv2_n drive lo_b vss_lo vss_lo sky130_fd_pr__nfet_01v8 W=12.5 L=0.15 nf=2 ad=1
 * coupling and bias
 * Cc is kept small enough that the first pulses after the LO starts, which reach about vlo + k vdd,
 * stay within the oxide limit at fs_hot.
-xcc drive g sky130_fd_pr__cap_mim_m3_1 W=15 L=15 ; 0.45 pF, k near 0.87
+xcc drive g sky130_fd_pr__cap_mim_m3_1 W=15 L=15 ; 0.45 pF, k near 0.88 with the 32 um switches
 xrb g vlo vss_lo sky130_fd_pr__res_high_po W=0.35 L=20 ; about 18 kohm, Rb Cc near 10 ns
 
 * local decoupling
