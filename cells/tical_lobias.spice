@@ -1,9 +1,10 @@
-* LO gate bias, vlo = (1 + R1/R2) times the sensed baseband common mode, about 0.2 V above vcm
+* LO gate bias, vlo = 1.222 vcm (about vcm + 0.2 V), or less while the baseband common mode is low
 .subckt tical_lobias vcm iref_lo ip in qp qn vlo vlo_s en vdd vss
 
-* vlo follows the mixer nodes' own average, so that the gates' swing rises with the channel while the
-* TIAs start. A second loop clamps vlo at 1.29 vcm, because the TIAs' common mode runs up to the rail
-* at power-up and a vlo that followed it lagged by 0.8 V when it came back (2.1 V of oxide at fs_hot).
+* A guard loop holds vlo at or below 1.294 times the mixer nodes' sensed average, so that the gates'
+* swing follows the channel while the TIAs come up. vlo does not follow the channel above vcm: at
+* power-up the TIAs' common mode runs up to the rail, and a vlo that followed it lagged by 0.8 V when
+* it came back (2.1 V of oxide at fs_hot).
 
 * common-mode sense
 xs_ip_a ip s_ip vss sky130_fd_pr__res_high_po W=0.35 L=70 ; about 140 kohm a node, 0.34 pA/rtHz into it
@@ -29,42 +30,42 @@ xtail tail bias vss vss sky130_fd_pr__nfet_01v8 W=10 L=1 nf=2 ad=1.45 as=2.9 pd=
 xsink vlo bias vss vss sky130_fd_pr__nfet_01v8 W=80 L=1 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 ; 80 uA, above the four Rb currents when the LO starts, so xpass never turns off
 
 * error amplifier, feedback on the diode side
-* While the common mode is low the pair's tail has no headroom, so xsink holds vlo down until the TIAs
-* are up, which errs on the safe side for the oxide.
 xin_fb mirror fb tail vss sky130_fd_pr__nfet_01v8_lvt W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xin_cm gate cm tail vss sky130_fd_pr__nfet_01v8_lvt W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; large area for a small offset, which the divider multiplies by 1.22
+xin_vcm gate vcm tail vss sky130_fd_pr__nfet_01v8_lvt W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; large area for a small offset, which the divider multiplies by 1.22
 xload_d mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xload_o gate mirror vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; xpass's current density, so the gate sits at the mirror's level
 
 * pass device and compensation
 xpass vlo gate mid vdd sky130_fd_pr__pfet_01v8 W=36 L=0.5 nf=8 ad=5.22 as=6.525 pd=38.32 ps=47.9 ; 90 uA for the sink and the divider
 * A light Miller capacitor lets vlo recover from the LO's start within about 100 ns, and xrz damps
-* the ringing that it would bring against the 10 pF on vlo. The clamp's Miller network loads vlo too,
+* the ringing that it would bring against the 10 pF on vlo. The guard's Miller network loads vlo too,
 * which took xrz from 3 to 8 kohm (49 to 59 deg at ff_cold).
 xcm gate zero sky130_fd_pr__cap_mim_m3_1 W=22 L=22 ; 1 pF Miller, dominant pole at the pass gate
 xrz zero vlo vss sky130_fd_pr__res_high_po W=0.69 L=16 ; about 8 kohm, a zero near the output pole
 xcl vlo vss sky130_fd_pr__cap_mim_m3_1 W=70 L=70 ; 10 pF, holds vlo against the four Rb currents at 2.4 GHz
 
-* clamp amplifier, its pass device in series with xpass, so the lower setting of vlo wins
-xtail_clamp tail_clamp bias vss vss sky130_fd_pr__nfet_01v8 W=10 L=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xin_clamp mirror_clamp clamp_fb tail_clamp vss sky130_fd_pr__nfet_01v8_lvt W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xin_ref gate_clamp vcm tail_clamp vss sky130_fd_pr__nfet_01v8_lvt W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xload_dc mirror_clamp mirror_clamp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xload_oc gate_clamp mirror_clamp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpass_clamp mid gate_clamp vdd vdd sky130_fd_pr__pfet_01v8 W=72 L=0.15 nf=8 ad=10.44 as=13.05 pd=74.32 ps=92.9 ; fully on in normal operation, its gate held near the clamp's tail
-xcm_clamp gate_clamp zero_clamp sky130_fd_pr__cap_mim_m3_1 W=22 L=22
-xrz_clamp zero_clamp vlo vss sky130_fd_pr__res_high_po W=0.69 L=6
+* guard amplifier, its pass device in series with xpass, so the lower setting of vlo wins
+* While the common mode is low the pair's tail has no headroom, so xsink holds vlo down until the TIAs
+* are up, which errs on the safe side for the oxide.
+xtail_guard tail_guard bias vss vss sky130_fd_pr__nfet_01v8 W=10 L=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xin_guard mirror_guard guard_fb tail_guard vss sky130_fd_pr__nfet_01v8_lvt W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xin_cm gate_guard cm tail_guard vss sky130_fd_pr__nfet_01v8_lvt W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xload_dg mirror_guard mirror_guard vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_og gate_guard mirror_guard vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpass_guard mid gate_guard vdd vdd sky130_fd_pr__pfet_01v8 W=72 L=0.15 nf=8 ad=10.44 as=13.05 pd=74.32 ps=92.9 ; fully on in normal operation, 8 mV across it at ss_cold
+xcm_guard gate_guard zero_guard sky130_fd_pr__cap_mim_m3_1 W=22 L=22
+xrz_guard zero_guard vlo vss sky130_fd_pr__res_high_po W=0.69 L=6
 
 * off state
 xgate_off gate en vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; turns xpass off
-xclamp_off gate_clamp en vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xguard_off gate_guard en vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xvlo_off vlo en_b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; empties the 10 pF within about 10 ns, so the gates sit at vss
 
-* divider from the Kelvin sense, R1 two units and R2 nine, the clamp's tap half a unit below fb
+* divider from the Kelvin sense, R1 two units and R2 nine, the guard's tap half a unit below fb
 xr1a vlo_s r1 vss sky130_fd_pr__res_high_po W=0.69 L=20 ; 10 uA through the eleven units
 xr1b r1 fb vss sky130_fd_pr__res_high_po W=0.69 L=20
-xr2a_top fb clamp_fb vss sky130_fd_pr__res_high_po W=0.69 L=10 ; 11/8.5, vlo at most 1.29 vcm (65 mV above its setting)
-xr2a_bottom clamp_fb r2a vss sky130_fd_pr__res_high_po W=0.69 L=10
+xr2a_top fb guard_fb vss sky130_fd_pr__res_high_po W=0.69 L=10 ; 11/8.5, so the guard stays off until the common mode falls 6% under vcm
+xr2a_bottom guard_fb r2a vss sky130_fd_pr__res_high_po W=0.69 L=10
 xr2b r2a r2b vss sky130_fd_pr__res_high_po W=0.69 L=20
 xr2c r2b r2c vss sky130_fd_pr__res_high_po W=0.69 L=20
 xr2d r2c r2d vss sky130_fd_pr__res_high_po W=0.69 L=20
