@@ -10,6 +10,7 @@ from pathlib import Path
 from typing import Callable, NamedTuple
 
 from flow import datasheet_gain_step as gain_step
+from flow import datasheet_modes as modes
 from flow import datasheet_plots as plots
 from flow import datasheet_receiver as receiver
 from flow import size, technique
@@ -75,6 +76,7 @@ SECTIONS = [
     ("## Gain step", gain_step.section),
     ("## Supply power", "supply_power"),
     ("## Receiver", receiver.section),
+    ("## Modes", modes.section),
     ("## Drawn core", "drawn_core"),
     ("## Drawn feedback networks", "drawn_feedback"),
     ("## Layout-aware sizing", "technique"),
@@ -124,6 +126,11 @@ PLOTS = [
          f"vcm + {plots.RX_ON_ABOVE_VCM:g} V, counts as on for row `rx_on_time`, and two neighbouring gates above "
          f"the dotted line, vcm + {plots.RX_OVERLAP_ABOVE_VCM:g} V, count as overlapping for row `rx_overlap`.",
          "rx_on_time"),
+    Plot("## Modes", "Power-up of the receiver", "datasheet_rx_powerup.png", plots.rx_powerup,
+         "The four switch gates, vlo and the average of the four mixer nodes while the receiver powers up from "
+         "0 V with en high and the LO running from the start, from the rx_startup testbench of the sign-off run "
+         "at tt ({netlist}). The dashed line is that average plus 1.98 V, which the gates must stay under.",
+         "rx_startup_oxide"),
 ]
 
 
@@ -148,6 +155,7 @@ class Datasheet:
         self.crossings_config = Path(arguments.crossings_config)
         self.record_path = Path(arguments.im3_record)
         self.blockers_path = Path(arguments.rx_blockers_record)
+        self.sequence_path = Path(arguments.rx_sequence_record)
         self.image_path = Path(arguments.rx_image_record)
         self.fullscale_path = Path(arguments.rx_fullscale_record)
         self.rx_top = Path(arguments.rx_top)
@@ -685,6 +693,7 @@ def main(argv=None):
     parser.add_argument("--crossings-config", default="benches/crossings.toml")
     parser.add_argument("--im3-record", default="doc/im3_record.csv")
     parser.add_argument("--rx-blockers-record", default="doc/rx_blockers_record.csv")
+    parser.add_argument("--rx-sequence-record", default="doc/rx_sequence_record.csv")
     parser.add_argument("--rx-image-record", default="doc/rx_image_record.csv")
     parser.add_argument("--rx-fullscale-record", default="doc/rx_fullscale_record.csv")
     parser.add_argument("--layout", default="doc/tical_core.png")

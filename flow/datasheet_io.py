@@ -126,3 +126,32 @@ def word_list(words):
     """Words joined as in a sentence, e.g. 'bias, feedback and gain'."""
     words = list(words)
     return ", ".join(words[:-1]) + " and " + words[-1] if len(words) > 1 else "".join(words)
+
+
+def row_table(sheet, rows):
+    """Rows of the sign-off run with their limit, typical and worst figures and netlist, from a Datasheet."""
+    cells = []
+    for row in rows:
+        name = row["name"]
+        entry = sheet.table[name]
+        if entry["state"] == "not measured" or name not in sheet.values:
+            cells.append([f"`{name}`", sheet.limit_text(row), "not measured", "not measured", entry["Unit"],
+                          "not run"])
+            continue
+        # a row that fails here has already failed the characteristics table
+        try:
+            shown = sheet.shown_figures(row)
+        except DatasheetError:
+            cells.append([f"`{name}`", sheet.limit_text(row), "not available", "", entry["Unit"], ""])
+            continue
+        cells.append([f"`{name}`", sheet.limit_text(row), shown.typical, shown.worst, entry["Unit"],
+                      shown.netlist])
+    return markdown_table(["row", "limit", "typical", "worst", "unit", "netlist"], cells)
+
+
+def record_status(path, entry, number, allowed):
+    """A record row's status, which is one of allowed or a failure that the collector wrote."""
+    status = entry["status"]
+    if status.startswith("failed:") or status in allowed:
+        return status
+    raise DatasheetError(f"{path}: status '{status}' of row {number} is not understood")

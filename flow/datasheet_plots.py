@@ -23,6 +23,7 @@ RX_SHOWN_PERIODS = 2
 RX_GATE_CORNERS = ("tt", "ss_cold")
 RX_ON_ABOVE_VCM = 0.6
 RX_OVERLAP_ABOVE_VCM = 0.5
+RX_OXIDE_LIMIT = 1.98
 
 
 def new_figure(rows=1, columns=1, **options):
@@ -237,3 +238,20 @@ def rx_gates(sheet, path):
     axes[0].set(ylabel="switch gate (V)")
     axes[0].legend(fontsize=7, loc="upper right")
     save(figure, path, *axes)
+
+
+def rx_powerup(sheet, path):
+    data = sheet.spec / "rx_startup" / "tt" / "rx_startup.dat"
+    nodes = [f"v(xrx.{node})" for node in ("ip", "in", "qp", "qn")]
+    names = ["time"] + [f"v(xrx.g{phase})" for phase in range(RX_PHASES)] + ["v(xrx.vlo)"] + nodes
+    time, *columns = measure.read_table(data, names)
+    gates, vlo, common_mode = columns[:RX_PHASES], columns[RX_PHASES], np.mean(columns[RX_PHASES + 1:], axis=0)
+    figure, axes = new_figure()
+    for phase, gate in enumerate(gates):
+        axes.plot(time * 1e9, gate, linewidth=0.3, alpha=0.6, color=f"C{phase}", label=f"g{phase}")
+    axes.plot(time * 1e9, vlo, color="black", linewidth=1.2, label="vlo")
+    axes.plot(time * 1e9, common_mode, color="C4", linewidth=1.5, label="mixer nodes' average")
+    axes.plot(time * 1e9, common_mode + RX_OXIDE_LIMIT, color="gray", linestyle="--", linewidth=0.8)
+    axes.set(xlabel="time (ns)", ylabel="voltage (V)", title="power-up at tt, LO running")
+    axes.legend(fontsize=7, loc="lower right")
+    save(figure, path, axes)

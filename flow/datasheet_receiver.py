@@ -2,8 +2,9 @@
 
 import re
 
+from flow import datasheet_modes as modes
 from flow.datasheet_io import (DatasheetError, figure_text, markdown_table, measure, number_in, read_csv,
-                               rx_record, word_list)
+                               record_status, row_table, rx_record, word_list)
 
 RX_PINS = {
     "rfp": ("input", "positive RF current input, from the low-noise transconductor through its coupling capacitor"),
@@ -41,7 +42,7 @@ RECORD_AGREEMENT = 2e-4
 
 
 def section(sheet):
-    rows = [row for row in sheet.rows if row["name"].startswith("rx_")]
+    rows = [row for row in sheet.rows if row["name"].startswith("rx_") and row["name"] not in modes.MODE_ROWS]
     if not rows:
         raise DatasheetError(f"{sheet.config_path}: no row whose name starts with rx_")
     return "\n\n".join([
@@ -49,7 +50,7 @@ def section(sheet):
         sheet.attempt(lambda: pins(sheet)),
         "The receiver's rows are judged in the sign-off run with the rest, at gain code 0, and are described "
         "in the table of electrical characteristics.",
-        rows_table(sheet, rows),
+        row_table(sheet, rows),
         "The blocker, image and full-scale figures need microsecond windows or mismatch samples, which take "
         "too long for the sign-off run. `make rx-record` simulates them outside CI with transistor-level TIAs "
         "and the extracted core, judges them against the limits below and writes the three records. A figure "
@@ -106,34 +107,6 @@ def pins(sheet):
     rows = [[f"`{port}`", *RX_PINS[port]] for port in ports]
     return ("The receiver's pins are the ports of the `tical_rx` subcircuit.\n\n"
             + markdown_table(["pin", "direction", "description"], rows))
-
-
-def rows_table(sheet, rows):
-    cells = []
-    for row in rows:
-        name = row["name"]
-        entry = sheet.table[name]
-        if entry["state"] == "not measured" or name not in sheet.values:
-            cells.append([f"`{name}`", sheet.limit_text(row), "not measured", "not measured", entry["Unit"],
-                          "not run"])
-            continue
-        # a row that fails here has already failed the characteristics table
-        try:
-            shown = sheet.shown_figures(row)
-        except DatasheetError:
-            cells.append([f"`{name}`", sheet.limit_text(row), "not available", "", entry["Unit"], ""])
-            continue
-        cells.append([f"`{name}`", sheet.limit_text(row), shown.typical, shown.worst, entry["Unit"],
-                      shown.netlist])
-    return markdown_table(["row", "limit", "typical", "worst", "unit", "netlist"], cells)
-
-
-def record_status(path, entry, number, allowed):
-    """A record row's status, which is one of allowed or a failure that the collector wrote."""
-    status = entry["status"]
-    if status.startswith("failed:") or status in allowed:
-        return status
-    raise DatasheetError(f"{path}: status '{status}' of row {number} is not understood")
 
 
 def blockers_record(sheet):

@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 EXTRACTED = "extracted core with schematic bias and feedback"
 RX_RECORDS = ["rx_blockers_record.csv", "rx_image_record.csv", "rx_fullscale_record.csv"]
+SEQUENCE_RECORD = "rx_sequence_record.csv"
 
 
 def arguments(folder, **changes):
@@ -31,6 +32,7 @@ def arguments(folder, **changes):
         "rx-blockers-record": folder / "rx_blockers_record.csv",
         "rx-image-record": folder / "rx_image_record.csv",
         "rx-fullscale-record": folder / "rx_fullscale_record.csv",
+        "rx-sequence-record": folder / "rx_sequence_record.csv",
         "layout": ROOT / "doc" / "tical_core.png",
         "feedback-layout": CASES / "datasheet_feedback_layout.png",
         "readme": ROOT / "README.md",
@@ -52,7 +54,7 @@ def copy_inputs(folder):
     shutil.copy(CASES / "datasheet_technique_record.csv", folder / "technique_record.csv")
     shutil.copy(CASES / "datasheet_prediction.json", folder / "prediction.json")
     shutil.copy(CASES / "datasheet_im3_record.csv", folder / "im3_record.csv")
-    for record in RX_RECORDS:
+    for record in RX_RECORDS + [SEQUENCE_RECORD]:
         shutil.copy(CASES / f"datasheet_{record}", folder / record)
     return folder
 
@@ -264,9 +266,10 @@ def test_receiver_section_lists_every_rx_row_and_pin(written):
     for port in rx_ports():
         assert len([line for line in text.split("\n") if line.startswith(f"| `{port}` | ")]) == 1, port
     names = [row["name"] for row in spec_rows() if row["name"].startswith("rx_")]
-    assert len(names) == 4
+    assert len(names) == 5
     for name in names:
-        assert len([line for line in text.split("\n") if line.startswith(f"| `{name}` | ")]) == 1, name
+        count = 0 if name == "rx_startup_oxide" else 1
+        assert len([line for line in text.split("\n") if line.startswith(f"| `{name}` | ")]) == count, name
     assert ("| `rx_conversion` | at least 55.5, at most 61.5 | 58.93 | 57.21 (ss_cold), range 57.21 to 58.93 | dBohm "
             f"| {EXTRACTED} |") in text
     assert f"| `rx_noise_estimate` | no limit | 3.12 | 2.74 (ss_cold) to 3.12 (tt) | pA/rtHz | {EXTRACTED} |" in text
@@ -333,6 +336,46 @@ def test_missing_rx_record_leaves_the_rest_of_the_section(inputs, record):
     assert text.count("**Not available:**") == 1
 
 
+# modes
+
+def test_modes_section_gives_the_rows_the_record_and_the_plot(written):
+    text = section((written / "datasheet.md").read_text(), "## Modes")
+    for name in ("off_current", "wakeup", "rx_startup_oxide"):
+        assert f"| `{name}` |" in text
+    assert "The largest oxide voltage is 1.803 V, at tt (after en falls)." in text
+    assert "| ss_cold | en cycle | after en rises | 1.699 | 0.455 | pass |" in text
+    assert "![Power-up of the receiver](datasheet_rx_powerup.png)" in text
+    assert (written / "datasheet_rx_powerup.png").stat().st_size > 0
+
+
+@pytest.mark.parametrize("swapped", [False, True])
+def test_sequence_worst_follows_its_row(inputs, swapped):
+    path = inputs / SEQUENCE_RECORD
+    if swapped:
+        rewrite(path, {"en_low,1.803": "en_low,1.712", "en_low,1.712": "en_low,1.803"})
+    assert datasheet.main(arguments(inputs)) == 0
+    text = section((inputs / "doc" / "datasheet.md").read_text(), "## Modes")
+    where = "ss_cold (after en falls)" if swapped else "tt (after en falls)"
+    assert f"The largest oxide voltage is 1.803 V, at {where}." in text
+
+
+@pytest.mark.parametrize("change", [{"en_high,1.744": "en_high,high"}, {"powerup,1.701": "warmup,1.701"},
+                                    {"1.98,1,pass\ntt,rx_sequence_powerup,en_high": "1.98,1,maybe\ntt,rx_sequence_powerup,en_high"}])
+def test_garbled_sequence_record_fails(inputs, change):
+    rewrite(inputs / SEQUENCE_RECORD, change)
+    assert datasheet.main(arguments(inputs)) == 1
+    text = section((inputs / "doc" / "datasheet.md").read_text(), "## Modes")
+    assert text.count("**Not available:**") == 1
+
+
+def test_missing_sequence_record_fails(inputs):
+    (inputs / SEQUENCE_RECORD).unlink()
+    assert datasheet.main(arguments(inputs)) == 1
+    text = section((inputs / "doc" / "datasheet.md").read_text(), "## Modes")
+    assert f"**Not available:** {inputs / SEQUENCE_RECORD}: can't read it" in text
+    assert "| `wakeup` | at most 1 |" in text
+
+
 # drawn feedback networks
 
 def test_drawn_feedback_section(written):
@@ -390,7 +433,7 @@ def test_plots_are_small_and_embedded(written):
     plots = sorted(written.glob("*.png"))
     assert [plot.name for plot in plots] == [f"datasheet_{name}.png" for name in
                                              ("ac", "gain_step", "im3", "loop", "model", "noise", "rx_gates",
-                                              "startup")]
+                                              "rx_powerup", "startup")]
     for plot in plots:
         assert f"]({plot.name})" in text
         assert png_size(plot) == (640, 400)

@@ -110,3 +110,31 @@ about = "estimate of the input-referred noise current at the RF port at 1 MHz"
 stretch = true
 corners = ["tt", "ss_cold"]
 reason = "the corners of the gate plot"
+
+# modes, at the corners of the gate plot
+[[spec]]
+name = "off_current"
+figure = "off.current_ua"
+max = 1
+unit = "uA"
+about = "supply current beyond the reference with en low"
+corners = ["tt"]
+reason = "typical only"
+
+[[spec]]
+name = "wakeup"
+figure = "wakeup.settle_us"
+max = 1
+unit = "us"
+about = "settling after en rises"
+corners = ["tt", "ss_cold"]
+reason = "the corners of the gate plot"
+
+[[spec]]
+name = "rx_startup_oxide"
+figure = "rx_startup.oxide_v"
+max = 1.98
+unit = "V"
+about = "largest oxide voltage of the switches at power-up"
+corners = ["tt", "ss_cold"]
+reason = "the corners of the gate plot"

@@ -23,3 +23,6 @@
 | phase of Q against I at the 10 MHz tone | at least 89, at most 91 | 90.31 | deg | ss_cold | 90.05 | 90.31 | met on the schematic |
 | share of the LO period that a switch gate spends above vcm + 0.6 V | at least 20, at most 27 | 21.4 | % | ss_cold | 21.4 | 23.6 | met on the schematic |
 | estimate of the input-referred noise current at the RF port at 1 MHz | no limit | 3.12 | pA/rtHz | tt | 2.74 | 3.12 | measured on the schematic (stretch) |
+| supply current beyond the reference with en low | at most 1 | 0.0137 | uA | tt | 0.0137 | 0.0137 | met on the schematic |
+| settling after en rises | at most 1 | 0.277 | us | tt | 0.262 | 0.277 | met on the schematic |
+| largest oxide voltage of the switches at power-up | at most 1.98 | 1.66 | V | tt | 1.52 | 1.66 | met on the schematic |
