@@ -45,8 +45,8 @@ xrz zero vlo vss sky130_fd_pr__res_high_po W=0.69 L=16 ; about 8 kohm, a zero ne
 xcl vlo vss sky130_fd_pr__cap_mim_m3_1 W=70 L=70 ; 10 pF, holds vlo against the four Rb currents at 2.4 GHz
 
 * guard amplifier, its pass device in series with xpass, so the lower setting of vlo wins
-* While the common mode is low the pair's tail has no headroom, so xsink holds vlo down until the TIAs
-* are up, which errs on the safe side for the oxide.
+* Below about 0.4 V of common mode the pair's tail runs out of headroom, so vlo stops falling at 0.41
+* to 0.55 V with the channel at 0 V (the cell alone at the five corners).
 xtail_guard tail_guard bias vss vss sky130_fd_pr__nfet_01v8 W=10 L=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xin_guard mirror_guard guard_fb tail_guard vss sky130_fd_pr__nfet_01v8_lvt W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xin_cm gate_guard cm tail_guard vss sky130_fd_pr__nfet_01v8_lvt W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
