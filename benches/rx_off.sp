@@ -71,7 +71,7 @@ save vsense_tia#branch i(vsupply_lo) v(en) v(xrx.vlo) v(xrx.g0) v(xrx.g1) v(xrx.
 
 * en low from the operating point on
 alter @ven_bit[dc] = 0
-tran 5p $&run_end 0 10p
+tran 1p $&run_end 0 1p
 
 let lo_supply_current = -i(vsupply_lo)
 wrdata rx_off.dat vsense_tia#branch lo_supply_current v(en) v(xrx.vlo) v(xrx.g0) v(xrx.g1) v(xrx.g2) v(xrx.g3)
