@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 # corners, so make check asks for enough that each fault runs its corners at once
 SIGNOFF_JOBS ?= 25
 CONFIG := signoff/tical.toml
-BENCHES := ac noise loop psr tran startup startup_slow step fullscale codechange rx rx_loop rx_noise
+BENCHES := ac noise loop psr tran startup startup_slow step fullscale codechange off wakeup rx rx_loop rx_noise rx_bias rx_startup rx_off
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PY_PACKAGES := numpy scipy gdstk matplotlib pytest
 MODEL := build/model/tical.osdi
@@ -82,11 +82,12 @@ im3-record: setup tools extract model
 	$(SIGNOFF) sim $(CONFIG) model --out build/records/model -j 5
 	$(PYTHON) benches/im3_record.py build/records/model/spec/model doc/im3_record.csv
 
-# Receiver records at transistor level, outside CI: blockers at every corner, image rejection over ten
-# mismatch samples at tt and full scale at ss_hot and ss_cold. The CSV files are written even when runs
-# or limits fail, and the target's status says so after.
+# Receiver records at transistor level, outside CI: the power-up and en sequences at tt, ss_cold and
+# fs_hot, blockers at every corner, image rejection over ten mismatch samples at tt and full scale at
+# ss_hot and ss_cold. The CSV files are written even when runs or limits fail, and the target's status
+# says so after.
 rx-record: setup tools extract
-	@$(SIGNOFF) sim benches/rx_records.toml rx_blockers rx_fullscale rx_image -j 6 --out build/records/rx; \
+	@$(SIGNOFF) sim benches/rx_records.toml rx_sequence rx_blockers rx_fullscale rx_image -j 6 --out build/records/rx; \
 	  status=$$?; echo; \
 	  $(PYTHON) benches/rx_record.py build/records/rx doc || status=1; \
 	  exit $$status
@@ -110,7 +111,7 @@ CROSSINGS := $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' benches/crossings.toml |
 
 crossings: setup tools extract
 	@rm -rf build/crossings
-	@$(SIGNOFF) sim benches/crossings.toml ac loop startup step fullscale rx rx_loop --corner $(CROSSINGS) -j 6 --out build/crossings; \
+	@$(SIGNOFF) sim benches/crossings.toml ac loop startup step fullscale off wakeup rx rx_loop rx_startup --corner $(CROSSINGS) -j 6 --out build/crossings; \
 	  status=$$?; echo; \
 	  cat build/crossings/spec/table.md || status=1; \
 	  exit $$status

@@ -10,10 +10,10 @@ venable enable 0 dc 1
 imixer mixn mixp dc 0 ac 0
 
 * top level built here, so that the loops can be broken outside tical_core
-xcore inp inn outp_amp outn_amp vcm cmo cmc vbn vbcn vbp vbn2 en2_b vdd_tia vss_chip tical_core
+xcore inp inn outp_amp outn_amp vcm cmo cmc vbn vbcn vbp vbn2 en2 en2_b vdd_tia vss_chip tical_core
 xfb inp inn outp outn en1_b en2_b en3_b vdd_tia vss_chip tical_feedback
 xbias iref vcm en vbn vbcn vbp vbn2 vdd_tia vss_chip tical_bias
-xgain att0 att1 en1_b en2_b en3_b en3 vdd_tia vss_chip tical_gain
+xgain att0 att1 en1_b en2_b en3_b en3 en2 vdd_tia vss_chip tical_gain
 xsink outp_amp outn_amp vbn2 en3 en vdd_tia vss_chip tical_sink
 
 * differential probe at the op-amp outputs, injected antisymmetrically

@@ -4,8 +4,7 @@ import math
 import sys
 
 import measure
-import post_rx
-import post_rx_startup
+import post_rx_sequence
 
 # the gates' averages settle through Rb Cc in the first 100 ns, as in post_rx.py
 SETTLED = 100e-9
@@ -13,7 +12,7 @@ SETTLED = 100e-9
 # an output tone under 1 mV is taken as missing, against tens to hundreds of mV expected
 LEAST_TONE = 1e-3
 
-CHANNELS = {"i": ("v(outip)", "v(outin)"), "q": ("v(outqp)", "v(outqn)")}
+CHANNELS = post_rx_sequence.CHANNELS
 OFFSETS = ["tone_a_offset", "tone_b_offset", "tone_c_offset"]
 AMPLITUDES = ["tone_a_amplitude", "tone_b_amplitude", "tone_c_amplitude"]
 
@@ -87,52 +86,7 @@ def fullscale(folder):
     return figures
 
 
-# the outputs count as settled as in the startup and wakeup rows
-SETTLE_WITHIN = 0.01
-MIXER_NODES = ["v(xrx.ip)", "v(xrx.in)", "v(xrx.qp)", "v(xrx.qn)"]
-
-
-def settled_after(time, columns, vcm, start, stop):
-    """Time from start until both channels' outputs stay settled, within [start, stop]."""
-    inside = time <= stop
-    times = []
-    for positive, negative in CHANNELS.values():
-        top, bottom = columns[positive][inside], columns[negative][inside]
-        times.append(measure.settle_time(time[inside], (top + bottom) / 2, top - bottom, vcm[inside], start,
-                                         SETTLE_WITHIN))
-    return max(times)
-
-
-def sequence(folder):
-    """Oxide over each phase of the sequence, and how long the outputs take to settle after each rise."""
-    names = ["vdd_level", "vcm_level", "start_off", "ramp_end", "off_at", "on_at", "run_end"]
-    _, _, start_off, ramp_end, off_at, on_at, run_end = measure.read_values(folder / "levels.txt", names)
-    switches = post_rx.switch_terminals(folder)
-    nodes = ["v(vcm_bench)", *MIXER_NODES] + [node for pair in CHANNELS.values() for node in pair]
-    nodes += sorted({node for _, gate, channel in switches for node in [gate] + channel} - set(nodes))
-    columns = dict(zip(["time"] + nodes, measure.read_table(folder / "rx_sequence.dat", ["time"] + nodes)))
-    time, vcm = columns["time"], columns["v(vcm_bench)"]
-    if time[-1] < run_end * (1 - 1e-9):
-        raise measure.MeasureError(f"{folder / 'rx_sequence.dat'}: the run ends at {time[-1]:g} s, before {run_end:g} s")
-    if start_off not in (0, 1) or not 0 < min(off_at, on_at) < max(off_at, on_at) < run_end:
-        raise measure.MeasureError(f"{folder / 'levels.txt'}: start_off {start_off:g}, en edges at {off_at:g} and "
-                                   f"{on_at:g} s do not fit a run of {run_end:g} s")
-    if start_off == 0:
-        phases = {"powerup": (0.0, off_at), "en_low": (off_at, on_at), "en_high": (on_at, run_end)}
-        figures = {"powerup_settle_us": 1e6 * settled_after(time, columns, vcm, ramp_end, off_at),
-                   "cm_ready_ns": 1e9 * post_rx_startup.common_mode_ready(
-                       time[time <= off_at], [columns[node][time <= off_at] for node in MIXER_NODES], vcm[time <= off_at])}
-    else:
-        phases = {"start": (0.0, on_at), "en_high": (on_at, off_at), "en_low": (off_at, run_end)}
-        figures = {}
-    for phase, (start, stop) in phases.items():
-        figures[f"oxide_{phase}_v"] = post_rx_startup.worst_oxide(time, columns, switches, start, stop)[0]
-    figures["oxide_worst_v"] = max(figures[f"oxide_{phase}_v"] for phase in phases)
-    figures["wake_us"] = 1e6 * settled_after(time, columns, vcm, on_at, phases["en_high"][1])
-    return figures
-
-
-RECORDS = {"blockers": blockers, "image": image, "fullscale": fullscale, "sequence": sequence}
+RECORDS = {"blockers": blockers, "image": image, "fullscale": fullscale, "sequence": post_rx_sequence.compute}
 
 
 def figures_of(record, folder):

@@ -1,5 +1,5 @@
 * Gain-step decoder and switch drivers, static CMOS
-.subckt tical_gain att0 att1 en1_b en2_b en3_b en3 vdd vss
+.subckt tical_gain att0 att1 en1_b en2_b en3_b en3 en2 vdd vss
 
 * Code n turns on legs 1 to n: en1 = att0 | att1, en2 = att1, en3 = att0 & att1. The legs' PMOS
 * switches take the complements, and the code-3 stage-2 sinks take en3.
@@ -12,7 +12,7 @@ xnor1_nb nor1 att1 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as
 xinv1_p en1 nor1 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drives the leg-1 driver
 xinv1_n en1 nor1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* en2: att1 buffered
+* en2: att1 buffered, which also gates the NMOS half of the core's code-2 Miller switch
 xinv2_p att1_b att1 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; light load on the pin
 xinv2_n att1_b att1 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xbuf2_p en2 att1_b vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -1,5 +1,5 @@
 * Two-stage Miller op-amp
-.subckt tical_ota inp inn outp outn cmc vbn vbcn vbp vbn2 cc_b vdd vss
+.subckt tical_ota inp inn outp outn cmc vbn vbcn vbp vbn2 cc cc_b vdd vss
 
 * stage 1
 xpair inp inn dp dn tail vbcn vss tical_pair
@@ -26,9 +26,12 @@ xcc_n zn outn sky130_fd_pr__cap_mim_m3_1 W=28.2 L=28.2 ; matches xcc_p
 * Miller capacitance switched in at codes 2 and 3
 * The legs raise the feedback factor at crossover by about half at code 3, so the op-amp's GBW must
 * drop with the code. The switch sits at the output, where its junction loads a low impedance, and its
-* on-resistance adds a zero above 300 MHz to the branch.
+* on-resistance adds a zero above 300 MHz to the branch. It is a transmission gate, because the PMOS
+* alone, with its bulk at vdd, reaches tens of kohm at the bottom of a full-scale swing at -40 C.
 xccs_p zp ccsp sky130_fd_pr__cap_mim_m3_1 W=20 L=20 ; 0.8 pF, half of Cc again
 xccs_n zn ccsn sky130_fd_pr__cap_mim_m3_1 W=20 L=20 ; matches xccs_p
 xccsw_p outp cc_b ccsp vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=0.35 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 ; about 0.5 kohm at VSG 0.9 V, gate on en2_b
 xccsw_n outn cc_b ccsn vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=0.35 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 ; matches xccsw_p
+xccsn_p outp cc ccsp vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 ; keeps the gate under 0.6 kohm from 0.6 to 1.2 V at the slow cold corners, gate on en2
+xccsn_n outn cc ccsn vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 ; matches xccsn_p
 .ends tical_ota

@@ -71,6 +71,7 @@ ROWS = (
      ("OPOP", {"O": "xmirror_o", "P": "xmirror_oc"})),
     (("LCRAarcl", {"L": "xlead_p", "C": "xcc_p", "R": "xrz_p", "A": "xavg_p", "a": "xavg_n", "r": "xrz_n",
                    "c": "xcc_n", "l": "xlead_n"}),),
+    (("Nn", {"N": "xccsn_p", "n": "xccsn_n"}),),
     (("CSsc", {"C": "xccs_p", "S": "xccsw_p", "s": "xccsw_n", "c": "xccs_n"}),),
 )
 
@@ -78,13 +79,13 @@ CORE = Floorplan(
     top="tical_core",
     schematic=SCHEMATIC,
     rows=ROWS,
-    ports=("inp", "inn", "outp", "outn", "vcm", "cmo", "cmc", "vbn", "vbcn", "vbp", "vbn2", "cc_b", "vdd", "vss"),
+    ports=("inp", "inn", "outp", "outn", "vcm", "cmo", "cmc", "vbn", "vbcn", "vbp", "vbn2", "cc", "cc_b", "vdd", "vss"),
     # cmo and cmc are neighbours because the CM loop is broken between them
     left=("vss", "vdd", "inp", "mp", "dp", "kp", "zp", "outp", "sa", "vc", "md", "mo", "vcm", "cmo", "cmc", "vbn",
-          "vbcn", "ocm", "ccsp", "cc_b"),
+          "vbcn", "ocm", "ccsp", "cc_b", "cc"),
     right=("vss", "vdd", "inn", "mn", "dn", "kn", "zn", "outn", "sb", "vs", "sd", "cf", "vbp", "vbn2", "ccsn"),
     # right-hand passives are mirrored, so that both sides are alike about the centre line
-    mirrored=frozenset({"xrz_n", "xcc_n", "xlead_n", "xavg_n", "xccs_n", "xccsw_n"}),
+    mirrored=frozenset({"xrz_n", "xcc_n", "xlead_n", "xavg_n", "xccs_n", "xccsw_n", "xccsn_n"}),
     # about 1 um of metal per mA
     width={"vdd": 2.0, "vss": 2.0, "outp": 1.6, "outn": 1.6, "tail": 0.8},
     stub_width={"vdd": 0.6, "vss": 0.6, "outp": 0.6, "outn": 0.6},
