@@ -14,6 +14,160 @@ schematic blocks beside the two extractions are the bias block, the
 gain decoder, the code-3 sinks and the aggressor. The receiver's mixer, LO
 drivers and gate bias are schematics with estimated wire loads.
 
+Enable, start-up and the crossing repairs
+-----------------------------------------
+
+TICAL and the receiver gained the pin en (static CMOS at vdd, high = on).
+With en low, ``tical_bias`` pulls vbn, vbcn and vbn2 to vss and vbp to vdd
+and takes the reference current to vss through a switch of its own,
+``tical_sink`` holds both outputs at vdd, each LO driver's first stage (now
+a NAND of lo and en) holds its coupling capacitor's driven plate low, and
+``tical_lobias`` pulls vlo to vss. ``tical_lobias`` now sets vlo from vcm
+through its Kelvin sense vlo_s, with a guard loop that holds vlo at or below
+1.294 times the sensed average of the four mixer nodes. The core gained a
+Miller capacitance switched in at codes 2 and 3. Unless a note says
+otherwise, figures come from ``signoff sim signoff/tical.toml`` runs at the
+five corners with the TIA core and feedback networks extracted and the
+other blocks as schematics.
+
+Off state too slow to reach
+   With only the bias switches, the outputs floated. At tt they were still
+   80 mV short of vdd 0.9 us after the supply ramp and drew 0.78 uA while
+   leakage of the stage-2 drivers charged them, against 2.4 nA at the off
+   operating point. Two 2/0.5 um PMOS pull-ups in ``tical_sink`` hold the
+   outputs at vdd while off; the off bench then reads 0.009 to 0.022 uA
+   beyond the reference at four corners and 0.69 uA at fs_hot, where the
+   bias mirrors' PMOS with their gates at vdd leak.
+
+Off current biased by the aggressor
+   The off bench read -0.011 uA at tt and -0.045 uA at ff_cold, because the
+   aggressor's ripple current through the sensed rail leaves a residue of
+   24 to 54 nA of either sign in the window's average. The off bench holds
+   the aggressor still; the wake-up bench keeps it, which moves its figure
+   by 0.1 ns.
+
+Outputs held at vss while off (tried and dropped)
+   Review case Q1 proposed holding the outputs, and so the mixer nodes, at
+   vss while off, with pull-ups on the stage-1 outputs inside the core to
+   keep the stage-2 drivers off. Drawn and extracted, that took the off
+   current to 2.15 uA at tt and 145.5 uA at fs_hot (off bench), because the
+   two 180 um pfet_01v8_lvt drivers then leak with vdd across them, where
+   the outputs at vdd leave them no drain voltage. The change was reverted.
+
+Gate bias following the sensed common mode
+   The first cell set vlo to 1.22 times the sensed average, as planned. At
+   power-up the TIAs' common mode runs up to the rail for about 200 ns at
+   every corner, vlo followed it to 1.85 V and lagged when it came back,
+   which gave 2.117 V of oxide at 277 ns at fs_hot (rx_startup at 300 ns)
+   and 1.807 V at tt. A clamp at 1.29 vcm with a 36/0.5 um pass device in
+   series left vlo only 150 mV above vcm at ss_cold and cut the loop's
+   margin to 44.0 deg at ff_cold; a 72/0.15 um series device and 8 kohm in
+   place of 3 kohm in the zero gave 59.4 deg. With the sensed average on
+   the main loop and vcm on the clamp, vlo sat at the clamp 100 ns after
+   the channel had settled (1.599 V of oxide at fs_hot). The roles were
+   swapped: vcm drives the main loop and the sensed average the guard,
+   which gives 1.536 V at fs_hot. With the channel near 0 V the guard's
+   NMOS pair runs out of headroom and vlo stops at 0.41 to 0.55 V (the cell
+   alone); a PMOS-pair guard and a sub-uA pull-up on the guard's output
+   were tried and reverted.
+
+Start-up protection that power-up does not exercise
+   The review expected the channel to lag vlo at power-up (case N3). In
+   this TIA it leads: the outputs, and through Rf the inputs, overshoot
+   towards vdd while the CMFB starts, and vlo rises at about 10 mV/ns. The
+   largest oxide voltage of the start-up bench is that of the settled
+   receiver near the end of the run (1.22 to 1.54 V), and the planted fault
+   that gives the guard vcm in place of the sensed average reads the same
+   1.412 V at tt. The fault's patch is kept, but it is not caught by row
+   ``rx_startup_oxide`` and stands in ``signoff/pending``.
+
+LO driver with the en gate
+   A NAND first stage with the old sizes widened the pulses (on-time 26.8%
+   at tt, 21.4 ps of overlap at sf, -40 C, 1.98 V, high passives) with a
+   10.5/10.5 um stack, and an 8/8 um stack narrowed ss_hot to 21.5% with
+   14.0 ps of overlap still. The stack moves the first stage's threshold
+   and its lo_b fall, so the whole chain was sized again with it in place,
+   on a scratch deck of the four drivers into the mixer's gates with the
+   baseband held at vcm. Four-inverter chains took the on-time at ss_hot to
+   0 to 19% at 5.2 to 7 mW, because their middle stages are too slow for a
+   104 ps pulse at 1.62 V. Doubling the second stage alone took the overlap
+   to 0.9 ps but the ss_hot on-time to 14% and the conversion down by 4 dB.
+   An ideal drive would gain only 1.33 dB at ss, 85 C, 1.62 V, and at edges
+   near 36 ps a wider pulse gains at most 0.3 dB, so the conversion needed
+   faster edges and wider switches, not duty.
+
+Conversion at slow 1.62 V and overlap at cold 1.98 V (N1, N5), first attempt
+   The switches went from 24 to 32/0.15 um, which takes the on-resistance
+   at the top of the gate pulse at ss_hot from 67 to 51 ohm. The chain
+   scaled 1.33 times for them met the conversion but took the overlap to
+   16 ps, so the second stage's NMOS went to 12.5 um and the gate now falls
+   faster than it rises (19 against 30 ps, 20 to 80%, at sf, -40 C, 1.98 V),
+   as review case P5 asks. The first stage's PMOS is 43.2 um, the second
+   stage's 29 um and Cc 0.45 pF. The rx bench gives 55.58 dBohm at ss,
+   85 C, 1.62 V (54.72 before) and 55.92 at ss, -40 C, 1.62 V, both with low
+   passives, and 8.77 ps of overlap at sf, -40 C, 1.98 V with high passives
+   (12.95 before), 7.70 ps with low passives and 5.91 ps at ss, -40 C,
+   1.98 V. The LO power at tt is 5.92 mW against 6 mW, and 7.25 to 7.65 mW
+   at ff_cold and fs_hot (printed). The rx bench at tt takes 5 min 43 s,
+   against 4 min 39 s before, because the faster edges add time steps.
+
+Off current of the receiver at 10 ps steps
+   The receiver's off bench first stepped as the rx bench does (at most
+   10 ps) and read 9.5 to 12.4 uA flowing back into vdd_lo at the five
+   corners. The same 20 ns at 1 ps steps reads -0.035 uA at tt; a scratch
+   deck of one driver shows the stack node of each NAND charging on the
+   first LO pulses and the integration error of the 10 ps steps on the
+   drivers' edges. The bench now steps at 1 ps and averages the last 24 LO
+   periods; a run takes about 4 minutes a corner.
+
+make size with the enable
+   The half-circuit deck of ``make size`` left en unconnected, where ngspice
+   settled it at 1.61 V, and it took the new Miller capacitance's own node
+   as an AC ground, which put 0.8 pF from the nulling-resistor node to
+   ground at code 0: the predicted Zin at ss_hot rose from 106.2 to
+   114.8 ohm. The deck ties en to vdd and the node is part of the half
+   circuit.
+
+Code-2 and code-3 margin, fourth attempt (compensation that follows the code)
+   The three earlier attempts changed the slices' capacitance and the
+   code-3 sink current. At codes 2 and 3 the legs raise the loop's feedback
+   factor at crossover by about half, while the op-amp's GBW stays that of
+   code 0, so the fourth attempt lowers the GBW with the code. A scratch
+   run with Cc 1.5 times larger at every code (schematic core, loop bench at
+   ff, 1.98 V, 85 C with low passives, code 3) took the differential margin
+   from 56.6 to 68.1 deg. The core now carries 0.8 pF more Miller
+   capacitance a side in series with a switch at the output, on at codes 2
+   and 3, and ``make core`` draws the new devices in two rows of their own
+   above the Miller capacitors (DRC and LVS clean). The switch was first a
+   40/0.35 um pfet_01v8_lvt on the leg-2 enable en2_b. With the core and
+   feedback networks extracted, the least differential margin over codes 1
+   to 3 is 60.1 deg (ff, 1.98 V, 85 C, low passives, code 1) and the least
+   common-mode margin 46.0 deg (ss, 1.62 V, 85 C, low passives, code 1),
+   over the five corners and the fourteen crossings (``signoff sim
+   benches/crossings.toml loop ac step`` at every code). At code 0 the
+   margins moved by at most 0.4 deg (70.2 and 54.0 deg at tt) and Zin at
+   20 MHz by 0.8 ohm (112.4 ohm at ss_hot). The code change still settles
+   within 63 ns. The model bench's code-3 comparison, which the fitted
+   code-0 op-amp cannot follow, reads up to 0.16 dB (ff_cold) instead of
+   0.10 dB; it is printed and judged by no row. Review case Q6 then showed
+   that the PMOS alone, with its bulk at vdd, reaches 8 to 94 kohm at -40 C
+   and 1.98 V once a full-scale swing takes the output to 0.8 or 0.7 V, so
+   the added capacitance drops out at the bottom of the swing. The switch
+   is now a transmission gate with a 20/0.15 um nfet_01v8_lvt on en2, which
+   the decoder exports; the core is 218 x 256 um.
+
+Gain step at sf, -40 C, 1.98 V (first attempt)
+   The legs' PMOS switches have their bulk at vdd, so at 1.98 V and -40 C
+   with a slow PMOS their on-resistance is highest, and the step from code
+   0 to 1 was 5.45 dB (0.551 dB of error) with low passives. Over the five
+   corners and fourteen crossings the first step ran from 5.45 to 6.05 dB,
+   so the 986 ohm unit left the errors one-sided. The unit is now 939 ohm
+   (L 15.29 um), which puts the steps between 5.62 dB (sf, -40 C, 1.98 V,
+   low passives) and 6.26 dB (fs, 1.62 V, 85 C, high passives); the worst
+   error is 0.384 dB, and 0.262 dB at the locked corners (fs_hot), where it
+   was 0.109 dB. The shorter unit cost 0.4 deg of differential margin at
+   code 3 before the switched Miller capacitance above.
+
 Receiver baseband
 -----------------
 

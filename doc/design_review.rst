@@ -33,6 +33,16 @@ amendment giving the receiver's sizes, benches and figures, and who
 checked device facts in scratch ngspice decks of its own. That review gave
 cases N1 to N6.
 
+The receiver as built was reviewed once more by reading, which gave cases
+R1 to R4, and the plan's sections on the enable, the crossings to close,
+the drawn blocks and the macros were reviewed by reading before the enable
+was built, which gave cases P1 to P5; the plan was amended for each. The
+enable and the crossing repairs as built changed the op-amp's compensation,
+the off state, the LO chain, the switch width and the gate bias's loops,
+so that amendment was reviewed by a reviewer who saw only the
+specification, the plan and the amendment, and who checked device facts
+in scratch ngspice decks of its own. That review gave cases Q1 to Q7.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 40 8 30 30
@@ -586,3 +596,130 @@ cases N1 to N6.
      - The record marks every extrapolated current. Its HD3 is not
        corrected for the TIA's response, and the record says so.
      - the full-scale record of ``make rx-record``
+   * - R1
+     - The plan budgeted the switches at 16 to 20 um, where the conversion
+       at ss_hot needed 24 um.
+     - low
+     - The plan gives the built width and why; the pending row on it was
+       removed. The switches are now 32 um (case N1 below), which the
+       plan's budget row does not give yet.
+     - ``signoff/pending``, ``plan_switch_width``
+   * - R2
+     - The plan's noise row did not say that the held-switch estimate is
+       referred through the mixer's sqrt(2)/pi.
+     - low
+     - The plan says so; the pending row was removed.
+     - row ``rx_noise_estimate``
+   * - R3
+     - The tool notes did not say that a run folder's run.sp, rerun by hand,
+       needs ``set ngbehavior=hsa``.
+     - low
+     - The tool notes say so; the pending row was removed.
+     - design notes, "Rerunning a run folder by hand"
+   * - R4
+     - N1, N3, N4 and N5, the code-2 and code-3 margin and the gain step at
+       their crossings were open.
+     - high
+     - The start-up, off and bias-loop benches and their rows; the crossing
+       repairs below.
+     - rows ``rx_startup_oxide``, ``rx_startup_ready``, ``rx_bias_pm``,
+       ``rx_off_current``; ``make crossings``
+   * - P1
+     - Neither a ready signal alone nor a sensed common mode without LO
+       gating meets both the oxide and the off current.
+     - high
+     - en stops each driver's first stage (a NAND of lo and en), and
+       tical_lobias holds vlo at or below 1.294 times the sensed average of
+       the mixer nodes. At power-up the TIAs' common mode leads vlo in this
+       design, so the sensed average never limits vlo there and the planted
+       fault on it is not caught (design notes, "Start-up protection that
+       power-up does not exercise").
+     - rows ``rx_startup_oxide`` and ``rx_off_current``; the sequence record
+       of ``make rx-record``; ``signoff/pending``, ``lobias_vcm_fault``
+   * - P2
+     - A CI bench of the whole sequence with the LO running would take 35 to
+       60 minutes a corner.
+     - high
+     - CI runs a 400 ns power-up, a 20 ns off run and the wake-up on tical
+       alone; the whole sequence is a recorded make target.
+     - CI time on a clean clone (README)
+   * - P3
+     - A DC row on a drawn block equals its schematic's; wire resistance is
+       extracted by no run.
+     - high
+     - None yet: the remaining blocks are not drawn.
+     - ``signoff/pending``, ``drawn_blocks``
+   * - P4
+     - Listing the drawn tical as the cell would join the links where the
+       loop benches break their loops.
+     - high
+     - None yet: the macros are not assembled.
+     - ``signoff/pending``, ``tical_macro`` and ``tical_rx_macro``
+   * - P5
+     - A slower gate fall lengthens the overlap at cold 1.98 V.
+     - medium
+     - The second stage's NMOS went from 6 to 12.5 um, so the gate falls
+       in 19 ps and rises in 30 ps at sf, -40 C, 1.98 V; the overlap there
+       is 8.77 ps.
+     - ``make crossings``
+   * - Q1
+     - While off, the outputs, the inputs and the four mixer nodes sit at
+       vdd, and the gates at vss. When en rises with the LO running, the
+       gates' average relaxes towards a vlo that starts from 0 V, so their
+       low level falls below 0 V while the channel is still near vdd: a
+       scratch deck of one phase gave 2.0 to 2.4 V of gate to drain at
+       fs_hot, ff_cold, tt and ss_cold. At 1.98 V the off state alone puts
+       exactly 1.98 V across the oxide.
+     - high
+     - Holding the outputs at vss while off (the reviewer's fix) took the
+       off current to 2.15 uA at tt and 145.5 uA at fs_hot through the
+       stage-2 drivers' leakage, and was dropped. No fix is in the design;
+       the case stands in ``signoff/pending`` with the sequence record's
+       figures.
+     - the en cycle of the sequence record (``make rx-record``);
+       ``signoff/pending``, ``rx_en_rise_oxide``
+   * - Q2
+     - The receiver benches alone take about 100 minutes of CPU at the five
+       corners, against CI's 30 minutes.
+     - medium
+     - ``make check`` runs the three configurations side by side and passes
+       ``-j 25`` to signoff, so each bench's corners run at once; the CI
+       time is measured on a clean clone.
+     - CI time on a clean clone (README)
+   * - Q3
+     - The LO power at tt is 5.92 mW against 6 mW; a drawn Cc's bottom plate
+       adds about 5 fF a driver, about 0.17 mW for the four (estimate).
+     - medium
+     - None yet; the drawn tical_lo's own row and the rx bench on the drawn
+       blocks will show it.
+     - ``signoff/pending``, ``drawn_blocks``
+   * - Q4
+     - The off run's first LO pulses charge the NAND's stack node, which
+       reads 3.5 uA a driver over the first 20 ns.
+     - medium
+     - The off bench steps at 1 ps and averages the last 24 LO periods of
+       20 ns (-0.035 uA at tt).
+     - row ``rx_off_current``
+   * - Q5
+     - The guard loop of tical_lobias sets vlo whenever the sensed average is
+       more than 6% under vcm, and no bench shows its margin. A scratch
+       deck of the cell with the sense held at 0.7 V gave 59.6 to 64.1 deg.
+     - medium
+     - None in CI yet.
+     - ``signoff/pending``, ``rx_guard_loop``
+   * - Q6
+     - The code-2 Miller switch, a PMOS with its bulk at vdd, reaches 8 to
+       94 kohm at -40 C and 1.98 V when a full-scale swing takes the output
+       to 0.8 or 0.7 V.
+     - medium
+     - The switch is a transmission gate with a 20/0.15 um nfet_01v8_lvt on
+       en2.
+     - ``make crossings`` (loop at codes 2 and 3); row ``fullscale_hd3``
+   * - Q7
+     - The oxide through en's changes is reported at three corners only, by
+       a record.
+     - low
+     - The record runs at tt, ss_cold and fs_hot, the corners of the least
+       gate drive, the slowest wake-up and the highest oxide; ff_cold and
+       ss_hot are not run.
+     - ``make rx-record``
