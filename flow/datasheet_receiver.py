@@ -88,12 +88,14 @@ def design(sheet):
         "baseband nodes carries a 5 pF MIM capacitor, which shunts the LO harmonics of the switched current "
         "and is the mixer source's capacitance that each TIA input sees.\n\n"
         "The switches sit at the TIAs' input common mode of 0.9 V, where a gate driven only to vdd would leave "
-        "them near threshold. Their gates are therefore AC-coupled. Each phase's driver, `tical_lo`, is a chain "
-        "of two inverters on its own supply (`vdd_lo`, `vss_lo`) that drives the gate through a coupling "
-        "capacitor Cc of 0.4 pF, and a resistor Rb of about 18 kohm holds the gate's average at vlo. "
-        "`tical_lobias` sets vlo to 1.222 vcm, about vcm + 0.2 V, with an error amplifier and a divider, so "
-        "that an on switch sees about 1.2 to 1.5 V from gate to source over the supply range. The receiver "
-        "runs at gain code 0 in sign-off."
+        "them near threshold. Their gates are therefore AC-coupled. Each phase's driver, `tical_lo`, is a NAND "
+        "of its lo pin and en followed by an inverter, on its own supply (`vdd_lo`, `vss_lo`), that drives the "
+        "gate through a coupling capacitor Cc of 0.45 pF, and a resistor Rb of about 18 kohm holds the gate's "
+        "average at vlo. `tical_lobias` sets vlo to 1.222 vcm, about vcm + 0.2 V, with an error amplifier and a "
+        "divider read from its sense pin at the far end of the Rb lines, so that an on switch sees about 1.2 to "
+        "1.5 V from gate to source over the supply range. A guard amplifier holds vlo at or below 1.294 times "
+        "the average of the four mixer nodes, so that the gates' swing follows the channel while the TIAs come "
+        "up. The receiver runs at gain code 0 in sign-off."
     )
 
 
