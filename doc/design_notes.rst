@@ -120,6 +120,16 @@ Off current of the receiver at 10 ps steps
    drivers' edges. The bench now steps at 1 ps and averages the last 24 LO
    periods; a run takes about 4 minutes a corner.
 
+Bench times of the modes
+   Single runs, timed on this machine while other runs shared it: the
+   off bench on tical alone 7 s of ngspice (25 s with signoff's set-up),
+   the wake-up bench 43 s (62 s), the gate bias's loop 3 to 11 s, the
+   receiver's off bench about 4 minutes a corner at 1 ps steps, and the
+   power-up bench 12.2 to 14.7 minutes a corner for 400 ns with the LO
+   running (a first 60 ns run at tt took 78 s and 300 ns 6.5 minutes). The
+   power-up bench is the longest of the sign-off run. The whole sequence
+   (1.1 us from power-up and 0.6 us from the off state) is a record.
+
 make size with the enable
    The half-circuit deck of ``make size`` left en unconnected, where ngspice
    settled it at 1.61 V, and it took the new Miller capacitance's own node
@@ -154,7 +164,12 @@ Code-2 and code-3 margin, fourth attempt (compensation that follows the code)
    and 1.98 V once a full-scale swing takes the output to 0.8 or 0.7 V, so
    the added capacitance drops out at the bottom of the swing. The switch
    is now a transmission gate with a 20/0.15 um nfet_01v8_lvt on en2, which
-   the decoder exports; the core is 218 x 256 um.
+   the decoder exports; the core is 218 x 256 um. With it, ``make
+   crossings`` gives at least 60.4 deg of differential margin (ff, 1.98 V,
+   85 C, low passives, code 1) and 46.2 deg of common-mode margin (ss,
+   1.62 V, 85 C, low passives, code 1) over codes 1 to 3 at the fourteen
+   crossings, a largest step error of 0.384 dB and HD3 at full scale of at
+   most -52.2 dBc.
 
 Gain step at sf, -40 C, 1.98 V (first attempt)
    The legs' PMOS switches have their bulk at vdd, so at 1.98 V and -40 C
