@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 # corners, so make check asks for enough that each fault runs its corners at once
 SIGNOFF_JOBS ?= 25
 CONFIG := signoff/tical.toml
-BENCHES := ac noise loop psr tran startup startup_slow step fullscale codechange off wakeup rx rx_loop rx_noise rx_bias rx_startup rx_off
+BENCHES := ac noise loop psr tran startup startup_slow step fullscale codechange off wakeup rx rx_loop rx_noise rx_bias rx_guard rx_startup rx_off
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PY_PACKAGES := numpy scipy gdstk matplotlib pytest
 MODEL := build/model/tical.osdi
@@ -111,7 +111,7 @@ CROSSINGS := $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' benches/crossings.toml |
 
 crossings: setup tools extract
 	@rm -rf build/crossings
-	@$(SIGNOFF) sim benches/crossings.toml ac loop startup step fullscale off wakeup rx rx_loop rx_startup --corner $(CROSSINGS) -j 6 --out build/crossings; \
+	@$(SIGNOFF) sim benches/crossings.toml ac loop startup step fullscale off wakeup rx rx_loop rx_bias rx_guard rx_startup --corner $(CROSSINGS) -j 6 --out build/crossings; \
 	  status=$$?; echo; \
 	  cat build/crossings/spec/table.md || status=1; \
 	  exit $$status

@@ -22,7 +22,7 @@ With en low, ``tical_bias`` pulls vbn, vbcn and vbn2 to vss and vbp to vdd
 and takes the reference current to vss through a switch of its own,
 ``tical_sink`` holds both outputs at vdd, each LO driver's first stage (now
 a NAND of lo and en) holds its coupling capacitor's driven plate low, and
-``tical_lobias`` pulls vlo to vss. ``tical_lobias`` now sets vlo from vcm
+``tical_lobias`` holds vlo at vcm. ``tical_lobias`` now sets vlo from vcm
 through its Kelvin sense vlo_s, with a guard loop that holds vlo at or below
 1.294 times the sensed average of the four mixer nodes. The core gained a
 Miller capacitance switched in at codes 2 and 3. Unless a note says
@@ -54,6 +54,30 @@ Outputs held at vss while off (tried and dropped)
    two 180 um pfet_01v8_lvt drivers then leak with vdd across them, where
    the outputs at vdd leave them no drain voltage. The change was reverted.
 
+Gates at vss while off, and en rising with the LO running (review case Q1)
+   The first off state pulled vlo to vss, so the gates sat at 0 V against
+   mixer nodes at vdd: exactly 1.98 V of oxide at 1.98 V while off. When
+   en rose with the LO running, the gates' average relaxed towards a vlo
+   still near 0 V and their low level fell below 0 V while the channel was
+   still at vdd (2.0 to 2.4 V of gate to drain in the review's scratch
+   deck). Holding the outputs at vss instead was dropped (above). vlo is
+   now held at vcm while off, through a 2/0.15 um transmission gate, and a
+   4/0.15 um switch cuts the divider so that vcm feeds it nothing. The en
+   cycle from the operating point with en low (``signoff sim`` of the
+   sequence bench at on_at 10 ns and off_at 250 ns, a scratch
+   configuration, schematic blocks with the core and feedback networks
+   extracted) then gave 1.35 to 1.87 V over en's rise at the five corners,
+   1.87 V at fs_hot. The worst moment was 100 ns after the edge: the
+   80 uA sink pulled vlo down to 0.47 V at 8 mV/ns while the error
+   amplifier's 10 uA tail slewed the pass gate down from vdd through the
+   1 pF Miller capacitor, 1.1 to 1.3 V in about 90 ns, with the channel
+   still near vdd. A 20 uA sink instead cost 7 deg of the guard loop's
+   margin (37.9 deg at ss_hot, against 45); 20 uA tails alone gave 1.70 V
+   at fs_hot and an lvt pass device alone 1.65 V. Both, with the guard's
+   tail at 20 uA too, give 1.51 V at fs_hot and 1.27 V at tt, with vlo
+   falling no lower than 0.75 V, and leave 56.5 deg on the main loop and
+   52.6 deg on the guard loop (ff_cold), against 61.8 and 59.7 before.
+
 Gate bias following the sensed common mode
    The first cell set vlo to 1.22 times the sensed average, as planned. At
    power-up the TIAs' common mode runs up to the rail for about 200 ns at
@@ -78,8 +102,14 @@ Start-up protection that power-up does not exercise
    largest oxide voltage of the start-up bench is that of the settled
    receiver near the end of the run (1.22 to 1.54 V), and the planted fault
    that gives the guard vcm in place of the sensed average reads the same
-   1.412 V at tt. The fault's patch is kept, but it is not caught by row
-   ``rx_startup_oxide`` and stands in ``signoff/pending``.
+   1.412 V at tt, so row ``rx_startup_oxide`` does not catch it. The guard
+   is judged instead on a bench of its own, ``rx_guard``: the gate bias,
+   the four drivers and the mixer with the four mixer nodes held at 0.7 V,
+   where the guard sets vlo. Row ``rx_guard_ratio`` holds vlo at most 1.33
+   times the nodes' average (the cell sets 1.294; 1.305 to 1.311 at the
+   five corners) and catches the fault at 1.568 (tt, schematic), and row
+   ``rx_guard_pm`` gives the guard loop's margin, broken at vlo_s as the
+   main loop is (review case Q5).
 
 LO driver with the en gate
    A NAND first stage with the old sizes widened the pulses (on-time 26.8%
@@ -193,7 +223,7 @@ a 5 pF capacitor on each baseband node. Each of the four LO phases drives
 its pair of gates through a two-inverter chain and a coupling capacitor Cc
 (``tical_lo``), and a bias resistor Rb holds each gate's average at vlo,
 1.222 vcm or about vcm + 0.2 V, which ``tical_lobias`` makes from vcm and a
-20 uA reference. We sized the chain on a deck of one phase and two switches
+20 uA reference. The chain was sized on a deck of one phase and two switches
 at ss_cold and fs_hot, then on a deck of the four phases with the baseband
 held at 0.9 V, and then ran the short receiver bench (``rx``, 170 ns, code
 0, the TIA core extracted) at the five corners. Figures below name their
@@ -334,7 +364,7 @@ Review of the receiver as built
    The receiver took its switches past the plan's budget, so it was
    reviewed by a reviewer who saw only the specification, the plan and an
    amendment with the receiver's sizes, benches and figures (review cases
-   N1 to N6). We added three crossings for it to ``make crossings``:
+   N1 to N6). Three crossings were added for it to ``make crossings``:
    ss, 85 C, 1.62 V with low passives (the least conversion), and ss and
    sf at -40 C and 1.98 V with low passives (the longest overlap). The
    crossing run (``make crossings``: rx and rx_loop beside the TIA's
@@ -377,7 +407,7 @@ Review of the receiver as built
    PMOS switches have their highest on-resistance against the low unit
    resistors, and adds ss, 85 C, 1.62 V with low passives to the crossings
    where the differential margin at code 3 misses (51.7 deg). They stand
-   in ``signoff/pending``. We made no attempt on them after the review,
+   in ``signoff/pending``. No attempt was made on them after the review,
    because each change to the switches or the chain reruns the records.
 
 Start-up of the receiver (N3)
@@ -437,7 +467,7 @@ Full scale at ss_cold
    ss_cold, but the same drop at an output peak (outp 0.16 V above vcm,
    outn 0.27 V below) moves it by 7 mV, because each DDA pair is steered
    fully once its input passes about 0.1 V. Wider DDA pairs halved the
-   DDA's own even-order error but could not widen its range. We now feed
+   DDA's own even-order error but could not widen its range. The DDA now feeds
    both sensing gates from the outputs' average through two 10 kohm
    res_high_po resistors (W 0.69, L 20 um), so the pairs see only the
    common-mode error. With them the HD3 at 0.4 V peak was -69.8 dBc at
@@ -590,7 +620,7 @@ Crossings of the signed-off circuit
 The review of the signed-off circuit found the cases E1 to E7 on the
 extracted core at crossings that no locked corner covered. The lock's fifth
 corner became fs_hot (process fs, 1.98 V, 85 C, res and cap high) in place
-of ff_hot. We repaired one case at a time on the extracted core with
+of ff_hot. One case at a time was repaired on the extracted core with
 ``signoff sim signoff/tical.toml ac loop --corner fs_hot,ss_cold`` and the
 like, then ran every bench at the five corners once (``signoff sim
 signoff/tical.toml ac noise loop startup model psr --corner
@@ -614,7 +644,7 @@ Stage-1 loads at their knee hot (E1)
    At fs_hot the stage-1 loads kept 15.0 mV of VSD above VDSAT at 1.98 V
    and 38.9 mV at 1.62 V. Their VSD is the stage-2 drivers' VSG, which was
    0.317 V hot, while the loads (204/1 um at 380 uA) had a VDSAT of
-   0.30 V. We made the loads three times wider at the same current
+   0.30 V. The loads were made three times wider at the same current
    (570/1 um, 48 fingers of 11.875 um, with a 30/1 um vbp diode and its
    two copies xpc and xpn2), which brings their VDSAT to 0.19 V hot, and
    later gave the drivers more VSG (see E4). The own row
@@ -745,7 +775,7 @@ Stage-1 loads in triode at ff_hot (C1)
    VSG for 1 mA, which left the loads 0.272 V of VSD against 0.285 V of
    VDSAT (-13.4 mV of margin in the ac bench). A shorter VSG cannot be had
    from the lvt PMOS without losing headroom at ss_cold, so the drivers
-   were made narrower. We tried 200/0.5 um (margin 250 mV, but the
+   were made narrower. 200/0.5 um was tried (margin 250 mV, but the
    differential margin fell to 55 degrees at ff_cold because of the larger
    gate capacitance on dp and dn), 300/0.35 um at 1 mA (23 mV) and
    200/0.35 um at 1 mA (82 mV). The drivers are now 300/0.35 um at 1.5 mA,
@@ -1202,7 +1232,7 @@ circuit, is 7.2 ohm at ss_hot against a measured 3.6 ohm, where the
 measurement is the ac bench on the extraction minus the schematic. That
 measurement now compares the schematic with both drawn blocks, and the
 drawn feedback networks add about 0.4 pF from each input to the opposite
-output, which the prediction leaves out; we have not separated the two
+output, which the prediction leaves out; the two have not been separated as
 causes.
 
 Without the layout terms every finger count from 24 to 40 has the same
@@ -1257,7 +1287,7 @@ crossings of the specification's ranges that the locked corners leave out,
 on the extracted core. It prints signoff's table and exits with its
 status. Every row holds at every crossing except the power row, which the
 specification limits at typical only. It reads 9.21 mW at fs, 1.98 V and
--40 C with res and cap low, which we keep as a record, not a miss.
+-40 C with res and cap low, which is kept as a record, not a miss.
 
 ================  ========  ====  =====  =====  =====  ======  =====  =========  ========  ====  =====
 crossing          Zt dBohm  BW    Zin    PM dm  PM cm  settle  power  CM error   headroom  tail  other
@@ -1330,7 +1360,7 @@ IM3 is in dBc and the input intercept in mA of blocker current. The slope
 is 3.0 dB/dB at the low levels and steepens above 0 dB, to 3.5 to 3.7 dB/dB
 between +4 and +6 dB (3.9 at fs_hot), so the intercept taken at 200 uA
 would read lower. The model holds no term beyond the cubic, so the
-steepening must come through the loop. We take it to be the cubic's own
+steepening must come through the loop. It is taken to be the cubic's own
 compression of stage 1 at 20 and 39 MHz, which raises Zin and so the swing
 at the pair, but the record keeps no input swing to show it. The whole
 record took about 1.5 minutes on five cores.

@@ -560,11 +560,12 @@ in scratch ngspice decks of its own. That review gave cases Q1 to Q7.
        is already up, so the gate-to-channel voltage reaches 2.1 to 2.8 V
        and every switch is on.
      - medium
-     - None yet. The LO chains must be held still until the TIAs have
-       settled, or vlo must follow the sensed baseband common mode; either
-       changes the receiver's pins or blocks. The case stands in
-       ``signoff/pending`` with the receiver start-up bench that covers it.
-     - none yet (``signoff/pending``, ``rx_startup_oxide``)
+     - The receiver gained en; tical_lobias sets vlo from vcm with a guard
+       that holds it at or below 1.294 times the mixer nodes' sensed
+       average (P1). In this design the TIAs' common mode leads vlo at
+       power-up, and the power-up bench reads 1.98 V or less at the five
+       corners.
+     - row ``rx_startup_oxide``
    * - N4
      - tical_lobias is a feedback amplifier with no row on its stability,
        and vlo was printed nowhere.
@@ -631,11 +632,12 @@ in scratch ngspice decks of its own. That review gave cases Q1 to Q7.
      - en stops each driver's first stage (a NAND of lo and en), and
        tical_lobias holds vlo at or below 1.294 times the sensed average of
        the mixer nodes. At power-up the TIAs' common mode leads vlo in this
-       design, so the sensed average never limits vlo there and the planted
-       fault on it is not caught (design notes, "Start-up protection that
-       power-up does not exercise").
-     - rows ``rx_startup_oxide`` and ``rx_off_current``; the sequence record
-       of ``make rx-record``; ``signoff/pending``, ``lobias_vcm_fault``
+       design, so the sensed average never limits vlo there and the power-up
+       bench does not catch the planted fault on it; the guard's own bench
+       does (design notes, "Start-up protection that power-up does not
+       exercise").
+     - rows ``rx_startup_oxide``, ``rx_off_current``, ``rx_guard_ratio``
+       (fault ``lobias_vcm``); the sequence record of ``make rx-record``
    * - P2
      - A CI bench of the whole sequence with the LO running would take 35 to
        60 minutes a corner.
@@ -673,11 +675,15 @@ in scratch ngspice decks of its own. That review gave cases Q1 to Q7.
      - high
      - Holding the outputs at vss while off (the reviewer's fix) took the
        off current to 2.15 uA at tt and 145.5 uA at fs_hot through the
-       stage-2 drivers' leakage, and was dropped. No fix is in the design;
-       the case stands in ``signoff/pending`` with the sequence record's
-       figures.
-     - the en cycle of the sequence record (``make rx-record``);
-       ``signoff/pending``, ``rx_en_rise_oxide``
+       stage-2 drivers' leakage, and was dropped. Instead tical_lobias holds
+       vlo at vcm while off, so the gates sit vdd - vcm below the mixer
+       nodes and restart from vcm; its error amplifiers' tails went from 10
+       to 20 uA and its pass device to pfet_01v8_lvt, so that vlo dips no
+       lower than 0.75 V while the pass gate slews on when en rises. The en
+       cycle from the off state gave 1.27 V at tt and 1.51 V at fs_hot over
+       en's rise (scratch runs of the sequence bench, design notes, "Gates
+       at vss while off").
+     - the en cycle of the sequence record (``make rx-record``)
    * - Q2
      - The receiver benches alone take about 100 minutes of CPU at the five
        corners, against CI's 30 minutes.
@@ -705,8 +711,12 @@ in scratch ngspice decks of its own. That review gave cases Q1 to Q7.
        more than 6% under vcm, and no bench shows its margin. A scratch
        deck of the cell with the sense held at 0.7 V gave 59.6 to 64.1 deg.
      - medium
-     - None in CI yet.
-     - ``signoff/pending``, ``rx_guard_loop``
+     - A bench of its own, rx_guard: the gate bias, the four drivers and the
+       mixer with the mixer nodes held at 0.7 V, broken at vlo_s. The same
+       bench's operating point gives vlo over the nodes' average, which
+       catches the planted fault that gives the guard vcm in place of the
+       sensed average.
+     - rows ``rx_guard_pm`` and ``rx_guard_ratio``; fault ``lobias_vcm``
    * - Q6
      - The code-2 Miller switch, a PMOS with its bulk at vdd, reaches 8 to
        94 kohm at -40 C and 1.98 V when a full-scale swing takes the output

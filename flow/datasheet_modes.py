@@ -4,7 +4,7 @@ from flow.datasheet_io import (DatasheetError, figure_text, markdown_table, numb
                                row_table)
 
 MODE_ROWS = ("off_current", "off_current_corners", "wakeup", "rx_off_current", "rx_off_current_printed",
-             "rx_startup_oxide", "rx_startup_ready", "rx_bias_pm")
+             "rx_startup_oxide", "rx_startup_ready", "rx_bias_pm", "rx_guard_pm", "rx_guard_ratio")
 SEQUENCE_COLUMNS = ["corner", "run", "phase", "oxide_v", "wake_us", "oxide_limit_v", "wake_limit_us", "status"]
 PHASES = {"powerup": "power-up from 0 V, en high", "en_low": "after en falls", "en_high": "after en rises",
           "start": "off, from the operating point with en low"}
@@ -19,11 +19,12 @@ def section(sheet):
         "radio's LO divider keeps running. With en low the bias block pulls every bias node to its off rail "
         "and takes the reference current to vss through a switch of its own, two small pull-ups hold the "
         "outputs and, through Rf, the inputs at vdd, each LO driver's first stage holds its coupling "
-        "capacitor's driven plate low, and `tical_lobias` pulls vlo to vss, so that the switch gates sit low. "
-        "When en rises the block wakes as it starts from a supply ramp. At power-up `tical_lobias` keeps vlo "
-        "at or below 1.294 times the sensed average of the four mixer nodes, so that the gates' swing follows "
-        "the channel while the TIAs come up, and the switches' oxide stays within its limit with the LO "
-        "running from the start.",
+        "capacitor's driven plate low, and `tical_lobias` holds vlo, and so the switch gates, at vcm, "
+        "vdd - vcm below the mixer nodes. When en rises the block wakes as it starts from a supply ramp, and "
+        "the gates restart from vcm while the channel comes down from vdd. `tical_lobias` keeps vlo at or "
+        "below 1.294 times the sensed average of the four mixer nodes, so that the gates' swing follows a "
+        "channel that is still low; at power-up with the LO running from the start the TIAs' common mode "
+        "leads vlo, and the switches' oxide stays within its limit.",
         row_table(sheet, rows),
         sheet.attempt(lambda: sequence_record(sheet)),
     ])
