@@ -5,6 +5,9 @@ SIGNOFF ?= signoff
 # signoff shares its cores among the planted faults, and the LO fault reruns the receiver bench at five
 # corners, so make check asks for enough that each fault runs its corners at once
 SIGNOFF_JOBS ?= 25
+# runs side by side in the records and the crossings, outside CI; lower them to run both at once
+RECORD_JOBS ?= 6
+CROSSINGS_JOBS ?= 6
 CONFIG := signoff/tical.toml
 BENCHES := ac noise loop psr tran startup startup_slow step fullscale codechange off wakeup rx rx_loop rx_noise rx_bias rx_guard rx_startup rx_off
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -87,7 +90,7 @@ im3-record: setup tools extract model
 # ss_hot and ss_cold. The CSV files are written even when runs or limits fail, and the target's status
 # says so after.
 rx-record: setup tools extract
-	@$(SIGNOFF) sim benches/rx_records.toml rx_sequence rx_blockers rx_fullscale rx_image -j 6 --out build/records/rx; \
+	@$(SIGNOFF) sim benches/rx_records.toml rx_sequence rx_blockers rx_fullscale rx_image -j $(RECORD_JOBS) --out build/records/rx; \
 	  status=$$?; echo; \
 	  $(PYTHON) benches/rx_record.py build/records/rx doc || status=1; \
 	  exit $$status
@@ -111,7 +114,7 @@ CROSSINGS := $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' benches/crossings.toml |
 
 crossings: setup tools extract
 	@rm -rf build/crossings
-	@$(SIGNOFF) sim benches/crossings.toml ac loop startup step fullscale off wakeup rx rx_loop rx_bias rx_guard rx_startup --corner $(CROSSINGS) -j 6 --out build/crossings; \
+	@$(SIGNOFF) sim benches/crossings.toml ac loop startup step fullscale off wakeup rx rx_loop rx_bias rx_guard rx_startup --corner $(CROSSINGS) -j $(CROSSINGS_JOBS) --out build/crossings; \
 	  status=$$?; echo; \
 	  cat build/crossings/spec/table.md || status=1; \
 	  exit $$status
