@@ -38,20 +38,26 @@ def compute(folder):
     if start_off not in (0, 1) or not fits:
         raise measure.MeasureError(f"{folder / 'levels.txt'}: start_off {start_off:g}, en edges at {off_at:g} and "
                                    f"{on_at:g} s do not fit a run of {run_end:g} s")
+    # a run from 0 V uses uic, whose first sample lies a step after 0 s
+    first = float(time[0])
     if start_off == 0:
-        phases = {"powerup": (0.0, off_at), "en_low": (off_at, on_at), "en_high": (on_at, run_end)}
+        phases = {"powerup": (first, off_at), "en_low": (off_at, on_at), "en_high": (on_at, run_end)}
         figures = {"powerup_settle_us": 1e6 * settled_after(time, columns, vcm, ramp_end, off_at),
                    "cm_ready_ns": 1e9 * common_mode_ready(
                        time[time <= off_at], [columns[node][time <= off_at] for node in MIXER_NODES], vcm[time <= off_at])}
     else:
-        phases = {"start": (0.0, on_at), "en_high": (on_at, min(off_at, run_end))}
+        phases = {"start": (first, on_at), "en_high": (on_at, min(off_at, run_end))}
         if off_at < run_end:
             phases["en_low"] = (off_at, run_end)
         figures = {}
     for phase, (start, stop) in phases.items():
         figures[f"oxide_{phase}_v"] = worst_oxide(time, columns, switches, start, stop)[0]
     figures["oxide_worst_v"] = max(figures[f"oxide_{phase}_v"] for phase in phases)
-    figures["wake_us"] = 1e6 * settled_after(time, columns, vcm, on_at, phases["en_high"][1])
+    window = phases["en_high"][1] - on_at
+    wake = settled_after(time, columns, vcm, on_at, phases["en_high"][1])
+    figures["wake_us"] = 1e6 * wake
+    # outputs still out of tolerance at the window's end read the window's length, which is no wake-up
+    figures["wake_settled"] = float(wake < window * (1 - 1e-9))
     return figures
 
 

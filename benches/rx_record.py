@@ -238,15 +238,20 @@ def sequence(folder, output):
             for phase in phases:
                 oxide = figures[f"oxide_{phase}_v"]
                 wake = figures["wake_us"] if phase == "en_high" else None
-                passed = oxide <= OXIDE_LIMIT_V and (wake is None or wake <= WAKE_LIMIT_US)
+                unsettled = phase == "en_high" and not figures["wake_settled"]
+                if unsettled:
+                    wake = None
+                passed = oxide <= OXIDE_LIMIT_V and not unsettled and (wake is None or wake <= WAKE_LIMIT_US)
                 failures += not passed
                 table.append([corner, name, phase, number(oxide), number(wake), OXIDE_LIMIT_V, WAKE_LIMIT_US,
                               "pass" if passed else "fail"])
-                print(f"{corner:>8} {name:>22} {phase:>8} {oxide:>8.3f} {'' if wake is None else f'{wake:8.3f}':>8}")
+                shown = "unsettled" if unsettled else "" if wake is None else f"{wake:8.3f}"
+                print(f"{corner:>8} {name:>22} {phase:>8} {oxide:>8.3f} {shown:>8}")
     write(output / "rx_sequence_record.csv",
           "largest gate-to-source or gate-to-drain voltage of the eight switches over each phase, and the time "
           "from en's rise until both channels' outputs settle (common mode within 10 mV of vcm, differential "
-          "within 10 mV), with the LO running throughout, transistor level",
+          "within 10 mV), with the LO running throughout, transistor level; an empty wake-up after en's rise "
+          "with status fail means that the outputs had not settled by the run's end",
           ["corner", "run", "phase", "oxide_v", "wake_us", "oxide_limit_v", "wake_limit_us", "status"], table)
     return failures
 

@@ -156,7 +156,8 @@ Bench times of the modes
    the wake-up bench 43 s (62 s), the gate bias's loop 3 to 11 s, the
    receiver's off bench about 4 minutes a corner at 1 ps steps, and the
    power-up bench 12.2 to 14.7 minutes a corner for 400 ns with the LO
-   running (a first 60 ns run at tt took 78 s and 300 ns 6.5 minutes). The
+   running (a first 60 ns run at tt took 78 s and 300 ns 6.5 minutes), and
+   the guard loop's bench about 20 s a corner. The
    power-up bench is the longest of the sign-off run. The whole sequence
    (1.1 us from power-up and 0.6 us from the off state) is a record.
 

@@ -15,12 +15,13 @@ RUN_END = 100e-9
 OUTPUTS = ["v(outip)", "v(outin)", "v(outqp)", "v(outqn)"]
 
 
-def sequence_run(folder, start_off=1, on_at=10e-9, off_at=60e-9, settled=(30e-9, 40e-9), spikes=None):
+def sequence_run(folder, start_off=1, on_at=10e-9, off_at=60e-9, settled=(30e-9, 40e-9), spikes=None, first=0.0):
     """Mixer nodes at 0.9 V, gates at 1.0 V but for 1 ns spikes, and outputs that drop from vdd to vcm.
 
     settled gives the moments at which the I and Q outputs reach vcm. spikes maps a gate to (moment, volts).
+    first is the run's first sample, a step after 0 s in a run with uic.
     """
-    time = np.linspace(0, RUN_END, 20001)
+    time = np.linspace(first, RUN_END, 20001)
     columns = {"time": time, "v(vcm_bench)": np.full_like(time, 0.9), "v(xrx.vlo)": np.full_like(time, 1.1)}
     for node in ["ip", "in", "qp", "qn"]:
         columns[f"v(xrx.{node})"] = np.full_like(time, 0.9)
@@ -51,6 +52,14 @@ def test_en_cycle_phases_and_wake_up(tmp_path):
     assert figures["oxide_worst_v"] == pytest.approx(1.8, abs=1e-9)
     # the later of the two channels, 30 ns after en rises
     assert figures["wake_us"] == pytest.approx(0.030, abs=1e-4)
+    assert figures["wake_settled"] == 1
+
+
+def test_outputs_that_never_settle_read_unsettled(tmp_path):
+    sequence_run(tmp_path, off_at=1.0, settled=(30e-9, 2e-7))
+    figures = post_rx_sequence.compute(tmp_path)
+    assert figures["wake_settled"] == 0
+    assert figures["wake_us"] == pytest.approx(0.090, abs=1e-4)
 
 
 @pytest.mark.parametrize("settled", [(30e-9, 45e-9), (45e-9, 30e-9)])
@@ -73,6 +82,14 @@ def test_power_up_phases(tmp_path):
     assert figures["oxide_en_low_v"] == pytest.approx(1.5, abs=1e-9)
     assert figures["oxide_powerup_v"] == pytest.approx(0.1, abs=1e-9)
     assert figures["powerup_settle_us"] == pytest.approx(0.010, abs=1e-4)
+
+
+def test_power_up_from_a_first_sample_after_zero(tmp_path):
+    sequence_run(tmp_path, start_off=0, off_at=50e-9, on_at=70e-9, settled=(30e-9, 30e-9), first=5e-14,
+                 spikes={"v(xrx.g3)": (10e-9, 2.3)})
+    figures = post_rx_sequence.compute(tmp_path)
+    assert figures["oxide_powerup_v"] == pytest.approx(1.4, abs=1e-9)
+    assert figures["oxide_worst_v"] == pytest.approx(1.4, abs=1e-9)
 
 
 @pytest.mark.parametrize("name, edit, says", [
