@@ -8,6 +8,8 @@ CHANNELS = {"i": ("v(outip)", "v(outin)"), "q": ("v(outqp)", "v(outqn)")}
 
 # the outputs count as settled as in the startup and wakeup rows
 SETTLE_WITHIN = 0.01
+# 24 LO periods, as the receiver's off bench averages
+STAY_SETTLED = 10e-9
 MIXER_NODES = ["v(xrx.ip)", "v(xrx.in)", "v(xrx.qp)", "v(xrx.qn)"]
 
 
@@ -56,8 +58,9 @@ def compute(folder):
     window = phases["en_high"][1] - on_at
     wake = settled_after(time, columns, vcm, on_at, phases["en_high"][1])
     figures["wake_us"] = 1e6 * wake
-    # outputs still out of tolerance at the window's end read the window's length, which is no wake-up
-    figures["wake_settled"] = float(wake < window * (1 - 1e-9))
+    # Outputs out of tolerance at the window's end read about the window's length, which is no wake-up;
+    # they count as settled only when they stay in tolerance for the window's last STAY_SETTLED
+    figures["wake_settled"] = float(wake <= window - STAY_SETTLED)
     return figures
 
 

@@ -62,6 +62,14 @@ def test_outputs_that_never_settle_read_unsettled(tmp_path):
     assert figures["wake_us"] == pytest.approx(0.090, abs=1e-4)
 
 
+def test_outputs_settled_only_near_the_end_read_unsettled(tmp_path):
+    # in tolerance for the last 5 ns of the window, under the 10 ns that settling asks
+    sequence_run(tmp_path, off_at=1.0, settled=(30e-9, 95e-9))
+    figures = post_rx_sequence.compute(tmp_path)
+    assert figures["wake_us"] == pytest.approx(0.085, abs=1e-4)
+    assert figures["wake_settled"] == 0
+
+
 @pytest.mark.parametrize("settled", [(30e-9, 45e-9), (45e-9, 30e-9)])
 def test_wake_up_takes_the_later_channel(tmp_path, settled):
     sequence_run(tmp_path, settled=settled)
