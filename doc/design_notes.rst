@@ -161,6 +161,37 @@ Bench times of the modes
    power-up bench is the longest of the sign-off run. The whole sequence
    (1.1 us from power-up and 0.6 us from the off state) is a record.
 
+Sequence record on the final gate bias
+   The first power-up runs of ``make rx-record`` gave no figure: the
+   measurement's phases started at 0 s, and a run from 0 V with uic has
+   its first sample a step later. The phases now start at the run's first
+   sample. A wake-up that never settled read the window's length and would
+   have passed against 1 us, so the record now counts a wake-up only when
+   the outputs stay within 10 mV for the window's last 10 ns. With that,
+   the fs_hot runs read unsettled after en's rise: the outputs' common
+   mode comes within about 10 mV of vcm near 300 ns after the edge, but
+   then carries LO-rate ripple from -6 to +11 mV about vcm, which never
+   stays inside the 10 mV band that the wake-up row of tical alone (no LO)
+   uses. The oxide stays within 1.98 V in every phase of the six runs
+   (figures in ``doc/rx_sequence_record.csv`` and the README).
+
+Crossings on the final circuit
+   ``make crossings`` ran every bench it lists (ac, loop, startup, step,
+   fullscale, off, wakeup, rx, rx_loop, rx_bias, rx_guard and rx_startup)
+   at the fourteen crossings on the circuit with the enable, the
+   transmission-gate Miller switch and the final gate bias, with the
+   core and feedback networks extracted and the other blocks as
+   schematics. Every row holds there but two that the specification
+   limits at typical only: supply power (9.21 mW at fs, 1.98 V, -40 C, low
+   passives) and LO power (7.88 mW at ff, 1.98 V, 85 C, low passives). The
+   least margins are 60.4 deg differential and 46.2 deg common-mode at
+   codes 1 to 3, 52.96 deg on the gate bias's loop (ss, 1.62 V, 85 C, low
+   passives) and 48.84 deg on its guard (sf, 1.98 V, 85 C, low passives),
+   the conversion is at least
+   55.58 dBohm, the overlap at most 8.81 ps and the oxide of the running
+   receiver at most 1.912 V (sf, -40 C, 1.98 V, high passives). The signoff
+   command exits non-zero for the two typical-only rows.
+
 make size with the enable
    The half-circuit deck of ``make size`` left en unconnected, where ngspice
    settled it at 1.61 V, and it took the new Miller capacitance's own node
