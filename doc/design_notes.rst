@@ -170,9 +170,11 @@ Sequence record on the final gate bias
    the outputs stay within 10 mV for the window's last 10 ns. With that,
    the fs_hot runs read unsettled after en's rise: the outputs' common
    mode comes within about 10 mV of vcm near 300 ns after the edge, but
-   then carries LO-rate ripple from -6 to +11 mV about vcm, which never
-   stays inside the 10 mV band that the wake-up row of tical alone (no LO)
-   uses. The oxide stays within 1.98 V in every phase of the six runs
+   then carries ripple at four times the LO, the mixer's commutation
+   (9.6 GHz, 6.8 mV amplitude, -6 to +14 mV about vcm from 1.0 to 1.1 us
+   of the power-up run), which never stays inside the 10 mV band that the
+   wake-up row of tical alone (no LO) uses. No attempt has been made on it
+   yet; it stands in ``signoff/pending``. The oxide stays within 1.98 V in every phase of the six runs
    (figures in ``doc/rx_sequence_record.csv`` and the README).
 
 Crossings on the final circuit
