@@ -199,6 +199,11 @@ def fullscale(folder, output):
                               number(at_full_scale), how, "pass" if passed else "fail"])
                 shown = f"{at_full_scale:>17.2f}"
             try:
+                if max(hd3) < HD3_LIMIT_DBC and hd3[-1] <= hd3[0]:
+                    # the distortion falls as the level rises, so a line through the two levels leads
+                    # back to a level below them, where it is no finding
+                    raise measure.MeasureError("HD3 falls as the level rises, so no level at -40 dBc can be "
+                                               "extrapolated")
                 limit_db, how = measure.level_at(level_db, hd3, HD3_LIMIT_DBC)
                 out_at_limit, _ = interpolated(level_db, out_db, limit_db)
                 table.append([corner, code, "at_-40dBc", number(10 ** (limit_db / 20) * 1e6, 1), number(10 ** (out_at_limit / 20), 4),
