@@ -13,7 +13,7 @@ MOSFETs for millimeter wave and sub-millimeter wave circuits", Section 2).
 Two static CMOS pins, att0 and att1, step the transimpedance down to 60, 54
 and 48 dBohm for strong signals by switching feedback legs in beside Rf,
 and the op-amp's Miller capacitance grows with the code. A third pin, en,
-turns the amplifier off between packets and wakes it within {{hiv:wakeup}} us.
+turns the amplifier off between packets and wakes it within 0.2773 us.
 The op-amp and its CMFB are drawn as one core, `tical_core`, and the
 feedback networks with their switches as `tical_feedback`; sign-off
 simulates the extractions of both. A Verilog-A model of the op-amp, fitted
@@ -66,58 +66,72 @@ step --schematic` at the same corners. Both give the worst of the five
 corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high),
 ss_hot (1.62 V, 85 C, res and cap high), ff_cold (1.98 V, -40 C, res and
 cap low) and fs_hot (process fs, 1.98 V, 85 C, res and cap high). The
-locked rows are judged at code 0 (att0 and att1 low). `signoff run` ends
-SIGNOFF PASS on all three configurations, `signoff/tical.toml`,
-`signoff/tical_core.toml` and `signoff/tical_feedback.toml`.
+locked rows are judged at code 0 (att0 and att1 low). The figures come
+from the last `make check` on a clean clone, in which `signoff run` ended
+SIGNOFF PASS on `signoff/tical_core.toml` and `signoff/tical_feedback.toml`
+but SIGNOFF FAIL on `signoff/tical.toml`: the receiver's rx run at ff_cold
+had not finished within its 20-minute time-out while every bench ran side
+by side, so the rx rows have no ff_cold figure and the planted fault
+swapped_lo_phases could not be judged. Every other row of that run was met.
+The bench's time-out is now 45 minutes and the longest receiver benches are
+listed first; `make check` has not been run again since.
 `signoff/pending` lists what is not built yet (the drawn bias, decoder,
 sinks, mixer, LO drivers and gate bias, the two macros and the mixer's
 planned layout fault), a note on the plan's switch width, and
-{{PENDING_RECORDS}}; it holds no unmet figure at a locked corner. signoff's own table words
+the sequence record's unsettled wake-up at fs_hot (below, "Modes"); it holds no unmet figure at a locked corner. signoff's own table words
 every row as "met on the schematic", because the bias block, the decoder
 and the sinks stay schematic. The two model rows come from the model bench
 of the same run, which fits the model to the extracted core at each corner.
 
 | row | limit | tt, extracted | worst, extracted | worst, schematic |
 |---|---|---|---|---|
-| transimpedance at 1 MHz | 64 to 68 dBohm | {{tt:transimpedance}} | {{lo:transimpedance}} to {{hi:transimpedance}} | {{s_lov:transimpedance}} to {{s_hiv:transimpedance}} |
-| -3 dB bandwidth | at least 10 MHz | {{tt:bandwidth}} | {{lo:bandwidth}} | {{s_lo:bandwidth}} |
-| input impedance at 20 MHz | at most 200 ohm | {{tt:input_impedance}} | {{hi:input_impedance}} | {{s_hi:input_impedance}} |
-| input impedance, drawn core's own configuration | at most 200 ohm | {{c_tt:core_input_impedance}} | {{c_hi:core_input_impedance}} | not run |
-| supply rejection at 1 MHz, worst of 30 mismatch samples | at least 45 dB | {{lov:supply_rejection}} | tt only | not run |
-| input noise at 1 MHz, Rg excluded (see below) | at most 12 pA/rtHz | {{tt:noise}} | {{hi:noise}} | {{s_hi:noise}} |
-| differential phase margin | at least 55 deg | {{tt:phase_margin}} | {{lo:phase_margin}} | {{s_lo:phase_margin}} |
-| common-mode phase margin | at least 45 deg | {{tt:cm_phase_margin}} | {{lo:cm_phase_margin}} | {{s_lo:cm_phase_margin}} |
-| supply power | at most 9 mW | {{tt:power}} | tt only | not run |
-| transimpedance from a transient with supply ripple | 64 to 68 dBohm | {{tt:function}} | {{lo:function}} to {{hi:function}} | not run |
-| start-up settling after a 100 ns supply ramp | at most 5 us | {{tt:startup}} | {{hi:startup}} | not run |
-| start-up settling after a 5 us ramp (own row) | at most 5 us | {{tt:startup_slow}} | {{hi:startup_slow}} | not run |
-| output common-mode error (own row) | at most 50 mV | {{tt:cm_error}} | {{hi:cm_error}} | {{s_hi:cm_error}} |
-| common-mode error at 1.62 V and 1.98 V (own row) | at most 10 mV | {{v:cm_error_supply:tt vdd=1.62}} at 1.62 V | {{hi:cm_error_supply}} | {{s_hi:cm_error_supply}} |
-| common-mode error, worst of 30 mismatch samples (own row) | at most 35 mV | {{hiv:cm_error_mismatch}} | tt only | not run |
-| differential offset, worst of 30 mismatch samples (own row) | at most 25 mV | {{hiv:offset_mismatch}} | tt only | not run |
-| input device and cascode headroom (own row) | at least 100 mV | {{tt:headroom}} | {{lo:headroom}} | {{s_lo:headroom}} |
-| tail headroom (own row) | at least 50 mV | {{tt:tail_headroom}} | {{lo:tail_headroom}} | {{s_lo:tail_headroom}} |
-| load, sink, driver and source headroom (own row) | at least 100 mV | {{tt:other_headroom}} | {{lo:other_headroom}} | {{s_lo:other_headroom}} |
-| chip vdd ripple against board ground (own row) | at least 20 mV | {{tt:ripple}} | tt only | not run |
-| model against transistors, \|Zt\| from 100 kHz to 20 MHz (model) | at most 1 dB | {{tt:model_agreement}} | {{hi:model_agreement}} | not run |
-| IM3 at 1 MHz, two 200 uA blockers (stretch, model) | at most -60 dBc | {{tt:im3}} | {{hi:im3}} | not run |
+| transimpedance at 1 MHz | 64 to 68 dBohm | 66.14 | 64.57 to 67.49 | 64.57 to 67.49 |
+| -3 dB bandwidth | at least 10 MHz | 17.03 | 12.8 | 13.68 |
+| input impedance at 20 MHz | at most 200 ohm | 91.29 | 113.2 | 108.3 |
+| input impedance, drawn core's own configuration | at most 200 ohm | 93.9 | 117 | not run |
+| supply rejection at 1 MHz, worst of 30 mismatch samples | at least 45 dB | 64.02 | tt only | not run |
+| input noise at 1 MHz, Rg excluded (see below) | at most 12 pA/rtHz | 7.661 | 8.536 | 8.535 |
+| differential phase margin | at least 55 deg | 70.49 | 66.29 | 73.17 |
+| common-mode phase margin | at least 45 deg | 54.17 | 51.55 | 58.11 |
+| supply power | at most 9 mW | 7.688 | tt only | not run |
+| transimpedance from a transient with supply ripple | 64 to 68 dBohm | 66.14 | 64.57 to 67.49 | not run |
+| start-up settling after a 100 ns supply ramp | at most 5 us | 0.2336 | 0.2336 | not run |
+| start-up settling after a 5 us ramp (own row) | at most 5 us | 0 | 0 | not run |
+| output common-mode error (own row) | at most 50 mV | 0.6338 | 4.435 | 4.435 |
+| common-mode error at 1.62 V and 1.98 V (own row) | at most 10 mV | 2.08 at 1.62 V | 4.435 | 4.435 |
+| common-mode error, worst of 30 mismatch samples (own row) | at most 35 mV | 7.932 | tt only | not run |
+| differential offset, worst of 30 mismatch samples (own row) | at most 25 mV | 6.696 | tt only | not run |
+| input device and cascode headroom (own row) | at least 100 mV | 174.7 | 154.1 | 154.1 |
+| tail headroom (own row) | at least 50 mV | 139.1 | 105.8 | 105.8 |
+| load, sink, driver and source headroom (own row) | at least 100 mV | 400 | 226.5 | 226.5 |
+| chip vdd ripple against board ground (own row) | at least 20 mV | 22.03 | tt only | not run |
+| model against transistors, \|Zt\| from 100 kHz to 20 MHz (model) | at most 1 dB | 0.01379 | 0.02274 | not run |
+| IM3 at 1 MHz, two 200 uA blockers (stretch, model) | at most -60 dBc | -64.38 | -60.42 | not run |
 
 The noise row comes from ngspice's .noise, which leaves the input pair's gate
 resistance out. `make size` estimates it at 23 ohm a gate (met1-strapped
 gates, res high), which adds about 1.44 pA/rtHz in quadrature at ss_hot
 (the datasheet gives the sum).
 
-The stretch row IM3 is met at every corner on the model, {{hiv:im3}} dBc at
-worst. Power is limited at typical only; over the crossings of the supply,
-temperature and process ranges (`make crossings`) it is highest at fs, 1.98
-V and -40 C with 9.21 mW. The crossings outside the locked corners, which
-the gain step's and the receiver's reviews added, now hold every TIA row:
-the differential margin at codes 1 to 3 is at least 60.4 deg and the
-common-mode margin at least 46.2 deg, since the core switches 0.8 pF more
-Miller capacitance in at codes 2 and 3, and the largest step error is 0.384
-dB, since the slices were cut from 986 to 939 ohm (`doc/design_notes.rst`,
-"Code-2 and code-3 margin, fourth attempt" and "Gain step at sf, -40 C,
-1.98 V").
+The stretch row IM3 is met at every corner on the model, -60.42 dBc at
+worst. Power is limited at typical only; over the fourteen crossings of
+the supply, temperature and process ranges (`make crossings`, schematic
+bias, decoder, sinks, mixer, LO drivers and gate bias beside the extracted
+core and feedback networks) it is highest at fs, 1.98 V and -40 C with
+9.21 mW, and the LO power, also limited at typical only, reaches 7.88 mW at
+ff, 1.98 V, 85 C; these two are the only rows that read over their
+typical-corner limits there. Every other TIA and receiver row holds at
+every crossing: the differential margin at codes 1 to 3 is at least
+60.4 deg and the common-mode margin at least 46.2 deg, since the core
+switches 0.8 pF more Miller capacitance in at codes 2 and 3; the largest
+step error is 0.384 dB, since the slices were cut from 986 to 939 ohm; the
+conversion is at least 55.58 dBohm (ss, 1.62 V, 85 C, low passives) and
+the overlap at most 8.81 ps (sf, 1.98 V, -40 C, high passives), since the
+switches went to 32 um and the LO chain was sized again; the receiver's
+power-up oxide is at most 1.515 V and its common mode ready within
+317 ns; the gate bias's loops keep 52.96 and 48.84 deg (`doc/design_notes.rst`,
+"Code-2 and code-3 margin, fourth attempt", "Gain step at sf, -40 C,
+1.98 V" and "Conversion at slow 1.62 V and overlap at cold 1.98 V").
 
 The technique's result, from `make technique`, which draws, extracts and
 simulates the pair that `make size` chooses beside the pair that the same
@@ -159,15 +173,15 @@ about half.
 
 | code | bandwidth (MHz) | Zin at 20 MHz (ohm) | phase margin, dm / cm (deg) | HD3 at 0.4 V peak (dBc) |
 |---|---|---|---|---|
-| 0 | {{lo:bandwidth}} | {{hi:input_impedance}} | {{lov:phase_margin}} / {{lov:cm_phase_margin}} | {{codehi:fullscale_hd3:0}} |
-| 1 | {{codelo:bandwidth_codes:1}} | {{codehi:input_impedance_codes:1}} | {{codelov:phase_margin_codes:1}} / {{codelov:cm_phase_margin_codes:1}} | {{codehi:fullscale_hd3:1}} |
-| 2 | {{codelo:bandwidth_codes:2}} | {{codehi:input_impedance_codes:2}} | {{codelov:phase_margin_codes:2}} / {{codelov:cm_phase_margin_codes:2}} | {{codehi:fullscale_hd3:2}} |
-| 3 | {{codelo:bandwidth_codes:3}} | {{codehi:input_impedance_codes:3}} | {{codelov:phase_margin_codes:3}} / {{codelov:cm_phase_margin_codes:3}} | {{codehi:fullscale_hd3:3}} |
+| 0 | 12.8 | 113.2 | 66.29 / 51.55 | -81.66 |
+| 1 | 25.13 | 85.87 | 63.03 / 51.29 | -73.14 |
+| 2 | 43.25 | 82.32 | 70.38 / 57.35 | -58.82 |
+| 3 | 66.12 | 50.16 | 69.32 / 62.04 | -62.51 |
 
-The largest step error against 6 dB is {{hi:gain_step}} against a limit of
+The largest step error against 6 dB is 0.2623 against a limit of
 0.5 dB (row `gain_step`). A change from code 0 to 3 with a full-scale tone
-running settles in at most {{hiv:code_settle_up}} us and the change back
-in at most {{hiv:code_settle_down}} us, against 1 us. The Verilog-A model
+running settles in at most 0.03212 us and the change back
+in at most 0.0631 us, against 1 us. The Verilog-A model
 is fitted at code 0 and does not follow the switched Miller capacitance, so
 its code-3 |Zt| differs from the transistors' by up to about 0.16 dB (model
 bench record `zt_error_code3_db`, printed, no row). The drawn feedback
@@ -223,24 +237,27 @@ extractions.
 The receiver rows are the project's own and run at gain code 0. Each
 figure is the worst of the five corners from `signoff run
 signoff/tical.toml`, with the TIA core and feedback networks extracted and
-the mixer, LO drivers and bias as schematics. The short receiver bench
+the mixer, LO drivers and bias as schematics. In the last run the rx
+bench's ff_cold run timed out (Results, above), so the rx rows' worst
+figures are of tt, ss_cold, ss_hot and fs_hot only, read from their run
+folders. The short receiver bench
 (`rx`) runs one 170 ns transient a corner with the LO running and two
 100 uA tones at LO + 10 and LO + 20 MHz; the loop and noise benches hold
 phase 0's switches on and the others off.
 
 | row | limit | tt | worst | bench |
 |---|---|---|---|---|
-| conversion at LO + 10 MHz, I and Q | 55.5 to 61.5 dBohm | {{tt:rx_conversion}} | {{lo:rx_conversion}} | rx |
-| I and Q phase, signed | 89 to 91 deg | {{tt:rx_iq_phase}} | {{lo:rx_iq_phase}} to {{hi:rx_iq_phase}} | rx |
-| I and Q gain | within 0.1 dB | {{tt:rx_iq_gain}} | {{lo:rx_iq_gain}} to {{hi:rx_iq_gain}} | rx |
-| gate time above vcm + 0.6 V | 20 to 27% of the period | {{tt:rx_on_time}} | {{lo:rx_on_time}} to {{hi:rx_on_time}} | rx |
-| neighbouring gates both above vcm + 0.5 V | at most 10 ps | {{tt:rx_overlap}} | {{hi:rx_overlap}} | rx |
-| gate to source or drain of any switch, from the LO's start | at most 1.98 V | {{tt:rx_oxide}} | {{hi:rx_oxide}} | rx |
-| LO power from vdd_lo | at most 6 mW at tt | {{tt:rx_lo_power}} | tt only | rx |
-| output common-mode error with the LO running | at most 10 mV | {{tt:rx_cm}} | {{hi:rx_cm}} | rx |
-| differential phase margin, mixer attached | at least 55 deg | {{tt:rx_pm}} | {{lo:rx_pm}} | rx_loop |
-| common-mode phase margin, mixer attached | at least 45 deg | {{tt:rx_cm_pm}} | {{lo:rx_cm_pm}} | rx_loop |
-| input noise at the RF port at 1 MHz, estimate referred through the mixer (stretch, no limit) | none | {{tt:rx_noise_estimate}} | {{hi:rx_noise_estimate}} | rx_noise |
+| conversion at LO + 10 MHz, I and Q | 55.5 to 61.5 dBohm | 57.26 | 57.04 | rx |
+| I and Q phase, signed | 89 to 91 deg | 90.03 | 90.03 to 90.12 | rx |
+| I and Q gain | within 0.1 dB | 0.0003432 | 0.0003432 to 0.01273 | rx |
+| gate time above vcm + 0.6 V | 20 to 27% of the period | 24.14 | 22.16 to 24.14 | rx |
+| neighbouring gates both above vcm + 0.5 V | at most 10 ps | 1.941 | 2.569 | rx |
+| gate to source or drain of any switch, from the LO's start | at most 1.98 V | 1.721 | 1.911 | rx |
+| LO power from vdd_lo | at most 6 mW at tt | 5.917 | tt only | rx |
+| output common-mode error with the LO running | at most 10 mV | 0.7238 | 4.557 | rx |
+| differential phase margin, mixer attached | at least 55 deg | 64.65 | 61.37 | rx_loop |
+| common-mode phase margin, mixer attached | at least 45 deg | 56.33 | 53.81 | rx_loop |
+| input noise at the RF port at 1 MHz, estimate referred through the mixer (stretch, no limit) | none | 12.54 | 13.67 | rx_noise |
 
 The LO power is printed at every corner and reaches about 7.7 mW at fs_hot,
 where the specification sets no limit. The noise figure is an estimate:
@@ -251,27 +268,28 @@ noise through that conversion and prints the held figure beside it. The
 held source is 2 kohm where the switching mixer presents about 0.8 kohm,
 which the estimate does not correct.
 
-The three records of `make rx-record` below (outside CI, transistor level)
-were run on the receiver before the enable, the 32 um switches and the new
-LO chain; they have not been rerun on the present circuit.
+The three records of `make rx-record` below (outside CI, transistor level,
+the gate bias, drivers and mixer as schematics beside the extracted core
+and feedback networks) were rerun on the present circuit. The full-scale
+record ran 11 of its 16 runs before it was stopped to leave the machine
+to the sign-off run; the five missing runs (codes 2 and 3 at ss_cold, code
+3 at ss_hot) read failed in its file.
 
-| record | limit | result on the earlier circuit | run |
+| record | limit | result | run |
 |---|---|---|---|
-| IM3 at 1 MHz, two 200 uA blockers at LO + 20 and LO + 39 MHz against a 200 uA wanted tone | at most -60 dBc | -68.3 dBc worst (ss_cold), five corners | `doc/rx_blockers_record.csv` |
-| image rejection, worst of 10 mismatch samples at tt | at least 30 dB | 47.2 dB | `doc/rx_image_record.csv` |
-| HD3 at 0.4 V peak output, codes 0 and 1, ss_hot and ss_cold | at most -40 dBc | -61.4 dBc (code 0) and -50.8 dBc (code 1), both at ss_hot | `doc/rx_fullscale_record.csv` |
-| RF current with HD3 at -40 dBc, every code, ss_hot and ss_cold | printed | 2.1 to 3.2 mA peak, extrapolated beyond the 1.6 mA level | `doc/rx_fullscale_record.csv` |
+| IM3 at 1 MHz, two 200 uA blockers at LO + 20 and LO + 39 MHz against a 200 uA wanted tone | at most -60 dBc | -67.45 dBc worst (ss_cold, Q), five corners | `doc/rx_blockers_record.csv` |
+| image rejection, worst of 10 mismatch samples at tt, at LO + 10 and LO + 20 MHz | at least 30 dB | 51.19 dB | `doc/rx_image_record.csv` |
+| HD3 at 0.4 V peak output, codes 0 and 1, ss_hot and ss_cold | at most -40 dBc | -63.61 dBc (code 0, ss_cold) and -58.95 dBc (code 1, ss_hot) | `doc/rx_fullscale_record.csv` |
+| RF current with HD3 at -40 dBc, every code, ss_hot and ss_cold | printed | 2.35 mA peak at code 0, ss_hot; at codes 1 and 2 HD3 grows only 3 to 4 dB per 6 dB between the two levels, so the line reaches -40 dBc only at 5.7 to 53 mA, far beyond the 1.6 mA level; at code 0, ss_cold, HD3 falls as the level rises and gives no such level | `doc/rx_fullscale_record.csv` |
 
-At the crossings that missed before, the rx bench on the new LO chain and
-32 um switches gave 55.58 dBohm of conversion at ss, 85 C, 1.62 V and
-55.92 dBohm at ss, -40 C, 1.62 V (low passives), and 8.77 ps of overlap at
-sf, -40 C, 1.98 V (high passives), 7.70 ps there with low passives and
-5.91 ps at ss, -40 C, 1.98 V (`doc/design_notes.rst`, "Conversion at slow
-1.62 V and overlap at cold 1.98 V"). Those runs had the gate bias and the
-core as they were before the enable was merged. `make crossings` on the
-present circuit ran the TIA's benches at every crossing but the receiver's
-rx bench at one crossing only, and rx_loop and rx_startup at none, before it
-was stopped for the sign-off run; `signoff/pending` says so.
+At the crossings that missed before, `make crossings` on the present
+circuit (rx, rx_loop, rx_bias, rx_guard and rx_startup at all fourteen)
+gives 55.58 dBohm of conversion at ss, 85 C, 1.62 V with low passives
+(55.93 at ss, -40 C, 1.62 V), 8.81 ps of overlap at sf, -40 C, 1.98 V
+with high passives and 7.67 ps there with low passives, and at most
+1.912 V of oxide in the running receiver, also at sf, -40 C, 1.98 V with
+high passives (`doc/design_notes.rst`, "Conversion at slow 1.62 V and
+overlap at cold 1.98 V").
 
 ## Modes
 
@@ -291,14 +309,14 @@ low; its own bench holds the four nodes at 0.7 V.
 
 | mode | row | limit | tt | worst | bench |
 |---|---|---|---|---|---|
-| off, tical alone | `off_current`, beyond the 20 uA reference | at most 1 uA at tt | {{tt:off_current}} | {{hi:off_current_corners}} (printed) | off |
-| wake-up, tical alone | `wakeup`, from en's edge until settled as in the start-up row | at most 1 us | {{tt:wakeup}} | {{hi:wakeup}} | wakeup |
-| off, receiver | `rx_off_current`, from vdd and from vdd_lo beyond the references, the larger | at most 1 uA at tt | {{tt:rx_off_current}} | {{lo:rx_off_current_printed}} to {{hi:rx_off_current_printed}} (printed) | rx_off |
-| power-up, receiver | `rx_startup_oxide`, gate to source or drain of any switch from 0 V | at most 1.98 V | {{tt:rx_startup_oxide}} | {{hi:rx_startup_oxide}} | rx_startup |
-| power-up, receiver | `rx_startup_ready`, the mixer nodes' average within 100 mV of vcm | at most 350 ns | {{tt:rx_startup_ready}} | {{hi:rx_startup_ready}} | rx_startup |
-| any, receiver | `rx_bias_pm`, tical_lobias's loop broken at vlo_s | at least 45 deg | {{tt:rx_bias_pm}} | {{lo:rx_bias_pm}} | rx_bias |
-| any, receiver | `rx_guard_pm`, the guard loop broken at vlo_s, mixer nodes at 0.7 V | at least 45 deg | {{tt:rx_guard_pm}} | {{lo:rx_guard_pm}} | rx_guard |
-| any, receiver | `rx_guard_ratio`, vlo over the mixer nodes' average at 0.7 V | at most 1.33 | {{tt:rx_guard_ratio}} | {{hi:rx_guard_ratio}} | rx_guard |
+| off, tical alone | `off_current`, beyond the 20 uA reference | at most 1 uA at tt | 0.01443 | 0.6985 (printed) | off |
+| wake-up, tical alone | `wakeup`, from en's edge until settled as in the start-up row | at most 1 us | 0.2773 | 0.2773 | wakeup |
+| off, receiver | `rx_off_current`, from vdd and from vdd_lo beyond the references, the larger | at most 1 uA at tt | 0.05003 | -0.7769 to 1.182 (printed) | rx_off |
+| power-up, receiver | `rx_startup_oxide`, gate to source or drain of any switch from 0 V | at most 1.98 V | 1.424 | 1.545 | rx_startup |
+| power-up, receiver | `rx_startup_ready`, the mixer nodes' average within 100 mV of vcm | at most 350 ns | 261.9 | 308 | rx_startup |
+| any, receiver | `rx_bias_pm`, tical_lobias's loop broken at vlo_s | at least 45 deg | 58.76 | 57.43 | rx_bias |
+| any, receiver | `rx_guard_pm`, the guard loop broken at vlo_s, mixer nodes at 0.7 V | at least 45 deg | 53.03 | 52.38 | rx_guard |
+| any, receiver | `rx_guard_ratio`, vlo over the mixer nodes' average at 0.7 V | at most 1.33 | 1.308 | 1.311 | rx_guard |
 
 The off and wake-up benches on tical alone start from 0 V with en low; the
 receiver's off bench starts from its operating point with en low and
@@ -307,7 +325,7 @@ ramps the supplies in 20 ns with en high and the lo pins running from the
 start, for 400 ns. The whole sequence with the LO running throughout is a
 record of `make rx-record`, `doc/rx_sequence_record.csv`: power-up, en low
 and en high again, and the en cycle from the operating point with en low,
-at tt, ss_cold and fs_hot. {{SEQUENCE_RECORD}}
+at tt, ss_cold and fs_hot. Run in full on the present circuit (the gate bias, drivers and mixer as schematics beside the extracted core and feedback networks), it gives at most 1.550 V of oxide in every phase of the six runs (fs_hot, en's rise from the off state), and a wake-up after en's rise of 0.271 us at tt and 0.302 to 0.336 us at ss_cold. At fs_hot the outputs' common mode carries ripple at four times the LO, the mixer's commutation (9.6 GHz, 6.8 mV amplitude), and never stays within the 10 mV band of the wake-up row, so the record reads both fs_hot wake-ups as unsettled failures; `signoff/pending` lists them.
 
 The review of the enable as built found that when en rose with the LO
 running, the gates' low level fell below 0 V while the mixer nodes were
@@ -330,7 +348,7 @@ make check    # tests, build from source, signoff run on every configuration, th
 Both install the Python packages they need (numpy, scipy, gdstk, matplotlib,
 pytest) on a fresh machine. They need ngspice, Magic, OpenVAF, the SKY130
 kit under `$PDK_ROOT` and the sign-off command `signoff` on the PATH, and stop with a
-message naming whatever is missing. Other targets are `make fit` (draw,
+message naming whatever is missing. On this machine (8 cores), that `.ci/run` on a clean clone with an empty HOME took 55 minutes, against the 30 minutes aimed at, and failed as above. Other targets are `make fit` (draw,
 extract and fit the device model), `make size` (gm/ID tables, the pair
 sizing, its Zin prediction and the fitted-against-extracted check into
 `build/size/`), `make size-core` (the same search with the layout terms
