@@ -13,13 +13,14 @@ TICAL is a fully differential baseband transimpedance amplifier in SKY130 for th
             +-----------------+
                  ^ cmc
                  +-- cmo <- tical_cmfb (DDA) <- average of outp, outn; vcm
- tical_core:      tical_ota and tical_cmfb, drawn by make core
+ tical_core:      tical_ota and tical_cmfb, drawn by make core; 0.8 pF more Miller
+                  capacitance a side at codes 2 and 3
  tical_feedback:  outn --Rf||Cf-- inp     outp --Rf||Cf-- inn, drawn by make feedback
-                  legs 1, 2, 3 (1, 2, 4 slices of 986 ohm || 1 pF), each through
+                  legs 1, 2, 3 (1, 2, 4 slices of 939 ohm || 1 pF), each through
                   a pfet_01v8_lvt switch at inp or inn, gates en1_b en2_b en3_b
  tical_gain:      att0, att1 -> en1_b en2_b en3_b (legs), en3 (sinks)
  tical_sink:      1.15 mA more from each of outp, outn to vss at code 3
- tical_bias:      iref, vcm -> vbn vbcn vbp vbn2
+ tical_bias:      iref, vcm -> vbn vbcn vbp vbn2; en low pulls each to its off rail
 ```
 
 ## Pins
@@ -36,6 +37,7 @@ The pins are the ports of the `tical` subcircuit.
 | `iref` | input | bias reference current, sunk by the pin (20 uA) |
 | `att0` | input | gain code, low bit, static CMOS (code = 2 att1 + att0) |
 | `att1` | input | gain code, high bit, static CMOS. Code n lowers the transimpedance by 6n dB from the 66 dBohm of code 0 (both low) |
+| `en` | input | enable, static CMOS, high = on. Low turns the bias off, with every bias node at its off rail, and holds both outputs at vdd |
 | `vdd` | supply | supply |
 | `vss` | supply | ground |
 
@@ -53,56 +55,66 @@ TICAL works from 1.62 to 1.98 V and from -40 to 85 C, with vcm at 0.9 V and a re
 
 ## Electrical characteristics
 
-Every figure comes from one `signoff run signoff/tical.toml`, whose verdict was PASS. A row whose netlist reads "extracted core" simulated Magic's capacitance extraction of the drawn op-amp and CMFB amplifier (`tical_core`) beside the schematics of the blocks named after it. The drawn feedback networks are judged on their extraction by a configuration of their own (see Drawn feedback networks). The netlist is read from the cell list of each run. A row marked "model" comes from the Verilog-A model. Typical is the tt corner, and worst is the worst over the corners as signoff judges it, with its corner.
+Every figure comes from one `signoff run signoff/tical.toml`, whose verdict was FAIL. A row whose netlist reads "extracted core" simulated Magic's capacitance extraction of the drawn op-amp and CMFB amplifier (`tical_core`) beside the schematics of the blocks named after it. The drawn feedback networks are judged on their extraction by a configuration of their own (see Drawn feedback networks). The netlist is read from the cell list of each run. A row marked "model" comes from the Verilog-A model. Typical is the tt corner, and worst is the worst over the corners as signoff judges it, with its corner.
 
 A stretch row with no limit is printed, not judged, and its worst column gives its range over the corners.
 
 | row | limit | typical | worst | unit | netlist | run |
 |---|---|---|---|---|---|---|
 | `transimpedance`: differential transimpedance at 1 MHz with the mixer source, untrimmed | at least 64, at most 68 | 66.14 | 67.49 (ss_hot), range 64.57 to 67.49 | dBohm | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
-| `bandwidth`: -3 dB bandwidth of the transimpedance, from its 1 MHz value | at least 10 | 17.04 | 12.82 (ss_hot) | MHz | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
-| `input_impedance`: differential input impedance magnitude at 20 MHz, against the floating source | at most 200 | 89.93 | 111.6 (ss_hot) | ohm | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
-| `supply_rejection`: supply ripple to differential output at 1 MHz, worst of the mismatch run | at least 45 | 71.86 (median of 30 samples) | 66.14 (tt sample 23) | dB | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
+| `bandwidth`: -3 dB bandwidth of the transimpedance, from its 1 MHz value | at least 10 | 17.03 | 12.8 (ss_hot) | MHz | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
+| `input_impedance`: differential input impedance magnitude at 20 MHz, against the floating source | at most 200 | 91.29 | 113.2 (ss_hot) | ohm | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
+| `supply_rejection`: supply ripple to differential output at 1 MHz, worst of the mismatch run | at least 45 | 72.58 (median of 30 samples) | 64.02 (tt sample 3) | dB | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
 | `noise`: input-referred differential noise current at 1 MHz from .noise, mixer source noiseless | at most 12 | 7.661, Rg not in it (7.773 with Rg) | 8.536 (ss_hot), Rg not in it (8.656 with Rg) | pA/rtHz | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
-| `phase_margin`: differential loop, with the mixer source | at least 55 | 69.88 | 65.62 (ff_cold) | deg | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
-| `cm_phase_margin`: common-mode (CMFB) loop, with the mixer source | at least 45 | 53.76 | 51.13 (ff_cold) | deg | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
+| `phase_margin`: differential loop, with the mixer source | at least 55 | 70.49 | 66.29 (ff_cold) | deg | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
+| `cm_phase_margin`: common-mode (CMFB) loop, with the mixer source | at least 45 | 54.17 | 51.55 (ff_cold) | deg | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
 | `power`: supply power of the settled circuit, taken from a transient | at most 9 | 7.688 | 7.688 (tt) | mW | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
 | `function_typical`: transimpedance at 1 MHz from a transient of the whole circuit | at least 64, at most 68 | 66.14 | 66.14 (tt) | dBohm | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
 | `function`: transimpedance at 1 MHz from a transient of the whole circuit | at least 64, at most 68 | 66.14 | 67.49 (ss_hot), range 64.57 to 67.49 | dBohm | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
-| `startup`: from the end of the supply ramp, started with every node at 0 V, until the output common mode stays within 10 mV of vcm and the differential output within 10 mV of 0 V | at most 5 | 0.2325 | 0.2325 (tt) | us | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
-| `model_agreement`: largest transimpedance magnitude error of the Verilog-A model against the transistors, 100 kHz to 20 MHz | at most 1 | 0.005176 | 0.009372 (ss_hot) | dB | model | signoff run signoff/tical.toml |
-| `im3`: 1 MHz product of two 200 uA blockers at 20 and 39 MHz, relative to the output of a 200 uA tone at 1 MHz, from the model | at most -60 (stretch) | -64.78 | -60.72 (fs_hot) | dBc | model | signoff run signoff/tical.toml |
+| `startup`: from the end of the supply ramp, started with every node at 0 V, until the output common mode stays within 10 mV of vcm and the differential output within 10 mV of 0 V | at most 5 | 0.2336 | 0.2336 (tt) | us | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
+| `model_agreement`: largest transimpedance magnitude error of the Verilog-A model against the transistors, 100 kHz to 20 MHz | at most 1 | 0.01379 | 0.02274 (ss_hot) | dB | model | signoff run signoff/tical.toml |
+| `im3`: 1 MHz product of two 200 uA blockers at 20 and 39 MHz, relative to the output of a 200 uA tone at 1 MHz, from the model | at most -60 (stretch) | -64.38 | -60.42 (fs_hot) | dBc | model | signoff run signoff/tical.toml |
 | `cm_error`: output common mode against vcm at the operating point; a latched operating point fails it | at most 50 | 0.6338 | 4.435 (ss_cold) | mV | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
 | `cm_error_supply`: output common mode against vcm at both ends of the supply, within the start-up window | at most 10 | 2.08 at vdd=1.62, 0.5318 at vdd=1.98 | 4.435 (ss_cold vdd=1.62) | mV | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
 | `headroom`: least VDS above VDSAT of the input devices and their cascodes at the operating point | at least 100 | 174.7 | 154.1 (ss_cold) | mV | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
 | `tail_headroom`: VDS above VDSAT of the stage-1 tail at the operating point | at least 50 | 139.1 | 105.8 (ss_cold) | mV | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
 | `other_headroom`: least VDS above VDSAT of the stage-1 loads and sinks and the stage-2 drivers and sources at the operating point | at least 100 | 400 | 226.5 (fs_hot) | mV | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
-| `cm_error_mismatch`: output common mode against vcm at the operating point, worst of the mismatch run | at most 35 | 3.114 (median of 30 samples) | 11.81 (tt sample 12) | mV | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
-| `offset_mismatch`: differential output offset at the operating point, worst of the mismatch run | at most 25 | 3.609 (median of 30 samples) | 8.762 (tt sample 13) | mV | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
+| `cm_error_mismatch`: output common mode against vcm at the operating point, worst of the mismatch run | at most 35 | 2.388 (median of 30 samples) | 7.932 (tt sample 8) | mV | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
+| `offset_mismatch`: differential output offset at the operating point, worst of the mismatch run | at most 25 | 3.416 (median of 30 samples) | 6.696 (tt sample 22) | mV | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
 | `startup_slow`: as row startup, after a 5 us supply ramp | at most 5 | 0 | 0 (tt) | us | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
-| `ripple`: peak-to-peak ripple of the chip's vdd against the board ground from the inverter chain | at least 20 | 22.78 | 22.78 (tt) | mV | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
-| `gain_step`: largest error of the 6 dB transimpedance steps between neighbouring gain codes, at 1 MHz, from one run of every code | at most 0.5 | 0.0372 | 0.1087 (ss_cold) | dB | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
-| `bandwidth_codes`: -3 dB bandwidth of the transimpedance at gain codes 1 to 3 | at least 10 | 33.24 at code=1, 73.94 at code=2, 144.6 at code=3 | 24.47 (ss_hot code=1) | MHz | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
-| `input_impedance_codes`: differential input impedance magnitude at 20 MHz at gain codes 1 to 3 | at most 200 | 64.12 at code=1, 42.85 at code=2, 25.96 at code=3 | 85.34 (ss_hot code=1) | ohm | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
-| `phase_margin_codes`: differential loop with the mixer source at gain codes 1 to 3 | at least 55 | 66.91 at code=1, 61.61 at code=2, 61.45 at code=3 | 56.53 (ff_cold code=3) | deg | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
-| `cm_phase_margin_codes`: common-mode loop with the mixer source at gain codes 1 to 3 | at least 45 | 53.45 at code=1, 52.9 at code=2, 58.51 at code=3 | 50.36 (ff_cold code=2) | deg | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
+| `ripple`: peak-to-peak ripple of the chip's vdd against the board ground from the inverter chain | at least 20 | 22.03 | 22.03 (tt) | mV | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
+| `gain_step`: largest error of the 6 dB transimpedance steps between neighbouring gain codes, at 1 MHz, from one run of every code | at most 0.5 | 0.2118 | 0.2623 (fs_hot) | dB | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
+| `bandwidth_codes`: -3 dB bandwidth of the transimpedance at gain codes 1 to 3 | at least 10 | 34.19 at code=1, 63.81 at code=2, 103.5 at code=3 | 25.12 (ss_hot code=1) | MHz | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
+| `input_impedance_codes`: differential input impedance magnitude at 20 MHz at gain codes 1 to 3 | at most 200 | 64.44 at code=1, 59.53 at code=2, 35.68 at code=3 | 85.87 (ss_hot code=1) | ohm | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
+| `phase_margin_codes`: differential loop with the mixer source at gain codes 1 to 3 | at least 55 | 67.44 at code=1, 75.93 at code=2, 75.06 at code=3 | 63.03 (ff_cold code=1) | deg | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
+| `cm_phase_margin_codes`: common-mode loop with the mixer source at gain codes 1 to 3 | at least 45 | 53.84 at code=1, 61.25 at code=2, 66.42 at code=3 | 51.29 (ff_cold code=1) | deg | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
 | `headroom_codes`: as row headroom, at gain codes 1 to 3 | at least 100 | 174.7 at code=1, 174.7 at code=2, 169.8 at code=3 | 141.1 (ss_hot code=3) | mV | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
 | `other_headroom_codes`: as row other_headroom, at gain codes 1 to 3 | at least 100 | 400 at code=1, 400 at code=2, 385 at code=3 | 151.8 (ss_hot code=3) | mV | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
-| `fullscale_hd3`: third harmonic of a 1 MHz tone set for 0.4 V peak differential output from the corner's own transimpedance, with the aggressor running | at most -40 | -93.74 at code=0, -85.3 at code=1, -72.17 at code=2, -68.76 at code=3 | -59.77 (fs_hot code=2) | dBc | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
-| `fullscale_level`: peak differential output at 1 MHz in the fullscale bench, which shows that its tone was set to full scale | at least 0.36, at most 0.44 | 0.4 at code=0, 0.3999 at code=1, 0.3997 at code=2, 0.3996 at code=3 | 0.3989 (fs_hot code=2), range 0.3989 to 0.4 | V | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
-| `code_settle_up`: from the step of the att pins from code 0 to 3, on a peak of a full-scale 1 MHz tone, until the output stays within 1% of its new steady tone and the common mode within 10 mV of vcm | at most 1 | 0.02439 | 0.03283 (ss_hot) | us | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
-| `code_settle_down`: as row code_settle_up, for the step from code 3 back to 0 | at most 1 | 0.04706 | 0.06274 (ss_hot) | us | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
-| `rx_conversion`: RF differential current at LO + 10 MHz to baseband differential output, the one of I and Q further from 58.5 dBohm | at least 55.5, at most 61.5 | 57.01 | 56.21 (ss_hot), range 56.21 to 57.49 | dBohm | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
-| `rx_iq_phase`: phase of Q against I at the 10 MHz tone, signed so that Q leading reads +90 and lo1 and lo3 exchanged read -90 | at least 89, at most 91 | 90.06 | 90.2 (ss_hot), range 90 to 90.2 | deg | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
-| `rx_iq_gain`: conversion of Q against I at the 10 MHz tone | at least -0.1, at most 0.1 | -0.0001669 | 0.01098 (ss_cold), range -0.002182 to 0.01098 | dB | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
-| `rx_on_time`: share of the LO period that a switch gate spends above vcm + 0.6 V, the one of the four gates furthest from 23.5%, with the lo pins at 25% duty and 50 ps edges | at least 20, at most 27 | 24.87 | 25.43 (ff_cold), range 22.51 to 25.43 | % | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
-| `rx_overlap`: longest time within one LO period that two neighbouring gates (0-1, 1-2, 2-3, 3-0) are both above vcm + 0.5 V | at most 10 | 6.068 | 6.612 (ff_cold) | ps | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
-| `rx_oxide`: largest gate-to-source or gate-to-drain voltage of the eight mixer switches from the start of the LO to the end of the run | at most 1.98 | 1.719 | 1.92 (fs_hot) | V | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
-| `rx_lo_power`: power drawn from vdd_lo's own supply over whole LO periods; the lo pins' sources (the divider) are not included | at most 6 | 4.183 | 4.183 (tt) | mW | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
-| `rx_cm`: output common mode of I and Q, the larger error against vcm, averaged over the window with the LO running | at most 10 | 0.6627 | 4.517 (ss_cold) | mV | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
-| `rx_pm`: differential loop of the I channel behind the mixer, phase 0 held on and the others off | at least 55 | 64.06 | 60.73 (ff_cold) | deg | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
-| `rx_cm_pm`: common-mode loop of the I channel behind the mixer, phase 0 held on and the others off | at least 45 | 55.89 | 53.36 (ff_cold) | deg | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
-| `rx_noise_estimate`: estimate of the input-referred noise current at the RF port at 1 MHz, from .noise with phase 0 held on, referred through the 25% mixer's sqrt(2)/pi | no limit | 12.64 | 10.02 (ss_cold) to 13.82 (ss_hot) | pA/rtHz | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
+| `fullscale_hd3`: third harmonic of a 1 MHz tone set for 0.4 V peak differential output from the corner's own transimpedance, with the aggressor running | at most -40 | -93.66 at code=0, -84.77 at code=1, -70.67 at code=2, -66.86 at code=3 | -58.82 (fs_hot code=2) | dBc | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
+| `fullscale_level`: peak differential output at 1 MHz in the fullscale bench, which shows that its tone was set to full scale | at least 0.36, at most 0.44 | 0.4 at code=0, 0.3999 at code=1, 0.3997 at code=2, 0.3996 at code=3 | 0.3988 (fs_hot code=2), range 0.3988 to 0.4 | V | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
+| `code_settle_up`: from the step of the att pins from code 0 to 3, on a peak of a full-scale 1 MHz tone, until the output stays within 1% of its new steady tone and the common mode within 10 mV of vcm | at most 1 | 0.02682 | 0.03212 (ss_hot) | us | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
+| `code_settle_down`: as row code_settle_up, for the step from code 3 back to 0 | at most 1 | 0.04734 | 0.0631 (ss_hot) | us | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
+| `rx_conversion`: RF differential current at LO + 10 MHz to baseband differential output, the one of I and Q further from 58.5 dBohm | at least 55.5, at most 61.5 | not measured | not measured | dBohm | not run | signoff run signoff/tical.toml |
+| `rx_iq_phase`: phase of Q against I at the 10 MHz tone, signed so that Q leading reads +90 and lo1 and lo3 exchanged read -90 | at least 89, at most 91 | not measured | not measured | deg | not run | signoff run signoff/tical.toml |
+| `rx_iq_gain`: conversion of Q against I at the 10 MHz tone | at least -0.1, at most 0.1 | not measured | not measured | dB | not run | signoff run signoff/tical.toml |
+| `rx_on_time`: share of the LO period that a switch gate spends above vcm + 0.6 V, the one of the four gates furthest from 23.5%, with the lo pins at 25% duty and 50 ps edges | at least 20, at most 27 | not measured | not measured | % | not run | signoff run signoff/tical.toml |
+| `rx_overlap`: longest time within one LO period that two neighbouring gates (0-1, 1-2, 2-3, 3-0) are both above vcm + 0.5 V | at most 10 | not measured | not measured | ps | not run | signoff run signoff/tical.toml |
+| `rx_oxide`: largest gate-to-source or gate-to-drain voltage of the eight mixer switches from the start of the LO to the end of the run | at most 1.98 | not measured | not measured | V | not run | signoff run signoff/tical.toml |
+| `rx_lo_power`: power drawn from vdd_lo's own supply over whole LO periods; the lo pins' sources (the divider) are not included | at most 6 | 5.917 | 5.917 (tt) | mW | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
+| `rx_cm`: output common mode of I and Q, the larger error against vcm, averaged over the window with the LO running | at most 10 | not measured | not measured | mV | not run | signoff run signoff/tical.toml |
+| `rx_pm`: differential loop of the I channel behind the mixer, phase 0 held on and the others off | at least 55 | 64.65 | 61.37 (ff_cold) | deg | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
+| `rx_cm_pm`: common-mode loop of the I channel behind the mixer, phase 0 held on and the others off | at least 45 | 56.33 | 53.81 (ff_cold) | deg | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
+| `rx_noise_estimate`: estimate of the input-referred noise current at the RF port at 1 MHz, from .noise with phase 0 held on, referred through the 25% mixer's sqrt(2)/pi | no limit | 12.54 | 9.933 (ss_cold) to 13.67 (ss_hot) | pA/rtHz | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
+| `off_current`: supply current with en low, beyond the 20 uA reference current that keeps flowing into iref, averaged once the rail has settled | at most 1 | 0.01443 | 0.01443 (tt) | uA | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
+| `off_current_corners`: as row off_current, printed at every corner | no limit | 0.01443 | 0.008703 (ff_cold) to 0.6985 (fs_hot) | uA | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
+| `wakeup`: from en's rising edge, with the supply, reference and vcm already up, until the output common mode stays within 10 mV of vcm and the differential output within 10 mV of 0 | at most 1 | 0.2773 | 0.2773 (tt) | us | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
+| `rx_bias_pm`: loop of tical_lobias broken at its sense vlo_s by Tian's probe, with the four drivers' Rb, the 10 pF on vlo and both channels attached | at least 45 | 58.76 | 57.43 (ff_cold) | deg | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
+| `rx_guard_pm`: guard loop of tical_lobias, which sets vlo while the mixer nodes' average is more than 6% under vcm, broken at vlo_s by Tian's probe with the four mixer nodes held at 0.7 V | at least 45 | 53.03 | 52.38 (ff_cold) | deg | schematic | signoff run signoff/tical.toml |
+| `rx_guard_ratio`: vlo over the four mixer nodes' average with the nodes held at 0.7 V, which the guard loop sets | at most 1.33 | 1.308 | 1.311 (fs_hot) |  | schematic | signoff run signoff/tical.toml |
+| `rx_startup_oxide`: largest gate-to-source or gate-to-drain voltage of the eight mixer switches while tical_rx powers up from 0 V in 20 ns with en high and the LO running from the start, over the whole run | at most 1.98 | 1.424 | 1.545 (fs_hot) | V | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
+| `rx_startup_ready`: time from 0 V after which the mixer nodes' average stays within 100 mV of vcm in the start-up bench | at most 350 | 261.9 | 308 (fs_hot) | ns | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
+| `rx_off_current`: the larger of the average currents from vdd (less the three 20 uA references) and from vdd_lo's own supply, with en low, the references flowing and the LO running | at least -1, at most 1 | 0.05003 | 0.05003 (tt) | uA | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
+| `rx_off_current_printed`: as row rx_off_current, at every corner | no limit | 0.05003 | -0.7769 (ss_hot) to 1.182 (fs_hot) | uA | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
 
 The `noise` row comes from ngspice's .noise, which does not see the input pair's gate resistance Rg, so every noise figure here leaves it out. `make size` estimates Rg at 23.2 ohm a gate (res high) and its 4kTRg at 1.44 pA/rtHz of input noise current at ss_hot, added in quadrature, so the worst figure of 8.536 pA/rtHz becomes about 8.656 pA/rtHz with Rg.
 
@@ -110,16 +122,16 @@ Every measured row meets its limit at every corner where it is judged.
 
 ## Gain step
 
-Two static CMOS inputs, `att0` and `att1`, set the gain code, 2 att1 + att0. Code n turns the first n switched legs of each feedback network on beside Rf, which lowers the transimpedance by 6n dB, from 66 dBohm at code 0 to 48 dBohm at code 3. The legs hold one, two and four unit slices, each a 986 ohm resistor with 1 pF across it and a pfet_01v8_lvt switch at the virtual ground, and Rf carries no switch, so the steps take up the switches' spread (the largest step error is in the table). At code 3 the decoder also switches in a second set of stage-2 current sources (`tical_sink`), so that stage 2 can sink the current of the 125 ohm feedback at full scale, and the supply power rises there. The specification's noise and power limits are judged at code 0. At codes 2 and 3 the input noise is over 12 pA/rtHz, because the feedback resistance's own noise current grows as the resistance falls, and code 3 takes more than 9 mW for its class-A sinks.
+Two static CMOS inputs, `att0` and `att1`, set the gain code, 2 att1 + att0. Code n turns the first n switched legs of each feedback network on beside Rf, which lowers the transimpedance by 6n dB, from 66 dBohm at code 0 to 48 dBohm at code 3. The legs hold one, two and four unit slices, each a 939 ohm resistor with 1 pF across it and a pfet_01v8_lvt switch at the virtual ground, and Rf carries no switch, so the steps take up the switches' spread (the largest step error is in the table). At code 3 the decoder also switches in a second set of stage-2 current sources (`tical_sink`), so that stage 2 can sink the current of the 125 ohm feedback at full scale, and the supply power rises there. At codes 2 and 3 the leg-2 enable also switches 0.8 pF more Miller capacitance into each side of the op-amp, because the legs raise the loop's feedback factor at crossover by about half. The specification's noise and power limits are judged at code 0. At codes 2 and 3 the input noise is over 12 pA/rtHz, because the feedback resistance's own noise current grows as the resistance falls, and code 3 takes more than 9 mW for its class-A sinks.
 
 The table gives each code over the corners of the sign-off run, each worst with its corner. The transimpedance and the step to the next code are given as their range.
 
 | code | Zt at 1 MHz (dBohm), range | step to the next code (dB), range | step error (dB), greatest | bandwidth (MHz), least | Zin at 20 MHz (ohm), greatest | differential phase margin (deg), least | common-mode phase margin (deg), least | HD3 at full scale (dBc), greatest | input noise at 1 MHz (pA/rtHz), greatest | power (mW), tt and greatest |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 0 | 64.57 (ff_cold) to 67.49 (ss_hot) | 5.891 (ss_cold) to 6.052 (fs_hot) | 0.1086 (ss_cold) | 12.82 (ss_hot) | 111.6 (ss_hot) | 65.62 (ff_cold) | 51.13 (ff_cold) | -81.67 (fs_hot) | 8.536 (ss_hot) | 7.679 at tt, 8.793 (fs_hot) |
-| 1 | 58.55 (ff_cold) to 61.5 (ss_hot) | 5.974 (ss_cold) to 6.07 (fs_hot) | 0.0704 (fs_hot) | 24.47 (ss_hot) | 85.34 (ss_hot) | 62.47 (ff_cold) | 50.89 (ff_cold) | -73.53 (fs_hot) | 11.18 (ss_hot) | 7.679 at tt, 8.793 (fs_hot) |
-| 2 | 52.51 (ff_cold) to 55.46 (ss_hot) | 5.995 (ss_cold) to 6.033 (ff_cold) | 0.0333 (ff_cold) | 46.9 (ss_cold) | 59.44 (fs_hot) | 56.92 (ff_cold) | 50.36 (ff_cold) | -59.77 (fs_hot) | 16.24 (ss_hot) | 7.679 at tt, 8.793 (fs_hot) |
-| 3 | 46.48 (ff_cold) to 49.43 (ss_hot) | none | none | 78.73 (ss_cold) | 36.61 (ss_hot) | 56.53 (ff_cold) | 55.63 (ff_cold) | -63.91 (fs_hot) | 26.22 (ss_hot) | 11.79 at tt, 13.56 (fs_hot) |
+| 0 | 64.57 (ff_cold) to 67.49 (ss_hot) | 6.089 (ss_cold) to 6.262 (fs_hot) | 0.2623 (fs_hot) | 12.8 (ss_hot) | 113.2 (ss_hot) | 66.29 (ff_cold) | 51.55 (ff_cold) | -81.66 (fs_hot) | 8.536 (ss_hot) | 7.679 at tt, 8.793 (fs_hot) |
+| 1 | 58.35 (ff_cold) to 61.29 (ss_hot) | 6.075 (ss_cold) to 6.175 (fs_hot) | 0.1754 (fs_hot) | 25.13 (ss_hot) | 85.87 (ss_hot) | 63.03 (ff_cold) | 51.29 (ff_cold) | -73.14 (fs_hot) | 11.3 (ss_hot) | 7.679 at tt, 8.793 (fs_hot) |
+| 2 | 52.2 (ff_cold) to 55.15 (ss_hot) | 6.046 (ss_cold) to 6.085 (ff_cold) | 0.0847 (ff_cold) | 43.25 (ss_cold) | 82.32 (fs_hot) | 70.38 (ff_cold) | 57.35 (ff_cold) | -58.82 (fs_hot) | 16.6 (ss_hot) | 7.679 at tt, 8.794 (fs_hot) |
+| 3 | 46.12 (ff_cold) to 49.07 (ss_hot) | none | none | 66.12 (ss_cold) | 50.16 (ss_hot) | 69.32 (ff_cold) | 62.04 (ff_cold) | -62.51 (fs_hot) | 27.05 (ss_hot) | 11.79 at tt, 13.56 (fs_hot) |
 
 The step testbench runs every code one after the other in one simulation at each corner, so that the steps share every device. Its figures are not rows of the specification, so they are read from the post log of each corner's run (`spec/step/CORNER/post.log` in the run folder), and the largest step error worked out from them must agree with row `gain_step`. Its power is the quiescent power at the operating point, where row `power` takes it from a transient, so the two differ a little at code 0. Rows named below are judged with their limits in the table of electrical characteristics.
 
@@ -165,9 +177,9 @@ The supply power is 7.688 mW at typical (tt), where the specification limits it 
 
 ## Receiver
 
-The receiver baseband, `tical_rx`, puts a quadrature passive mixer with 25% LO phases in front of two TICAL channels, I and Q. The RF current of the low-noise transconductor enters `rfp` and `rfn`, and the 8 nfet_01v8_lvt switches of `tical_mixer` (24/0.15 um) steer it in turn to the I and Q channels' inputs. Phase k (pins `lo0` to `lo3`, 0 to 270 degrees at 2.4 GHz) joins rfp to ip, qp, in and qn in turn and rfn to the opposite input of the same channel. Each of the four baseband nodes carries a 5 pF MIM capacitor, which shunts the LO harmonics of the switched current and is the mixer source's capacitance that each TIA input sees.
+The receiver baseband, `tical_rx`, puts a quadrature passive mixer with 25% LO phases in front of two TICAL channels, I and Q. The RF current of the low-noise transconductor enters `rfp` and `rfn`, and the 8 nfet_01v8_lvt switches of `tical_mixer` (32/0.15 um) steer it in turn to the I and Q channels' inputs. Phase k (pins `lo0` to `lo3`, 0 to 270 degrees at 2.4 GHz) joins rfp to ip, qp, in and qn in turn and rfn to the opposite input of the same channel. Each of the four baseband nodes carries a 5 pF MIM capacitor, which shunts the LO harmonics of the switched current and is the mixer source's capacitance that each TIA input sees.
 
-The switches sit at the TIAs' input common mode of 0.9 V, where a gate driven only to vdd would leave them near threshold. Their gates are therefore AC-coupled. Each phase's driver, `tical_lo`, is a chain of two inverters on its own supply (`vdd_lo`, `vss_lo`) that drives the gate through a coupling capacitor Cc of 0.4 pF, and a resistor Rb of about 18 kohm holds the gate's average at vlo. `tical_lobias` sets vlo to 1.222 vcm, about vcm + 0.2 V, with an error amplifier and a divider, so that an on switch sees about 1.2 to 1.5 V from gate to source over the supply range. The receiver runs at gain code 0 in sign-off.
+The switches sit at the TIAs' input common mode of 0.9 V, where a gate driven only to vdd would leave them near threshold. Their gates are therefore AC-coupled. Each phase's driver, `tical_lo`, is a NAND of its lo pin and en followed by an inverter, on its own supply (`vdd_lo`, `vss_lo`), that drives the gate through a coupling capacitor Cc of 0.45 pF, and a resistor Rb of about 18 kohm holds the gate's average at vlo. `tical_lobias` sets vlo to 1.222 vcm, about vcm + 0.2 V, with an error amplifier and a divider read from its sense pin at the far end of the Rb lines, so that an on switch sees about 1.2 to 1.5 V from gate to source over the supply range. A guard amplifier holds vlo at or below 1.294 times the average of the four mixer nodes, so that the gates' swing follows the channel while the TIAs come up. The receiver runs at gain code 0 in sign-off.
 
 The receiver's pins are the ports of the `tical_rx` subcircuit.
 
@@ -181,6 +193,7 @@ The receiver's pins are the ports of the `tical_rx` subcircuit.
 | `lo3` | input | LO phase at 270 degrees |
 | `att0` | input | gain code of both channels, low bit, as on tical |
 | `att1` | input | gain code of both channels, high bit, as on tical |
+| `en` | input | enable of both channels, tical_lobias and the four LO drivers, static CMOS, high = on |
 | `vcm` | input | output common-mode reference of both channels, from which tical_lobias also sets vlo |
 | `iref_i` | input | bias reference current of the I channel, sunk by the pin |
 | `iref_q` | input | bias reference current of the Q channel, sunk by the pin |
@@ -198,48 +211,48 @@ The receiver's rows are judged in the sign-off run with the rest, at gain code 0
 
 | row | limit | typical | worst | unit | netlist |
 |---|---|---|---|---|---|
-| `rx_conversion` | at least 55.5, at most 61.5 | 57.01 | 56.21 (ss_hot), range 56.21 to 57.49 | dBohm | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias |
-| `rx_iq_phase` | at least 89, at most 91 | 90.06 | 90.2 (ss_hot), range 90 to 90.2 | deg | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias |
-| `rx_iq_gain` | at least -0.1, at most 0.1 | -0.0001669 | 0.01098 (ss_cold), range -0.002182 to 0.01098 | dB | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias |
-| `rx_on_time` | at least 20, at most 27 | 24.87 | 25.43 (ff_cold), range 22.51 to 25.43 | % | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias |
-| `rx_overlap` | at most 10 | 6.068 | 6.612 (ff_cold) | ps | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias |
-| `rx_oxide` | at most 1.98 | 1.719 | 1.92 (fs_hot) | V | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias |
-| `rx_lo_power` | at most 6 | 4.183 | 4.183 (tt) | mW | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias |
-| `rx_cm` | at most 10 | 0.6627 | 4.517 (ss_cold) | mV | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias |
-| `rx_pm` | at least 55 | 64.06 | 60.73 (ff_cold) | deg | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias |
-| `rx_cm_pm` | at least 45 | 55.89 | 53.36 (ff_cold) | deg | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias |
-| `rx_noise_estimate` | no limit | 12.64 | 10.02 (ss_cold) to 13.82 (ss_hot) | pA/rtHz | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias |
+| `rx_conversion` | at least 55.5, at most 61.5 | not measured | not measured | dBohm | not run |
+| `rx_iq_phase` | at least 89, at most 91 | not measured | not measured | deg | not run |
+| `rx_iq_gain` | at least -0.1, at most 0.1 | not measured | not measured | dB | not run |
+| `rx_on_time` | at least 20, at most 27 | not measured | not measured | % | not run |
+| `rx_overlap` | at most 10 | not measured | not measured | ps | not run |
+| `rx_oxide` | at most 1.98 | not measured | not measured | V | not run |
+| `rx_lo_power` | at most 6 | 5.917 | 5.917 (tt) | mW | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias |
+| `rx_cm` | at most 10 | not measured | not measured | mV | not run |
+| `rx_pm` | at least 55 | 64.65 | 61.37 (ff_cold) | deg | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias |
+| `rx_cm_pm` | at least 45 | 56.33 | 53.81 (ff_cold) | deg | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias |
+| `rx_noise_estimate` | no limit | 12.54 | 9.933 (ss_cold) to 13.67 (ss_hot) | pA/rtHz | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias |
 
 The blocker, image and full-scale figures need microsecond windows or mismatch samples, which take too long for the sign-off run. `make rx-record` simulates them outside CI with transistor-level TIAs and the extracted core, judges them against the limits below and writes the three records. A figure that the record had to extrapolate beyond its two levels, or a run that failed, is marked in the tables.
 
 ### Blockers
 
-Two 200 uA RF blockers at LO + 20 and LO + 39 MHz put their third-order product at 1 MHz, which is compared with the output of a 200 uA wanted tone at LO + 3 MHz in the same run, in I and in Q. IM3 of the blockers is at worst -68.31 dBc, at ss_cold, against at most -60 dBc. The record is `doc/rx_blockers_record.csv`.
+Two 200 uA RF blockers at LO + 20 and LO + 39 MHz put their third-order product at 1 MHz, which is compared with the output of a 200 uA wanted tone at LO + 3 MHz in the same run, in I and in Q. IM3 of the blockers is at worst -67.44 dBc, at ss_cold, against at most -60 dBc. The record is `doc/rx_blockers_record.csv`.
 
 | corner | IM3 in I (dBc) | IM3 in Q (dBc) | wanted tone in I (mV peak) | status |
 |---|---|---|---|---|
-| tt | -71.34 | -69.01 | 158.8 | pass |
-| ss_cold | -69.36 | -68.31 | 169.1 | pass |
-| ss_hot | -72.95 | -69.55 | 157.1 | pass |
-| ff_cold | -75.55 | -75.34 | 139.4 | pass |
-| fs_hot | -73.4 | -69.69 | 181.3 | pass |
+| tt | -77.99 | -77.28 | 163.4 | pass |
+| ss_cold | -74.9 | -67.44 | 177.1 | pass |
+| ss_hot | -76.07 | -76.16 | 172.4 | pass |
+| ff_cold | -70.25 | -67.97 | 141.3 | pass |
+| fs_hot | -71.06 | -71.46 | 187.1 | pass |
 
 ### Image rejection
 
-The image rejection is worked out from the gain and phase of Q against I in 10 mismatch samples of the rx testbench at tt, with tones at LO + 10 and LO + 20 MHz. The worst image rejection is 47.21 dB, in sample 4 at the 10 MHz tone, against at least 30 dB (pass). The record is `doc/rx_image_record.csv`.
+The image rejection is worked out from the gain and phase of Q against I in 10 mismatch samples of the rx testbench at tt, with tones at LO + 10 and LO + 20 MHz. The worst image rejection is 51.19 dB, in sample 2 at the 20 MHz tone, against at least 30 dB (pass). The record is `doc/rx_image_record.csv`.
 
 | sample | gain at 10 MHz (dB) | phase at 10 MHz (deg) | rejection at 10 MHz (dB) | gain at 20 MHz (dB) | phase at 20 MHz (deg) | rejection at 20 MHz (dB) | failure |
 |---|---|---|---|---|---|---|---|
-| 1 | 0.0378 | 90.2 | 51.05 | 0.05 | 90.29 | 48.36 |  |
-| 2 | 0.0087 | 90.01 | 65.93 | 0.0127 | 89.97 | 62.28 |  |
-| 3 | 0.0012 | 90.04 | 68.95 | 0.0078 | 90.07 | 62.58 |  |
-| 4 | 0.0735 | 89.88 | 47.21 | 0.0596 | 89.89 | 48.94 |  |
-| 5 | 0.0501 | 89.93 | 50.6 | 0.0433 | 89.93 | 51.82 |  |
-| 6 | 0.0077 | 89.91 | 61.22 | -0.0001 | 89.9 | 60.78 |  |
-| 7 | 0.0367 | 90.01 | 53.51 | 0.0371 | 90.01 | 53.4 |  |
-| 8 | -0.0223 | 89.9 | 56.28 | -0.0268 | 89.89 | 54.79 |  |
-| 9 | -0.0054 | 90.02 | 69.23 | 0.0036 | 89.99 | 73.47 |  |
-| 10 | 0.0616 | 90.06 | 48.92 | 0.0606 | 90.11 | 48.85 |  |
+| 1 | 0.0099 | 90.07 | 61.42 | 0.0088 | 90.14 | 57.4 |  |
+| 2 | 0.034 | 89.83 | 52.14 | 0.0264 | 89.74 | 51.19 |  |
+| 3 | 0.0025 | 90.03 | 70.36 | 0.0129 | 90 | 62.57 |  |
+| 4 | -0.0039 | 89.85 | 57.34 | -0.0115 | 89.79 | 54.35 |  |
+| 5 | 0.0034 | 89.92 | 62.52 | 0.0011 | 89.88 | 59.6 |  |
+| 6 | 0.0062 | 89.94 | 63.62 | 0.0094 | 89.88 | 58.41 |  |
+| 7 | -0.003 | 90.02 | 71.73 | 0.0078 | 89.99 | 66.83 |  |
+| 8 | -0.0091 | 89.96 | 63.89 | -0.0116 | 89.95 | 61.93 |  |
+| 9 | 0.0232 | 89.98 | 57.38 | 0.0157 | 90.01 | 60.8 |  |
+| 10 | 0.0171 | 90.01 | 60.1 | 0.0172 | 90.05 | 59.27 |  |
 
 ### Full scale
 
@@ -247,24 +260,70 @@ One tone at LO + 3 MHz is run at two RF levels a code, 6 dB apart, at ss_hot and
 
 | corner | code | HD3 at 0.4 V peak (dBc) | status | RF current at -40 dBc (uA peak) |
 |---|---|---|---|---|
-| ss_hot | 0 | -61.43 | pass | 2143 (extrapolated) |
-| ss_hot | 1 | -50.78 | pass | 2289 (extrapolated) |
-| ss_hot | 2 | not judged |  | 2171 (extrapolated) |
-| ss_hot | 3 | not judged |  | 2139 (extrapolated) |
-| ss_cold | 0 | -67.9 | pass | 3197 (extrapolated) |
-| ss_cold | 1 | -57.22 | pass | 2712 (extrapolated) |
-| ss_cold | 2 | not judged |  | 2636 (extrapolated) |
-| ss_cold | 3 | not judged |  | 2610 (extrapolated) |
+| ss_hot | 0 | -70 | pass | 2355 (extrapolated) |
+| ss_hot | 1 | -58.95 | pass | 5.261e+04 (extrapolated) |
+| ss_hot | 2 | not judged |  | 3.656e+04 (extrapolated) |
+| ss_hot | 3 | not judged |  | failed: fewer than two levels measured |
+| ss_cold | 0 | -63.61 | pass | failed: HD3 falls as the level rises, so no level at -40 dBc can be extrapolated |
+| ss_cold | 1 | -66.69 | pass | 5735 (extrapolated) |
+| ss_cold | 2 | not judged |  | failed: fewer than two levels measured |
+| ss_cold | 3 | not judged |  | failed: fewer than two levels measured |
 
 ### LO gates
 
-![LO gates](datasheet_rx_gates.png)
+**Not available:** /work/ci-clean/build/signoff/tical/spec/values.csv: no value of row rx_on_time.
 
-The four switch gates over the last 2 LO periods of the rx testbench at tt and ss_cold, from the sign-off run (extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias). A gate above the dashed line, vcm + 0.6 V, counts as on for row `rx_on_time`, and two neighbouring gates above the dotted line, vcm + 0.5 V, count as overlapping for row `rx_overlap`.
+## Modes
+
+Pin `en` (static CMOS at vdd, high = on) turns TICAL and the receiver off between packets while the radio's LO divider keeps running. With en low the bias block pulls every bias node to its off rail and takes the reference current to vss through a switch of its own, two small pull-ups hold the outputs and, through Rf, the inputs at vdd, each LO driver's first stage holds its coupling capacitor's driven plate low, and `tical_lobias` holds vlo, and so the switch gates, at vcm, vdd - vcm below the mixer nodes. When en rises the block wakes as it starts from a supply ramp, and the gates restart from vcm while the channel comes down from vdd. `tical_lobias` keeps vlo at or below 1.294 times the sensed average of the four mixer nodes, so that the gates' swing follows a channel that is still low; at power-up with the LO running from the start the TIAs' common mode leads vlo, and the switches' oxide stays within its limit.
+
+| row | limit | typical | worst | unit | netlist |
+|---|---|---|---|---|---|
+| `off_current` | at most 1 | 0.01443 | 0.01443 (tt) | uA | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias |
+| `off_current_corners` | no limit | 0.01443 | 0.008703 (ff_cold) to 0.6985 (fs_hot) | uA | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias |
+| `wakeup` | at most 1 | 0.2773 | 0.2773 (tt) | us | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias |
+| `rx_off_current` | at least -1, at most 1 | 0.05003 | 0.05003 (tt) | uA | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias |
+| `rx_off_current_printed` | no limit | 0.05003 | -0.7769 (ss_hot) to 1.182 (fs_hot) | uA | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias |
+| `rx_startup_oxide` | at most 1.98 | 1.424 | 1.545 (fs_hot) | V | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias |
+| `rx_startup_ready` | at most 350 | 261.9 | 308 (fs_hot) | ns | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias |
+| `rx_bias_pm` | at least 45 | 58.76 | 57.43 (ff_cold) | deg | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias |
+| `rx_guard_pm` | at least 45 | 53.03 | 52.38 (ff_cold) | deg | schematic |
+| `rx_guard_ratio` | at most 1.33 | 1.308 | 1.311 (fs_hot) |  | schematic |
+
+### Sequence record
+
+`make rx-record` runs the whole sequence with the LO running throughout, outside CI: power-up from 0 V with en high, en low and en high again, and the en cycle from the operating point with en low, so that every node starts at its off level. The record gives the largest gate-to-source or gate-to-drain voltage of the eight switches over each phase, against 1.98 V, and the time from en's rise until both channels' outputs settle as in the start-up row, against 1 us. The largest oxide voltage is 1.55 V, at fs_hot (after en rises). The record is `doc/rx_sequence_record.csv`.
+
+| corner | run | phase | oxide (V) | wake-up (us) | status |
+|---|---|---|---|---|---|
+| tt | powerup | power-up from 0 V, en high | 1.424 |  | pass |
+| tt | powerup | after en falls | 1.373 |  | pass |
+| tt | powerup | after en rises | 1.397 | 0.271 | pass |
+| ss_cold | powerup | power-up from 0 V, en high | 1.28 |  | pass |
+| ss_cold | powerup | after en falls | 1.281 |  | pass |
+| ss_cold | powerup | after en rises | 1.281 | 0.302 | pass |
+| fs_hot | powerup | power-up from 0 V, en high | 1.545 |  | pass |
+| fs_hot | powerup | after en falls | 1.54 |  | pass |
+| fs_hot | powerup | after en rises | 1.546 |  | fail |
+| tt | en cycle | off, from the operating point with en low | 0.945 |  | pass |
+| tt | en cycle | after en rises | 1.433 | 0.271 | pass |
+| tt | en cycle | after en falls | 1.376 |  | pass |
+| ss_cold | en cycle | off, from the operating point with en low | 0.761 |  | pass |
+| ss_cold | en cycle | after en rises | 1.382 | 0.336 | pass |
+| ss_cold | en cycle | after en falls | 1.28 |  | pass |
+| fs_hot | en cycle | off, from the operating point with en low | 1.12 |  | pass |
+| fs_hot | en cycle | after en rises | 1.55 |  | fail |
+| fs_hot | en cycle | after en falls | 1.543 |  | pass |
+
+### Power-up of the receiver
+
+![Power-up of the receiver](datasheet_rx_powerup.png)
+
+The four switch gates, vlo and the average of the four mixer nodes while the receiver powers up from 0 V with en high and the LO running from the start, from the rx_startup testbench of the sign-off run at tt (extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias). The dashed line is that average plus 1.98 V, which the gates must stay under.
 
 ## Drawn core
 
-The drawn core has a configuration of its own, `signoff/tical_core.toml`, whose last `signoff run` ended SIGNOFF PASS. Its row `core_input_impedance` (Zin at 20 MHz with the extracted core, at most 200 ohm) is at worst 115.4 ohm at ss_hot.
+The drawn core has a configuration of its own, `signoff/tical_core.toml`, whose last `signoff run` ended SIGNOFF PASS. Its row `core_input_impedance` (Zin at 20 MHz with the extracted core, at most 200 ohm) is at worst 117 ohm at ss_hot.
 
 | check | status |
 |---|---|
@@ -287,12 +346,12 @@ The switched feedback networks are drawn by `make feedback`. They have a configu
 
 | row | limit | worst | status |
 |---|---|---|---|
-| largest error of the 6 dB transimpedance steps between neighbouring gain codes at 1 MHz, with the extracted feedback networks | at most 0.5 dB | 0.1085 (ss_cold) | met |
+| largest error of the 6 dB transimpedance steps between neighbouring gain codes at 1 MHz, with the extracted feedback networks | at most 0.5 dB | 0.22 (ff_cold) | met |
 
 | layout figure | value |
 |---|---|
-| `tical_feedback.area_um2` | 94544.7 |
-| `tical_feedback.wiring_fF` | 5402.82 |
+| `tical_feedback.area_um2` | 94299.6 |
+| `tical_feedback.wiring_fF` | 5401.64 |
 
 ## Layout-aware sizing
 
@@ -300,15 +359,15 @@ The input pair is sized from the layout-aware model of Gu, Xu and Liu, "Physical
 
 | search | pair | Rg (ohm) | ss_hot predicted | ss_hot extracted | fs_hot predicted | fs_hot extracted | noise | noise with Rg |
 |---|---|---|---|---|---|---|---|---|
-| layout-aware | 24 x 4.835 um, L 0.5 um | 23.2 | 113.4 | 111.6 | 112.9 | 111.4 | 8.54 | 8.66 |
-| core model | 32 x 3.625 um, L 0.5 um | 18.3 | 113.7 | 111.8 | 113.2 | 111.7 | 8.54 | 8.63 |
+| layout-aware | 24 x 4.835 um, L 0.5 um | 23.2 | 115.0 | 113.2 | 114.5 | 113.0 | 8.54 | 8.66 |
+| core model | 32 x 3.625 um, L 0.5 um | 18.3 | 115.3 | 113.4 | 114.7 | 113.2 | 8.54 | 8.63 |
 
 The layout loss is what the drawing adds to Zin at 20 MHz (ohm). It is predicted as the drawn core's figure minus the schematic's in `make size`'s half circuit, and measured as the ac testbench on the extraction minus the same testbench on the schematic.
 
 | search | ss_hot predicted | ss_hot measured | fs_hot predicted | fs_hot measured |
 |---|---|---|---|---|
-| layout-aware | 7.24 | 3.56 | 7.10 | 3.62 |
-| core model | 7.26 | 3.57 | 7.11 | 3.62 |
+| layout-aware | 8.59 | 4.83 | 8.43 | 4.86 |
+| core model | 8.61 | 4.84 | 8.45 | 4.88 |
 
 `make size` also draws the pair device and one core unit with the code of `make fit`, extracts them in Magic and compares their extrinsic capacitances with the fitted equations (fF, fitted / extracted).
 
@@ -323,11 +382,11 @@ The model bench fits the Verilog-A model to the transistor netlists at each corn
 
 | corner | gm1 (mS) | gm3 (mA/V^3) | GBW (MHz) |
 |---|---|---|---|
-| tt | 4.37 | 70 | 432.3 |
-| ss_cold | 5.04 | 102 | 444.1 |
-| ss_hot | 3.93 | 49.6 | 346.3 |
-| ff_cold | 5.03 | 112 | 563.8 |
-| fs_hot | 4 | 63.1 | 353.1 |
+| tt | 4.38 | 72.5 | 433.2 |
+| ss_cold | 5.06 | 106 | 446 |
+| ss_hot | 3.94 | 51.3 | 347.5 |
+| ff_cold | 5.04 | 116 | 564.2 |
+| fs_hot | 4.02 | 65 | 354.3 |
 
 ### Model against transistors
 
@@ -369,12 +428,12 @@ Start-up from every node at 0 V with a 100 ns supply ramp, from the startup test
 
 ### Layout of the core
 
-![tical_core as drawn by make core](tical_core.png)
+![tical_core as drawn by make core](../../work/main/doc/tical_core.png)
 
 The op-amp and CMFB amplifier as drawn by `make core`, whose extraction the sign-off run simulates.
 
 ### Layout of the feedback networks
 
-![tical_feedback as drawn by make feedback](tical_feedback.png)
+![tical_feedback as drawn by make feedback](../../work/main/doc/tical_feedback.png)
 
 The switched feedback networks of both sides as drawn by `make feedback`, whose extraction their own configuration simulates.
