@@ -194,6 +194,18 @@ Crossings on the final circuit
    receiver at most 1.912 V (sf, -40 C, 1.98 V, high passives). The signoff
    command exits non-zero for the two typical-only rows.
 
+make check on a clean clone
+   ``.ci/run`` on a clean clone with an empty HOME took 55 minutes on this
+   machine's 8 cores and failed: with every bench of the three
+   configurations side by side, the rx run at ff_cold, about 6 minutes
+   alone, had not finished after its 20-minute time-out, so the rx rows
+   had no ff_cold figure and the planted fault swapped_lo_phases found its
+   row failing without the fault. The core's and the feedback networks'
+   configurations and the tests passed. rx_startup, the last bench listed,
+   started 11 minutes into the run, because signoff had queued the other
+   benches' runs first. The rx bench's time-out is now 45 minutes and
+   rx_startup, rx and rx_off are listed first; no run has tried it yet.
+
 make size with the enable
    The half-circuit deck of ``make size`` left en unconnected, where ngspice
    settled it at 1.61 V, and it took the new Miller capacitance's own node
