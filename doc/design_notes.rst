@@ -202,8 +202,8 @@ make check on a clean clone
    had no ff_cold figure and the planted fault swapped_lo_phases found its
    row failing without the fault. The core's and the feedback networks'
    configurations and the tests passed. rx_startup, the last bench listed,
-   started 11 minutes into the run, because signoff had queued the other
-   benches' runs first. The rx bench's time-out is now 45 minutes and
+   started 11 minutes into the run, after runs of the benches listed
+   before it. The rx bench's time-out is now 45 minutes and
    rx_startup, rx and rx_off are listed first; no run has tried it yet.
 
 make size with the enable
