@@ -201,10 +201,13 @@ make check on a clean clone
    alone, had not finished after its 20-minute time-out, so the rx rows
    had no ff_cold figure and the planted fault swapped_lo_phases found its
    row failing without the fault. The core's and the feedback networks'
-   configurations and the tests passed. rx_startup, the last bench listed,
-   started 11 minutes into the run, after runs of the benches listed
-   before it. The rx bench's time-out is now 45 minutes and
-   rx_startup, rx and rx_off are listed first; no run has tried it yet.
+   configurations and the tests passed. rx_startup's runs started 11
+   minutes into the run. Listing the longest benches first does not
+   change that: a two-minute start of ``signoff run --only spec`` with
+   rx_startup, rx and rx_off listed first still started the ac and psr
+   runs first, which suggests that signoff orders its runs by the rows,
+   the locked file's first, so the order was put back. The rx bench's
+   time-out is now 45 minutes; no run has tried it yet.
 
 make size with the enable
    The half-circuit deck of ``make size`` left en unconnected, where ngspice

@@ -692,9 +692,8 @@ in scratch ngspice decks of its own. That review gave cases Q1 to Q7.
        ``-j 25`` to signoff, so each bench's corners run at once. The last
        run on a clean clone took 55 minutes and failed: the rx run at
        ff_cold had not finished within its 20-minute time-out, and
-       rx_startup, listed last, started 11 minutes in. The rx bench may now
-       take 45 minutes and the three longest receiver benches are listed
-       first; that has not been run yet. Not met: 30 minutes.
+       rx_startup started 11 minutes in. The rx bench may now take 45
+       minutes; that has not been run yet. Not met: 30 minutes.
      - CI time on a clean clone (README)
    * - Q3
      - The LO power at tt is 5.92 mW against 6 mW; a drawn Cc's bottom plate

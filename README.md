@@ -73,8 +73,8 @@ but SIGNOFF FAIL on `signoff/tical.toml`: the receiver's rx run at ff_cold
 had not finished within its 20-minute time-out while every bench ran side
 by side, so the rx rows have no ff_cold figure and the planted fault
 swapped_lo_phases could not be judged. Every other row of that run was met.
-The bench's time-out is now 45 minutes and the longest receiver benches are
-listed first; `make check` has not been run again since.
+The bench's time-out is now 45 minutes; `make check` has not been run
+again since.
 `signoff/pending` lists what is not built yet (the drawn bias, decoder,
 sinks, mixer, LO drivers and gate bias, the two macros and the mixer's
 planned layout fault), a note on the plan's switch width, and
