@@ -736,3 +736,10 @@ in scratch ngspice decks of its own. That review gave cases Q1 to Q7.
        gate drive, the slowest wake-up and the highest oxide; ff_cold and
        ss_hot are not run.
      - ``make rx-record``
+   * - T1
+     - fs_hot: a 50 ohm full-swing LO drive from vss_lo with a floating
+       transconductor puts switch oxide above 1.98 V at the LO's start.
+     - medium
+     - None; README and datasheet name the drive, transconductor and
+       grounds assumed.
+     - row ``rx_oxide``

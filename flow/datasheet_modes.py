@@ -24,7 +24,8 @@ def section(sheet):
         "the gates restart from vcm while the channel comes down from vdd. `tical_lobias` keeps vlo at or "
         "below 1.294 times the sensed average of the four mixer nodes, so that the gates' swing follows a "
         "channel that is still low; at power-up with the LO running from the start the TIAs' common mode "
-        "leads vlo, and the switches' oxide stays within its limit.",
+        "leads vlo, and the switches' oxide stays within its limit with the receiver's pins driven and loaded "
+        "as its pin table gives them.",
         row_table(sheet, rows),
         sheet.attempt(lambda: sequence_record(sheet)),
     ])

@@ -7,12 +7,15 @@ from flow.datasheet_io import (DatasheetError, figure_text, markdown_table, meas
                                record_status, row_table, rx_record, word_list)
 
 RX_PINS = {
-    "rfp": ("input", "positive RF current input, from the low-noise transconductor through its coupling capacitor"),
+    "rfp": ("input", "positive RF current input, from the low-noise transconductor through its coupling capacitor; "
+                     "in the oxide rows the transconductor is 1 kohm and 0.3 pF a side to ground through 10 pF"),
     "rfn": ("input", "negative RF current input"),
-    "lo0": ("input", "LO phase at 0 degrees, a rail-to-rail 25% pulse at 2.4 GHz from the radio's divider"),
-    "lo1": ("input", "LO phase at 90 degrees"),
-    "lo2": ("input", "LO phase at 180 degrees"),
-    "lo3": ("input", "LO phase at 270 degrees"),
+    "lo0": ("input", "LO phase at 0 degrees, a rail-to-rail 25% pulse at 2.4 GHz from the radio's divider; in the "
+                     "oxide rows each lo pin is driven through 100 ohm with 50 ps edges from 20 to 80%, referred to "
+                     "the board's ground"),
+    "lo1": ("input", "LO phase at 90 degrees, driven as lo0"),
+    "lo2": ("input", "LO phase at 180 degrees, driven as lo0"),
+    "lo3": ("input", "LO phase at 270 degrees, driven as lo0"),
     "att0": ("input", "gain code of both channels, low bit, as on tical"),
     "att1": ("input", "gain code of both channels, high bit, as on tical"),
     "en": ("input", "enable of both channels, tical_lobias and the four LO drivers, static CMOS, high = on"),
@@ -27,7 +30,8 @@ RX_PINS = {
     "vdd": ("supply", "supply of the two channels and of tical_lobias"),
     "vss": ("supply", "ground of the two channels, the mixer and tical_lobias"),
     "vdd_lo": ("supply", "supply of the four LO drivers, on pins of its own"),
-    "vss_lo": ("supply", "ground of the four LO drivers, on pins of its own"),
+    "vss_lo": ("supply", "ground of the four LO drivers, on pins of its own; in the oxide rows it meets vss only "
+                         "through the package"),
 }
 SWITCH_MODEL = "sky130_fd_pr__nfet_01v8_lvt"
 
@@ -108,7 +112,11 @@ def pins(sheet):
                              "flow.datasheet_receiver")
     rows = [[f"`{port}`", *RX_PINS[port]] for port in ports]
     return ("The receiver's pins are the ports of the `tical_rx` subcircuit.\n\n"
-            + markdown_table(["pin", "direction", "description"], rows))
+            + markdown_table(["pin", "direction", "description"], rows)
+            + "\n\nThe switches' oxide figures hold with the lo pins, the transconductor at rfp and rfn, and "
+            "vss_lo as this table gives them. With a transconductor that has no resistive path to ground, the "
+            "oxide at the LO's start goes above 1.98 V at fs_hot, and further with a stiffer and faster LO drive "
+            "of 50 ohm with 50 ps full-swing edges from vss_lo.")
 
 
 def blockers_record(sheet):

@@ -259,6 +259,14 @@ phase 0's switches on and the others off.
 | common-mode phase margin, mixer attached | at least 45 deg | 56.33 | 53.81 | rx_loop |
 | input noise at the RF port at 1 MHz, estimate referred through the mixer (stretch, no limit) | none | 12.54 | 13.67 | rx_noise |
 
+The oxide figures, here and under Modes, hold with each lo pin driven
+through 100 ohm with 50 ps edges from 20 to 80%, referred to the board's
+ground, with the transconductor as 1 kohm and 0.3 pF a side to ground
+through 10 pF, and with vss_lo meeting vss only through the package. With
+a transconductor that has no resistive path to ground, the switches' oxide
+at the LO's start goes above 1.98 V at fs_hot, and further with a stiffer
+and faster LO drive of 50 ohm with 50 ps full-swing edges from vss_lo.
+
 The LO power is printed at every corner and reaches about 7.7 mW at fs_hot,
 where the specification sets no limit. The noise figure is an estimate:
 ngspice has no periodic noise, so it leaves out the noise that the LO folds

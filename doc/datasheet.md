@@ -99,7 +99,7 @@ A stretch row with no limit is printed, not judged, and its worst column gives i
 | `rx_iq_gain`: conversion of Q against I at the 10 MHz tone | at least -0.1, at most 0.1 | not measured | not measured | dB | not run | signoff run signoff/tical.toml |
 | `rx_on_time`: share of the LO period that a switch gate spends above vcm + 0.6 V, the one of the four gates furthest from 23.5%, with the lo pins at 25% duty and 50 ps edges | at least 20, at most 27 | not measured | not measured | % | not run | signoff run signoff/tical.toml |
 | `rx_overlap`: longest time within one LO period that two neighbouring gates (0-1, 1-2, 2-3, 3-0) are both above vcm + 0.5 V | at most 10 | not measured | not measured | ps | not run | signoff run signoff/tical.toml |
-| `rx_oxide`: largest gate-to-source or gate-to-drain voltage of the eight mixer switches from the start of the LO to the end of the run | at most 1.98 | not measured | not measured | V | not run | signoff run signoff/tical.toml |
+| `rx_oxide`: largest gate-to-source or gate-to-drain voltage of the eight mixer switches from the start of the LO to the end of the run, with the lo pins, the transconductor and vss_lo as the receiver's pin table gives them | at most 1.98 | not measured | not measured | V | not run | signoff run signoff/tical.toml |
 | `rx_lo_power`: power drawn from vdd_lo's own supply over whole LO periods; the lo pins' sources (the divider) are not included | at most 6 | 5.917 | 5.917 (tt) | mW | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
 | `rx_cm`: output common mode of I and Q, the larger error against vcm, averaged over the window with the LO running | at most 10 | not measured | not measured | mV | not run | signoff run signoff/tical.toml |
 | `rx_pm`: differential loop of the I channel behind the mixer, phase 0 held on and the others off | at least 55 | 64.65 | 61.37 (ff_cold) | deg | extracted core and feedback with schematic bias, gain, sink, mixer, lo and lobias | signoff run signoff/tical.toml |
@@ -185,12 +185,12 @@ The receiver's pins are the ports of the `tical_rx` subcircuit.
 
 | pin | direction | description |
 |---|---|---|
-| `rfp` | input | positive RF current input, from the low-noise transconductor through its coupling capacitor |
+| `rfp` | input | positive RF current input, from the low-noise transconductor through its coupling capacitor; in the oxide rows the transconductor is 1 kohm and 0.3 pF a side to ground through 10 pF |
 | `rfn` | input | negative RF current input |
-| `lo0` | input | LO phase at 0 degrees, a rail-to-rail 25% pulse at 2.4 GHz from the radio's divider |
-| `lo1` | input | LO phase at 90 degrees |
-| `lo2` | input | LO phase at 180 degrees |
-| `lo3` | input | LO phase at 270 degrees |
+| `lo0` | input | LO phase at 0 degrees, a rail-to-rail 25% pulse at 2.4 GHz from the radio's divider; in the oxide rows each lo pin is driven through 100 ohm with 50 ps edges from 20 to 80%, referred to the board's ground |
+| `lo1` | input | LO phase at 90 degrees, driven as lo0 |
+| `lo2` | input | LO phase at 180 degrees, driven as lo0 |
+| `lo3` | input | LO phase at 270 degrees, driven as lo0 |
 | `att0` | input | gain code of both channels, low bit, as on tical |
 | `att1` | input | gain code of both channels, high bit, as on tical |
 | `en` | input | enable of both channels, tical_lobias and the four LO drivers, static CMOS, high = on |
@@ -205,7 +205,9 @@ The receiver's pins are the ports of the `tical_rx` subcircuit.
 | `vdd` | supply | supply of the two channels and of tical_lobias |
 | `vss` | supply | ground of the two channels, the mixer and tical_lobias |
 | `vdd_lo` | supply | supply of the four LO drivers, on pins of its own |
-| `vss_lo` | supply | ground of the four LO drivers, on pins of its own |
+| `vss_lo` | supply | ground of the four LO drivers, on pins of its own; in the oxide rows it meets vss only through the package |
+
+The switches' oxide figures hold with the lo pins, the transconductor at rfp and rfn, and vss_lo as this table gives them. With a transconductor that has no resistive path to ground, the oxide at the LO's start goes above 1.98 V at fs_hot, and further with a stiffer and faster LO drive of 50 ohm with 50 ps full-swing edges from vss_lo.
 
 The receiver's rows are judged in the sign-off run with the rest, at gain code 0, and are described in the table of electrical characteristics.
 
@@ -275,7 +277,7 @@ One tone at LO + 3 MHz is run at two RF levels a code, 6 dB apart, at ss_hot and
 
 ## Modes
 
-Pin `en` (static CMOS at vdd, high = on) turns TICAL and the receiver off between packets while the radio's LO divider keeps running. With en low the bias block pulls every bias node to its off rail and takes the reference current to vss through a switch of its own, two small pull-ups hold the outputs and, through Rf, the inputs at vdd, each LO driver's first stage holds its coupling capacitor's driven plate low, and `tical_lobias` holds vlo, and so the switch gates, at vcm, vdd - vcm below the mixer nodes. When en rises the block wakes as it starts from a supply ramp, and the gates restart from vcm while the channel comes down from vdd. `tical_lobias` keeps vlo at or below 1.294 times the sensed average of the four mixer nodes, so that the gates' swing follows a channel that is still low; at power-up with the LO running from the start the TIAs' common mode leads vlo, and the switches' oxide stays within its limit.
+Pin `en` (static CMOS at vdd, high = on) turns TICAL and the receiver off between packets while the radio's LO divider keeps running. With en low the bias block pulls every bias node to its off rail and takes the reference current to vss through a switch of its own, two small pull-ups hold the outputs and, through Rf, the inputs at vdd, each LO driver's first stage holds its coupling capacitor's driven plate low, and `tical_lobias` holds vlo, and so the switch gates, at vcm, vdd - vcm below the mixer nodes. When en rises the block wakes as it starts from a supply ramp, and the gates restart from vcm while the channel comes down from vdd. `tical_lobias` keeps vlo at or below 1.294 times the sensed average of the four mixer nodes, so that the gates' swing follows a channel that is still low; at power-up with the LO running from the start the TIAs' common mode leads vlo, and the switches' oxide stays within its limit with the receiver's pins driven and loaded as its pin table gives them.
 
 | row | limit | typical | worst | unit | netlist |
 |---|---|---|---|---|---|
